@@ -1,0 +1,89 @@
+# ----------------------------------------------------------------
+# kits.py: kit table and the quad phase map
+# ----------------------------------------------------------------
+import os
+
+# ----------------------------------------------------------------
+# Kit table
+# ----------------------------------------------------------------
+
+KITS = {
+    "sky130": {
+        "pdk":          "sky130A",
+        "switch":       "sky130_fd_pr__nfet_01v8",
+        "length_um":    0.15,
+        "vdd":          1.80,
+        "f_in":         1.0e9,
+        "f_m":          0.5e9,
+        "f_c":          1.5e9,
+        "models":       "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice",
+        "magicrc":      "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc",
+    },
+    "ihp-sg13g2": {
+        "pdk":          "ihp-sg13g2",
+        "switch":       "sg13_lv_nmos",
+        "length_um":    0.13,
+        "vdd":          1.20,
+        "f_in":         4.0e9,
+        "f_m":          2.0e9,
+        "f_c":          6.0e9,
+        "models":       "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",
+        "magicrc":      "$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc",
+    },
+}
+
+# ----------------------------------------------------------------
+# Switch size before the least-area search
+# ----------------------------------------------------------------
+
+# Width of one switch is fingers times finger width.
+SWITCH = {
+    "sky130":     {"fingers": 20, "finger_um": 5.0},
+    "ihp-sg13g2": {"fingers": 20, "finger_um": 2.5},
+}
+
+# ----------------------------------------------------------------
+# Phase map of the two quads
+# ----------------------------------------------------------------
+
+# Gate phase of each pair. A straight pair joins P+ to L+ and P- to L-,
+# a crossed pair joins P+ to L- and P- to L+. The right quad runs one
+# slot behind the left one.
+PHASES = ("ip", "qp", "in", "qn")
+
+PHASE_MAP = {
+    "left":  {"straight": ("ip", "qp"), "crossed": ("in", "qn")},
+    "right": {"straight": ("qp", "in"), "crossed": ("qn", "ip")},
+}
+
+
+def kit(name):
+    """Return the table entry of a kit, with $PDK_ROOT expanded."""
+    if name not in KITS:
+        raise KeyError(f"unknown kit '{name}', known: {', '.join(sorted(KITS))}")
+    entry = dict(KITS[name])
+    root = os.environ.get("PDK_ROOT")
+    for key in ("models", "magicrc"):
+        if "$PDK_ROOT" in entry[key]:
+            if not root:
+                raise RuntimeError("PDK_ROOT is not set")
+            entry[key] = entry[key].replace("$PDK_ROOT", root)
+    entry["name"] = name
+    entry["t_m"] = 1.0 / entry["f_m"]
+    return entry
+
+
+def switch_size(name):
+    """Fingers, finger width and total width of one switch."""
+    if name not in SWITCH:
+        raise KeyError(f"unknown kit '{name}', known: {', '.join(sorted(SWITCH))}")
+    size = dict(SWITCH[name])
+    size["width_um"] = size["fingers"] * size["finger_um"]
+    return size
+
+
+def quad_pairs(side):
+    """The four pairs of one quad as (kind, phase), straight pairs first."""
+    sides = PHASE_MAP[side]
+    return [("straight", phase) for phase in sides["straight"]] + \
+           [("crossed", phase) for phase in sides["crossed"]]

@@ -1,0 +1,202 @@
+# ----------------------------------------------------------------
+# sparam.py: carrier S-parameters with the image term
+# ----------------------------------------------------------------
+"""Reads the two transients of an S-parameter bench and solves the
+direct and image terms at the carrier.
+
+The switched core maps a carrier at f_c onto its own conjugate,
+because 2 f_c is a harmonic of the clock, so every port reads
+Y = A X + B X*. Runs with the source at two phases give A and B.
+S-parameters are normalised as S = 2 V_port / V_source.
+"""
+import math
+import pathlib
+
+import numpy
+
+from megquad import kits
+
+# ----------------------------------------------------------------
+# Run length and window, in modulation periods
+# ----------------------------------------------------------------
+
+RUN_PERIODS    = 12
+WINDOW_PERIODS = 4
+STEPS_PER_TM   = 600
+
+# Columns that the benches write
+SOURCE = "v(sp)-v(sn)"
+PORTS = {
+    "tx":  "v(txp)-v(txn)",
+    "ant": "v(antp)-v(antn)",
+    "rx":  "v(rxp)-v(rxn)",
+}
+RF_PINS = ("p1p", "p1n", "l1p", "l1n", "l2p", "l2n", "p2p", "p2n")
+
+# Driven port and the paths each bench reports
+BENCHES = {
+    "tx":  {"driven": "tx",  "paths": {"21": "ant", "31": "rx"}},
+    "ant": {"driven": "ant", "paths": {"32": "rx", "12": "tx"}},
+}
+
+# Source phases of the two runs, in degrees
+PHASES = (0, 90)
+
+
+class MeasureError(Exception):
+    """A waveform or a solve that gives no valid figure."""
+
+
+# ----------------------------------------------------------------
+# Waveform files
+# ----------------------------------------------------------------
+
+def read_waveform(path, columns, t_stop):
+    """Read an ngspice wrdata file (single scale, with names) into a
+    dict of arrays. Fails on a missing file or column, a garbled line,
+    a time axis that does not rise, or a run that stops short."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no waveform file")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise MeasureError(f"{path}: empty waveform file")
+
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: first line is not a header starting with 'time'")
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise MeasureError(f"{path}: missing column {', '.join(missing)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unparsed line '{line.strip()[:60]}'") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+
+    data = numpy.array(rows)
+    if not numpy.all(numpy.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    time = data[:, 0]
+    if numpy.any(numpy.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not rise")
+    # A run that stopped on a small time step still leaves a file.
+    if time[-1] < t_stop * (1 - 1e-6):
+        raise MeasureError(f"{path}: ends at {time[-1]:.6g} s before the stop time {t_stop:.6g} s")
+
+    waves = {"time": time}
+    for name in columns:
+        waves[name] = data[:, names.index(name)]
+    return waves
+
+
+# ----------------------------------------------------------------
+# Phasors and the image solve
+# ----------------------------------------------------------------
+
+def window(t_m):
+    """Start and end of the measured window, the last periods of the run."""
+    t_stop = RUN_PERIODS * t_m
+    return t_stop - WINDOW_PERIODS * t_m, t_stop
+
+
+def resample(time, wave, start, stop, points):
+    """Uniform samples over [start, stop), end point excluded."""
+    grid = start + (stop - start) * numpy.arange(points) / points
+    return grid, numpy.interp(grid, time, wave)
+
+
+def phasor(time, wave, frequency, start, stop, points):
+    """Complex amplitude at one frequency, with t = 0 as reference.
+    The window must hold whole periods of the frequency."""
+    grid, samples = resample(time, wave, start, stop, points)
+    return 2 * numpy.mean(samples * numpy.exp(-2j * math.pi * frequency * grid))
+
+
+def mean_level(time, wave, start, stop, points):
+    return float(numpy.mean(resample(time, wave, start, stop, points)[1]))
+
+
+def solve_image(sources, outputs):
+    """Solve Y = A X + B X* from two runs (X1, Y1) and (X2, Y2)."""
+    (x1, x2), (y1, y2) = sources, outputs
+    matrix = numpy.array([[x1, numpy.conj(x1)], [x2, numpy.conj(x2)]])
+    determinant = abs(numpy.linalg.det(matrix))
+    if determinant < 1e-3 * abs(x1) * abs(x2):
+        raise MeasureError("the two runs have the same source phase, so A and B are not separable")
+    direct, image = numpy.linalg.solve(matrix, numpy.array([y1, y2]))
+    return complex(direct), complex(image)
+
+
+def worst_transmission(direct, image):
+    """Least magnitude of A X + B X* over the source phase, for |X| = 1."""
+    return abs(abs(direct) - abs(image))
+
+
+def worst_leakage(direct, image):
+    """Greatest magnitude of A X + B X* over the source phase, for |X| = 1."""
+    return abs(direct) + abs(image)
+
+
+def to_db(magnitude):
+    """Loss in dB of a magnitude. A magnitude of zero fails."""
+    if not magnitude > 0:
+        raise MeasureError(f"magnitude {magnitude} has no loss in dB")
+    return -20 * math.log10(magnitude)
+
+
+# ----------------------------------------------------------------
+# Bench figures
+# ----------------------------------------------------------------
+
+def measure(bench, folder, kit_name="sky130"):
+    """Figures of one S-parameter bench from the files in a run folder."""
+    if bench not in BENCHES:
+        raise MeasureError(f"unknown bench '{bench}'")
+    entry = kits.kit(kit_name)
+    f_c, t_m = entry["f_c"], entry["t_m"]
+    start, stop = window(t_m)
+    points = WINDOW_PERIODS * STEPS_PER_TM
+    setup = BENCHES[bench]
+    pins = [f"v({pin})" for pin in RF_PINS]
+    columns = [SOURCE] + [PORTS[port] for port in setup["paths"].values()] + pins
+
+    runs = []
+    for degrees in PHASES:
+        waves = read_waveform(pathlib.Path(folder) / f"sparam_phase{degrees}.txt", columns, stop)
+        runs.append(waves)
+
+    figures = {}
+    sources = [phasor(run["time"], run[SOURCE], f_c, start, stop, points) for run in runs]
+    for path, port in setup["paths"].items():
+        outputs = [2 * phasor(run["time"], run[PORTS[port]], f_c, start, stop, points) for run in runs]
+        direct, image = solve_image(sources, outputs)
+        figures[f"a{path}_mag"] = abs(direct)
+        figures[f"b{path}_mag"] = abs(image)
+        figures[f"a{path}_deg"] = math.degrees(numpy.angle(direct))
+        figures[f"min_s{path}_db"] = -to_db(worst_transmission(direct, image))
+        figures[f"max_s{path}_db"] = -to_db(worst_leakage(direct, image))
+
+    if bench == "tx":
+        figures["il_tx_ant_db"] = to_db(worst_transmission(figures["a21_mag"], figures["b21_mag"]))
+        figures["iso_tx_rx_db"] = to_db(worst_leakage(figures["a31_mag"], figures["b31_mag"]))
+    else:
+        figures["il_ant_rx_db"] = to_db(worst_transmission(figures["a32_mag"], figures["b32_mag"]))
+        figures["iso_ant_tx_db"] = to_db(worst_leakage(figures["a12_mag"], figures["b12_mag"]))
+
+    # DC level of every RF pin after start-up, worst over both runs
+    worst = 0.0
+    for pin in RF_PINS:
+        levels = [1e3 * mean_level(run["time"], run[f"v({pin})"], start, stop, points) for run in runs]
+        level = max(levels, key=abs)
+        figures[f"dc_{pin}_mv"] = level
+        worst = max(worst, abs(level))
+    figures["dc_worst_mv"] = worst
+    return figures
