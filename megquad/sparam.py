@@ -129,7 +129,7 @@ def solve_image(sources, outputs):
     (x1, x2), (y1, y2) = sources, outputs
     matrix = numpy.array([[x1, numpy.conj(x1)], [x2, numpy.conj(x2)]])
     determinant = abs(numpy.linalg.det(matrix))
-    if determinant < 1e-3 * abs(x1) * abs(x2):
+    if determinant <= 1e-3 * abs(x1) * abs(x2):
         raise MeasureError("the two runs have the same source phase, so A and B are not separable")
     direct, image = numpy.linalg.solve(matrix, numpy.array([y1, y2]))
     return complex(direct), complex(image)
@@ -160,8 +160,12 @@ def measure(bench, folder, kit_name="sky130"):
     """Figures of one S-parameter bench from the files in a run folder."""
     if bench not in BENCHES:
         raise MeasureError(f"unknown bench '{bench}'")
-    entry = kits.kit(kit_name)
-    f_c, t_m = entry["f_c"], entry["t_m"]
+    if kit_name not in kits.KITS:
+        raise MeasureError(f"unknown kit '{kit_name}'")
+    # Read the kit table directly. kits.kit() fails without PDK_ROOT,
+    # and the post script needs no model or layout path.
+    entry = kits.KITS[kit_name]
+    f_c, t_m = entry["f_c"], 1.0 / entry["f_m"]
     start, stop = window(t_m)
     points = WINDOW_PERIODS * STEPS_PER_TM
     setup = BENCHES[bench]
