@@ -22,7 +22,7 @@ from megquad import kits
 
 RUN_PERIODS    = 12
 WINDOW_PERIODS = 4
-STEPS_PER_TM   = 600
+STEPS_PER_TM   = 300
 
 # Columns that the benches write
 SOURCE = "v(sp)-v(sn)"

@@ -28,7 +28,7 @@ CLI   = REPO / "benches" / "sparam.py"
 F_C          = 1.5e9
 T_M          = 2e-9
 STOP         = 12 * T_M
-STEP         = T_M / 600
+STEP         = T_M / sparam.STEPS_PER_TM
 WINDOW_START = STOP - 4 * T_M
 AMPLITUDE    = 0.1
 
@@ -190,7 +190,7 @@ def test_bench_writes_what_measure_reads(bench):
     assert sparam.PHASES == (0, 90)
 
     text = (REPO / "benches" / f"sparam_{bench}.sp").read_text()
-    assert text.count("tran 3.333333p 24n 0 3.333333p") == 2
+    assert text.count("tran 6.666667p 24n 0 6.666667p") == 2
     assert "alterparam phase=90" in text
 
 
@@ -297,7 +297,7 @@ def test_known_image_term(tmp_path, bench):
 def test_known_image_term_low_level(tmp_path):
     write_folder(tmp_path, {"ant": PATH_TERMS})
     start, stop = sparam.window(T_M)
-    points = 4 * 600
+    points = 4 * sparam.STEPS_PER_TM
 
     sources, outputs = [], []
     for degrees in (0, 90):
@@ -383,15 +383,15 @@ def repeat_row(row):
 LATE = "sparam_phase90.txt"
 
 BROKEN = {
-    "ends_early":      (lambda folder: edit_lines(folder / LATE, lambda lines: lines[:6002]), "before the stop time"),
+    "ends_early":      (lambda folder: edit_lines(folder / LATE, lambda lines: lines[:len(lines) * 5 // 6]), "before the stop time"),
     "missing_column":  (lambda folder: edit_lines(folder / LATE, drop_column("v(antp)-v(antn)")), "missing column"),
-    "garbled_line":    (lambda folder: edit_lines(folder / LATE, replace_field(5000, 2, "abc")), "unparsed line"),
-    "missing_field":   (lambda folder: edit_lines(folder / LATE, drop_field(5000)), "fields, expected"),
+    "garbled_line":    (lambda folder: edit_lines(folder / LATE, replace_field(3000, 2, "abc")), "unparsed line"),
+    "missing_field":   (lambda folder: edit_lines(folder / LATE, drop_field(3000)), "fields, expected"),
     "missing_file":    (lambda folder: (folder / LATE).unlink(), "no waveform file"),
     "empty_file":      (lambda folder: (folder / LATE).write_text(""), "empty waveform file"),
     "same_phase":      (lambda folder: shutil.copy(folder / "sparam_phase0.txt", folder / LATE), "same source phase"),
-    "not_finite":      (lambda folder: edit_lines(folder / LATE, replace_field(5000, 3, "nan")), "not finite"),
-    "time_not_rising": (lambda folder: edit_lines(folder / LATE, repeat_row(5000)), "does not rise"),
+    "not_finite":      (lambda folder: edit_lines(folder / LATE, replace_field(3000, 3, "nan")), "not finite"),
+    "time_not_rising": (lambda folder: edit_lines(folder / LATE, repeat_row(3000)), "does not rise"),
 }
 
 
