@@ -3,35 +3,40 @@
 # ----------------------------------------------------------------
 
 PYTHON  ?= python3
-KIT     ?= sky130
-BUILD   := build/$(KIT)
 BLOCK   := switch_quads
 SOURCES := $(wildcard megquad/*.py templates/*.j2)
+CONFIGS := signoff/megquad_sky130.toml signoff/megquad_sg13g2.toml
 
-.PHONY: all netlist layout signoff unit test clean
+.PHONY: all views netlist layout signoff unit test clean
 
 all: signoff
 
 # ----------------------------------------------------------------
-# Views
+# Views, SKY130 (SG13G2 has no cell yet)
 # ----------------------------------------------------------------
 
-netlist: $(BUILD)/netlist/$(BLOCK).spice
+views: netlist layout
 
-layout: $(BUILD)/gds/$(BLOCK).gds
+netlist: build/sky130/netlist/$(BLOCK).spice
 
-$(BUILD)/netlist/$(BLOCK).spice: $(SOURCES)
-	$(PYTHON) -m megquad netlist $(BLOCK) --kit $(KIT)
+layout: build/sky130/gds/$(BLOCK).gds
 
-$(BUILD)/gds/$(BLOCK).gds: $(SOURCES)
-	$(PYTHON) -m megquad layout $(BLOCK) --kit $(KIT)
+build/sky130/netlist/$(BLOCK).spice: $(SOURCES)
+	$(PYTHON) -m megquad netlist $(BLOCK) --kit sky130
+
+build/sky130/gds/$(BLOCK).gds: $(SOURCES)
+	$(PYTHON) -m megquad layout $(BLOCK) --kit sky130
 
 # ----------------------------------------------------------------
-# Sign-off
+# Sign-off, every configuration, failing if any run fails
 # ----------------------------------------------------------------
 
-signoff: netlist layout
-	signoff run signoff/megquad_$(KIT).toml
+signoff: views
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 # ----------------------------------------------------------------
 # Tests

@@ -65,8 +65,11 @@ Rrxp rxp 0 {z0/2}
 Rrxn rxn 0 {z0/2}
 
 * ----------------------------------------------------------------
-* Two source phases, 12 T_m each, step T_m/600
+* Two source phases, 12 T_m each, step T_m/300
 * ----------------------------------------------------------------
+
+* A step of T_m/600 moved the extracted figures at tt by at most
+* 0.002 dB against T_m/300, at 1.7 times the run time.
 
 .control
 set num_threads=1
@@ -74,12 +77,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-tran 3.333333p 24n 0 3.333333p
+tran 6.666667p 24n 0 6.666667p
 wrdata sparam_phase0.txt v(sp)-v(sn) v(txp)-v(txn) v(antp)-v(antn) v(rxp)-v(rxn) v(p1p) v(p1n) v(l1p) v(l1n) v(l2p) v(l2n) v(p2p) v(p2n)
 
 alterparam phase=90
 reset
-tran 3.333333p 24n 0 3.333333p
+tran 6.666667p 24n 0 6.666667p
 wrdata sparam_phase90.txt v(sp)-v(sn) v(txp)-v(txn) v(antp)-v(antn) v(rxp)-v(rxn) v(p1p) v(p1n) v(l1p) v(l1n) v(l2p) v(l2n) v(p2p) v(p2n)
 .endc
 

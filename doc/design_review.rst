@@ -52,7 +52,12 @@ the row of ``signoff/pending`` that holds it open.
        width and must fail the isolation row. ``half_fingers_il``
        expects the loss row to fail and stays listed while it misses.
        Fault builds never re-run a search.
-     - The fault entries of ``signoff/megquad_sky130.toml`` (section 3).
+     - The fault entries of ``signoff/megquad_sky130.toml``. On the
+       extracted block ``iq_swap`` takes the isolation down to 3.2 dB at
+       ff_cold and ``half_fingers`` to 13.2 dB at ss_hot, so both are
+       caught. ``half_fingers_il`` leaves the loss at 2.97 dB at ss_hot,
+       under its 3.0 dB limit, so it misses and stays in
+       ``signoff/pending`` (section 4).
    * - 4
      - high
      - On SG13G2 the best worst-corner isolation is about 17.6 dB and
