@@ -57,7 +57,7 @@ the row of ``signoff/pending`` that holds it open.
        ff_cold and ``half_fingers`` to 13.2 dB at ss_hot, so both are
        caught. ``half_fingers_il`` leaves the loss at 2.97 dB at ss_hot,
        under its 3.0 dB limit, so it misses and stays in
-       ``signoff/pending`` (section 4).
+       ``signoff/pending``.
    * - 4
      - high
      - On SG13G2 the best worst-corner isolation is about 17.6 dB and
@@ -95,10 +95,15 @@ the row of ``signoff/pending`` that holds it open.
      - The first CI budget left out the second drive of each
        S-parameter bench, the stretch benches at every corner and the
        search's own runs.
-     - Each S-parameter bench runs both phases in one deck. ``.ci/run``
-       prints its total time, and ``signoff`` prints the time of each
-       check.
-     - The CI log of a clean clone (section 2).
+     - Each S-parameter bench runs both phases in one deck. The
+       extracted block simulates 49 times slower than the schematic, not
+       the 1.2 times that the budget assumed, so the configuration sets
+       the KLU solver and the benches step at T_m/300 (section 2).
+       ``.ci/run`` prints its total time, and ``signoff`` prints the
+       time of each check.
+     - The CI log of a clean clone (section 2). The budget of the whole
+       core, with the clock chain and SG13G2, is still to be set from
+       these times.
    * - 9
      - high
      - Five of 38 pre-study runs at ss or ff stopped with "timestep too
@@ -122,8 +127,30 @@ the row of ``signoff/pending`` that holds it open.
 2. CI time
 ==========
 
-The time of each step on a clean clone is given in section 4 for the run
-that last passed.
+``.ci/run`` ran on a clean clone with an empty HOME, held to two cores
+with ``taskset -c 0,1``, in 1238 s. The steps took the times below, as
+printed by pytest and ``signoff``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Step
+     - Time
+   * - unit tests (67)
+     - 10 s
+   * - drc, lvs and pex of switch_quads
+     - 18 s
+   * - spec, 30 extracted runs of two transients each
+     - 903 s
+   * - faults, 15 extracted runs
+     - 318 s
+
+One run of ``sparam_tx`` at tt took 1.1 s on the schematic and 54.5 s on
+the extracted block, each alone on one core. KLU ran a 6 ns trial of the
+extracted bench 3.2 times faster than the default sparse solver, and a
+step of T_m/300 in place of T_m/600 saved 1.7 times at a change of
+0.002 dB or less. The block report gives the details.
 
 3. Cases from the second review
 ===============================
@@ -131,8 +158,11 @@ that last passed.
 A second review of the plan, by reading, raised two cases. Each was run
 in the shortest simulation that would show it. Both held for the plan.
 Both concern benches that are not built yet, so their rules are written
-into the bench descriptions below and the rows they touch stay in
-``signoff/pending``.
+in the last column below, as the description of each bench. The phase
+rows stay in ``signoff/pending`` with the rule of R2 in their reason. The
+noise figure is a stretch row, which ``signoff`` only notes while its
+bench is missing, and ``signoff`` refuses a pending row under which
+nothing fails, so R1 is held open in this table alone.
 
 .. list-table::
    :header-rows: 1
@@ -185,3 +215,8 @@ Figures quoted in this document come from the runs below.
        sky130A tt, schematic netlist of switch_quads at W = 100 um
    * - 0 V and 60 uV rms
      - the same test, ``no_device_noise.sp``
+   * - fault figures 3.2, 13.2 and 2.97 dB
+     - ``make signoff`` on the sources of commit c16aa06
+   * - CI times
+     - ``bash .ci/run`` on a clean clone of commit c16aa06 with an empty
+       HOME and ``taskset -c 0,1``, ngspice 45, sky130A

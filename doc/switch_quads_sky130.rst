@@ -1,0 +1,326 @@
+===================================
+switch_quads on SKY130: block report
+===================================
+
+1. Design
+=========
+
+``switch_quads`` holds the two double-balanced switch quads of the
+gyrator. Each quad joins a differential port to one end of the
+quarter-wave line through two straight and two crossed pairs, and each
+pair is driven by one of the four 25% phases. The phase of every pair is
+read from the phase map in ``megquad/kits.py`` by both the netlist and the
+layout generator. Every phase drives exactly four switch gates.
+
+Each switch is a ``sky130_fd_pr__nfet_01v8`` of L = 0.15 um and
+W = 100 um, drawn as 20 fingers of 5 um, with its body on VSS. This is the
+starting point of the plan. The least-area search of a later release
+replaces it.
+
+The pins of the block are listed below. Every pin is labelled on metal in
+the top cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Pin
+     - Layer
+     - Function
+   * - P1P, P1N
+     - metal3
+     - gyrator port 1, left outer edge
+   * - L1P, L1N
+     - metal3
+     - line end at the left quad, block centre
+   * - L2P, L2N
+     - metal3
+     - line end at the right quad, block centre
+   * - P2P, P2N
+     - metal3
+     - gyrator port 2, right outer edge
+   * - ip, qp, in, qn
+     - metal2
+     - switch gates, one phase each
+   * - VSS
+     - metal1
+     - bodies and substrate ring
+
+2. Layout
+=========
+
+The layout is drawn by ``megquad/layout.py``, which writes one Magic
+script per cell (``switch_fet``, ``switch_pair``, ``switch_quad`` and
+``switch_quads``) and runs Magic in batch. Each switch comes from the
+kit's own nfet generator. The scripts add the straps that the generator
+leaves out: a metal1 frame that joins every gate contact (the generator's
+gate pads alone break met1.6), and a metal2 comb that takes sources up and
+drains down to their spines.
+
+The two switches of a pair are mirrored about a central line channel.
+The port buses run along the top (P+) and bottom (P-) of each quad in
+stacked metal3, metal4 and metal5. The line tracks run in the channel, and
+crossed pairs change tracks through split metal2 drops. The right quad is
+a mirror image of the left one, so L1 and L2 face each other across the
+block centre. The four phase trunks run in metal2 under the block with
+equal lengths, and every gate leg has a tap of the same length. A
+p-tap ring and a tap row along the channel tie the substrate to VSS.
+
+The figures of the drawn block are given below, from the sign-off run of
+section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - size (GDS bounding box)
+     - 93.37 um x 29.75 um
+   * - area (switch_quads.area_um2)
+     - 2777.8 um2
+   * - drc, lvs, pex
+     - pass
+   * - extracted devices, R, C
+     - 320 fingers, 7958 R, 264 C
+   * - switch path P to L at tt, DC
+     - 12.3 ohm extracted, 7.67 ohm schematic
+
+The extracted switch path is 4.6 ohm above the schematic. About 3.7 ohm of
+it lies in the diffusion contacts and local interconnect of the kit's
+generator, and about 0.8 ohm in the drawn straps and buses. The split was
+read from the node names of the extracted netlist, so it is approximate.
+
+3. Benches
+==========
+
+The benches ``sparam_tx`` and ``sparam_ant`` build the circulator
+around the block from ideal 50 ohm differential lines, with 50 ohm
+differential ports whose centre taps are on ground. TX and ANT are joined
+by a quarter wave at f_c, ANT and RX by another, RX and port 2 by an
+eighth wave, and port 1 and TX by an eighth wave. The gyrator line of
+T_m/4 joins L1 to L2. Until the clock generator exists, the four phases
+come from ideal 25% pulse sources with edges of T_m/12. Each RF pin of the
+block returns to ground through 10 kohm, and every T element carries
+``rel=10 abs=10``.
+
+Each deck runs two transients of 12 T_m, with the 100 mV source at 0 and
+at 90 degrees to the phase clock, and a step of T_m/300.
+``benches/sparam.py`` takes the phasors at f_c over the last 4 T_m,
+solves Y = A X + B X* and prints the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Figure
+     - Bench
+     - Definition
+   * - il_tx_ant_db
+     - sparam_tx
+     - -20 log10 of abs(abs(A21) - abs(B21)), the worst source phase
+   * - iso_tx_rx_db
+     - sparam_tx
+     - -20 log10 of abs(A31) + abs(B31), the worst source phase
+   * - il_ant_rx_db
+     - sparam_ant
+     - -20 log10 of abs(abs(A32) - abs(B32)), the worst source phase
+   * - a*_mag, b*_mag
+     - both
+     - magnitudes of the direct and image terms
+   * - dc_*_mv, dc_worst_mv
+     - both
+     - mean level of each RF pin over the window, the larger of the two
+       runs, and the largest of the eight pins
+
+The rows ``dc_rf_tx`` and ``dc_rf_ant`` of the configuration hold
+dc_worst_mv at 10 mV or less at every corner. Note that the DC level on
+the line ends is mostly the carrier mixed down by the clock's third
+harmonic (f_c = 3 f_m), so it follows the source amplitude and phase.
+
+4. Results
+==========
+
+The extracted figures at the five corners are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - il_tx_ant (dB)
+     - il_ant_rx (dB)
+     - isolation (dB)
+     - iso ANT to TX (dB)
+     - dc_worst TX (mV)
+     - dc_worst ANT (mV)
+   * - tt
+     - 2.398
+     - 2.406
+     - 18.39
+     - 16.32
+     - 5.43
+     - 4.62
+   * - ss_hot
+     - 2.672
+     - 2.683
+     - 17.81
+     - 14.74
+     - 5.70
+     - 5.13
+   * - ff_cold
+     - 2.166
+     - 2.172
+     - 18.92
+     - 17.45
+     - 5.07
+     - 4.40
+   * - sf
+     - 2.350
+     - 2.356
+     - 18.45
+     - 16.10
+     - 4.73
+     - 3.93
+   * - fs
+     - 2.460
+     - 2.470
+     - 18.33
+     - 16.41
+     - 6.14
+     - 5.35
+
+The limits are 3.0 dB for both losses, 15 dB for isolation and 10 mV for
+the DC levels. The isolation from ANT back to TX is printed for the
+datasheet and has no row. Over the 20 mismatch samples at tt the
+isolation lies between 18.384 and 18.394 dB.
+
+The magnitudes of A and B at tt are abs(A21) = 0.781, abs(B21) = 0.0223,
+abs(A31) = 0.0980, abs(B31) = 0.0224, abs(A32) = 0.781 and
+abs(B32) = 0.0226.
+
+The schematic figures of the same benches are listed below for
+comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - il_tx_ant (dB)
+     - il_ant_rx (dB)
+     - isolation (dB)
+   * - tt
+     - 1.635
+     - 1.636
+     - 19.47
+   * - ss_hot
+     - 1.909
+     - 1.911
+     - 17.52
+   * - ff_cold
+     - 1.363
+     - 1.363
+     - 21.62
+   * - sf
+     - 1.628
+     - 1.628
+     - 19.72
+   * - fs
+     - 1.648
+     - 1.649
+     - 19.22
+
+Extraction adds about 0.76 dB of loss at every corner, which follows from
+the higher switch path resistance of section 2. The worst corner is
+ss_hot for every row, with 0.33 dB of loss margin and 2.8 dB of isolation
+margin.
+
+5. Faults
+=========
+
+The configuration plants three faults, each a patch of ``megquad/kits.py``
+that both the netlist and the layout follow, so LVS stays clean.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 20 28
+
+   * - Fault
+     - Patch
+     - Row
+     - Result on the extracted block
+   * - iq_swap
+     - I and Q swapped at the right quad
+     - isolation
+     - caught, 3.2 dB at ff_cold
+   * - half_fingers
+     - 10 fingers of 5 um, so W = 50 um
+     - isolation
+     - caught, 13.2 dB at ss_hot
+   * - half_fingers_il
+     - the same patch
+     - il_tx_ant
+     - missed, 2.97 dB at ss_hot
+
+half_fingers_il misses because isolation, not loss, sets the switch
+width. It stays in ``signoff/pending`` with its figure. The design is not
+shrunk to make it catch.
+
+6. Run time
+===========
+
+One run of ``sparam_tx`` at tt (two transients of 12 T_m) took 1.1 s on
+the schematic and 54.5 s on the extracted block, each alone on one core.
+The extracted netlist is slow for two reasons. It holds 320 finger
+devices where the schematic holds 16, and 5209 of its 7958 resistors
+form a dense network on VSS, which Magic builds from the resistive pwell
+between the 160 body terminals and the tap contacts. A 6 ns trial of the
+bench spent 2.6 s in analysis with that network removed, against 7.6 s
+with it. KLU ran a 6 ns trial 3.2 times faster than the default sparse
+solver, in the same 1877 time points and 4646 iterations, so the
+configuration sets ``klu``.
+
+A step of T_m/600 changed the extracted figures at tt by at most
+0.002 dB against T_m/300, at 1.7 times the run time, so the benches use
+T_m/300. The window is not shortened. Moving it from the last 4 T_m to
+T_m 4 to 8 changed the isolation by 0.04 dB, so 12 T_m are kept.
+
+Layouts with fewer substrate contacts were tried to shrink the VSS
+network. The best of them removed the channel tap row and drew the ring
+contacts as 1 um patches every 10 um, which cut the VSS resistors to 674
+and the run time by about 1.6 times, with the loss and isolation at tt
+within 0.01 dB. It raised the median body resistance to VSS from 79 ohm to
+342 ohm, so the block keeps its full taps.
+
+7. Runs
+=======
+
+The figures of this report come from the runs below, all with ngspice 45
+and the sky130A kit under PDK_ROOT.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Figures
+     - Run
+   * - sections 2, 4 (extracted) and 5
+     - ``make signoff`` on the sources of commit c16aa06 (8.4 min on
+       8 cores)
+   * - section 2, switch path resistance
+     - ngspice DC runs at tt of one switch path, 10 mV across with its
+       phase on, on the extracted and on the schematic netlist
+   * - section 4 (schematic)
+     - ``signoff sim signoff/megquad_sky130.toml BENCH --corner C
+       --schematic --samples 0`` on the same commit
+   * - section 6, run times
+     - ``ngspice -b run.sp`` on the decks of those runs, each alone on
+       one core
+   * - section 6, step and window
+     - the tt deck of ``sparam_tx`` on the extracted block, rerun with
+       tran steps of T_m/600 and T_m/300, and the window moved in
+       ``megquad.sparam``
+   * - section 6, substrate trials
+     - layout variants drawn in a scratch copy, each through
+       ``signoff run --only drc,lvs,pex`` and ``signoff extract``

@@ -9,7 +9,9 @@ double-balanced nfet switch quads around a quarter-wave line.
 The first block built is `switch_quads` on SKY130: the 16 nfet switches of
 the two quads, rendered from Jinja2 templates, drawn in Magic with the
 kit's own device generator, and characterised in ngspice with ideal 25%
-phase sources until the clock chain exists.
+phase sources until the clock chain exists. Its report is
+`doc/switch_quads_sky130.rst`. No SG13G2 cell is built yet, so the SG13G2
+configuration runs with every row open.
 
 ## 1. Commands
 
@@ -19,6 +21,12 @@ The two commands below run from the repository root.
 |-------------|--------------|
 | `make`      | builds every netlist and layout from source and runs `signoff run` on every configuration |
 | `make test` | runs the unit tests, then the same build and sign-off |
+
+The configurations are `signoff/megquad_sky130.toml` and
+`signoff/megquad_sg13g2.toml`. Each includes its locked limits and adds
+the cells, benches, faults and simulator settings. A whole run of both
+took 1238 s in `.ci/run` on a clean clone held to two cores, most of it in
+the extracted S-parameter transients.
 
 `bash .ci/run` installs the Python packages, prints `signoff/pending` and
 calls `make test`. It fails when a unit test or `signoff run` fails.
@@ -56,7 +64,7 @@ The folders and their contents are listed below.
 | `benches/` | ngspice decks and their post scripts |
 | `signoff/` | configurations, the locked specification and the pending list |
 | `tests/` | unit tests, own cases in `tests/cases`, fault patches in `tests/faults` |
-| `doc/` | design review table and reports |
+| `doc/` | design review table and block reports |
 
 The locked specification is a copy of the project's lock, made with
 `rsync -rl --exclude pending` from the lock folder, and is never edited
