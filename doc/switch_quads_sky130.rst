@@ -1,6 +1,6 @@
-===================================
+====================================
 switch_quads on SKY130: block report
-===================================
+====================================
 
 1. Design
 =========
