@@ -9,7 +9,9 @@ The design review of the plan lists ten findings. The table below gives,
 for each, the failing case, its severity, the fix in megquad or the
 reason for none, and the test or run that covers it. Where nothing covers
 a finding yet, the last column names the part that is still to come and
-the row of ``signoff/pending`` that holds it open.
+the row of ``signoff/pending`` that holds it open. The figures of the
+failing cases are those of the design review's runs, section 1, and the
+figures of the fixes name their runs in section 4.
 
 .. list-table::
    :header-rows: 1

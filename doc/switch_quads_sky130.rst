@@ -317,6 +317,10 @@ and the sky130A kit under PDK_ROOT.
    * - section 6, run times
      - ``ngspice -b run.sp`` on the decks of those runs, each alone on
        one core
+   * - section 6, KLU and VSS network trials
+     - the tt deck of ``sparam_tx`` on the extracted block, cut to 6 ns
+       with ``rusage all``, run with and without ``klu`` and with the VSS
+       resistors removed and their nodes merged
    * - section 6, step and window
      - the tt deck of ``sparam_tx`` on the extracted block, rerun with
        tran steps of T_m/600 and T_m/300, and the window moved in

@@ -57,19 +57,25 @@ PHASE_MAP = {
 }
 
 
-def kit(name):
-    """Return the table entry of a kit, with $PDK_ROOT expanded."""
+def operating_point(name):
+    """Table entry of a kit with T_m added, paths left unexpanded."""
     if name not in KITS:
         raise KeyError(f"unknown kit '{name}', known: {', '.join(sorted(KITS))}")
     entry = dict(KITS[name])
+    entry["name"] = name
+    entry["t_m"] = 1.0 / entry["f_m"]
+    return entry
+
+
+def kit(name):
+    """Table entry of a kit, with $PDK_ROOT expanded in its paths."""
+    entry = operating_point(name)
     root = os.environ.get("PDK_ROOT")
     for key in ("models", "magicrc"):
         if "$PDK_ROOT" in entry[key]:
             if not root:
                 raise RuntimeError("PDK_ROOT is not set")
             entry[key] = entry[key].replace("$PDK_ROOT", root)
-    entry["name"] = name
-    entry["t_m"] = 1.0 / entry["f_m"]
     return entry
 
 

@@ -160,12 +160,11 @@ def measure(bench, folder, kit_name="sky130"):
     """Figures of one S-parameter bench from the files in a run folder."""
     if bench not in BENCHES:
         raise MeasureError(f"unknown bench '{bench}'")
-    if kit_name not in kits.KITS:
-        raise MeasureError(f"unknown kit '{kit_name}'")
-    # Read the kit table directly. kits.kit() fails without PDK_ROOT,
-    # and the post script needs no model or layout path.
-    entry = kits.KITS[kit_name]
-    f_c, t_m = entry["f_c"], 1.0 / entry["f_m"]
+    try:
+        entry = kits.operating_point(kit_name)
+    except KeyError as error:
+        raise MeasureError(str(error).strip("\"'")) from None
+    f_c, t_m = entry["f_c"], entry["t_m"]
     start, stop = window(t_m)
     points = WINDOW_PERIODS * STEPS_PER_TM
     setup = BENCHES[bench]

@@ -130,3 +130,12 @@ def test_block_has_sixteen_switches_and_its_pins():
 def test_unknown_block_fails():
     with pytest.raises(KeyError):
         netlist.render_block("gyrator_core", "sky130")
+
+
+def test_operating_point_needs_no_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    entry = kits.operating_point("ihp-sg13g2")
+    assert entry["t_m"] == pytest.approx(0.5e-9)
+    assert entry["models"].startswith("$PDK_ROOT")
+    with pytest.raises(KeyError, match="nokit"):
+        kits.operating_point("nokit")

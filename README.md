@@ -25,7 +25,8 @@ The two commands below run from the repository root.
 The configurations are `signoff/megquad_sky130.toml` and
 `signoff/megquad_sg13g2.toml`. Each includes its locked limits and adds
 the cells, benches, faults and simulator settings. A whole run of both
-took 1238 s in `.ci/run` on a clean clone held to two cores, most of it in
+took 1238 s in `.ci/run` on a clean clone of commit c16aa06 held to two
+cores, most of it in
 the extracted S-parameter transients.
 
 `bash .ci/run` installs the Python packages, prints `signoff/pending` and
