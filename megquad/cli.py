@@ -21,6 +21,19 @@ def main(argv=None):
     lay.add_argument("--kit", default="sky130")
     lay.add_argument("--out", default=None, help="default build/KIT")
 
+    commands.add_parser("derive", help="print the ideal gyrator derivation")
+
+    sim = commands.add_parser("sim", help="device parameters from batch ngspice")
+    sim.add_argument("table", choices=["devices"])
+    sim.add_argument("--kit", nargs="+", default=None, help="default every kit")
+    sim.add_argument("--jobs", type=int, default=2)
+    sim.add_argument("--out", default=None, help="default sizing/devices.toml")
+    sim.add_argument("--build", default=None, help="default build/sim")
+
+    mod = commands.add_parser("model", help="print the switch-loss model at each corner")
+    mod.add_argument("--kit", default="sky130")
+    mod.add_argument("--corner", nargs="+", default=None, help="default every corner")
+
     args = parser.parse_args(argv)
 
     if args.command == "netlist":
@@ -28,6 +41,52 @@ def main(argv=None):
     elif args.command == "layout":
         from megquad import layout
         print(layout.build(args.block, args.kit, args.out or f"build/{args.kit}"))
+    elif args.command == "derive":
+        from megquad import gyrator
+        print("\n".join(gyrator.summary_lines()))
+    elif args.command == "sim":
+        return simulate(args)
+    elif args.command == "model":
+        return show_model(args)
+    return 0
+
+
+def show_model(args):
+    from megquad import model, sim
+    try:
+        corners = args.corner or [corner["name"] for corner in sim.corners(args.kit)]
+        term = model.layout_term(args.kit)
+        print(f"{'layout term':<28}{term['switch_ohm_um']:10.1f} ohm um per switch")
+        for part in ("contact", "diffusion", "strap"):
+            print(f"{'  ' + part:<28}{term[part + '_ohm']:10.3f} ohm per switch")
+        print(f"{'  contacts per strip':<28}{term['contacts_per_strip']:10d}")
+        print(f"{'  contact, one side':<28}{term['contact_side_ohm_um']:10.1f} ohm um")
+        names = ("r_model_ohm", "r_bare_ohm", "il_tx_ant_db", "iso_tx_rx_db", "a21_mag",
+                 "b21_mag", "a31_mag", "b31_mag", "fo4_ps")
+        print(f"{'corner':<10}" + "".join(f"{name:>14}" for name in names))
+        for corner in corners:
+            figures = model.carrier_figures(args.kit, corner)
+            figures["r_model_ohm"] = model.gyrator_resistance(args.kit, corner)
+            figures["r_bare_ohm"] = model.gyrator_resistance(args.kit, corner, with_layout=False)
+            figures["fo4_ps"] = model.chain_delay(args.kit, corner, 1, 4.0)
+            print(f"{corner:<10}" + "".join(f"{figures[name]:14.4f}" for name in names))
+    except (KeyError, model.ModelError, sim.SimError) as error:
+        print(f"model: {error.args[0]}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def simulate(args):
+    from megquad import kits, sim
+    if args.jobs < 1:
+        print("sim: --jobs must be at least 1", file=sys.stderr)
+        return 1
+    try:
+        table = sim.measure(args.kit or list(kits.KITS), args.jobs, args.build or sim.BUILD)
+        print(sim.write_table(table, args.out or sim.TABLE))
+    except (KeyError, RuntimeError, sim.SimError) as error:
+        print(f"sim: {error.args[0]}", file=sys.stderr)
+        return 1
     return 0
 
 

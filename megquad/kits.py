@@ -18,6 +18,15 @@ KITS = {
         "f_c":          1.5e9,
         "models":       "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice",
         "magicrc":      "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc",
+        # device cards
+        "pfet":             "sky130_fd_pr__pfet_01v8",
+        "fingers_key":      "nf",
+        "size_suffix":      "",
+        "lib_section":      "{process}",
+        "osdi":             [],
+        "inverter":         {"wn_um": 1.0, "wp_um": 2.0},
+        # one ndc,nsc contact, ngspice style of sky130A.tech (185000 milliohm)
+        "diff_contact_ohm": 185.0,
     },
     "ihp-sg13g2": {
         "pdk":          "ihp-sg13g2",
@@ -29,6 +38,15 @@ KITS = {
         "f_c":          6.0e9,
         "models":       "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",
         "magicrc":      "$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc",
+        # device cards
+        "pfet":             "sg13_lv_pmos",
+        "fingers_key":      "ng",
+        "size_suffix":      "u",
+        "lib_section":      "mos_{process}",
+        "osdi":             ["$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"],
+        "inverter":         {"wn_um": 1.0, "wp_um": 2.0},
+        # one alldiffcont contact, ngspice style of ihp-sg13g2-extract.tech (17000 milliohm)
+        "diff_contact_ohm": 17.0,
     },
 }
 
@@ -71,11 +89,17 @@ def kit(name):
     """Table entry of a kit, with $PDK_ROOT expanded in its paths."""
     entry = operating_point(name)
     root = os.environ.get("PDK_ROOT")
-    for key in ("models", "magicrc"):
-        if "$PDK_ROOT" in entry[key]:
+
+    def expand(path):
+        if "$PDK_ROOT" in path:
             if not root:
                 raise RuntimeError("PDK_ROOT is not set")
-            entry[key] = entry[key].replace("$PDK_ROOT", root)
+            path = path.replace("$PDK_ROOT", root)
+        return path
+
+    for key in ("models", "magicrc"):
+        entry[key] = expand(entry[key])
+    entry["osdi"] = [expand(path) for path in entry["osdi"]]
     return entry
 
 
