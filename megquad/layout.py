@@ -85,7 +85,7 @@ class Geometry:
         if kit_name not in KIT_GEOMETRY:
             raise NotImplementedError(f"no layout for kit '{kit_name}'")
         rules = KIT_GEOMETRY[kit_name]
-        kit = kits.kit(kit_name)
+        kit = kits.operating_point(kit_name)
         size = kits.switch_size(kit_name)
 
         self.device = rules["device"]
