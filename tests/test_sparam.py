@@ -16,7 +16,7 @@ import pytest
 REPO = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
 
-from megquad import sparam  # noqa: E402
+from megquad import model, sparam  # noqa: E402
 
 CASES = REPO / "tests" / "cases"
 CLI   = REPO / "benches" / "sparam.py"
@@ -122,8 +122,10 @@ def bench_terms(bench, path_terms, leak_terms):
 # Command line and ngspice
 # ----------------------------------------------------------------
 
-def run_cli(*arguments, env=None):
-    return subprocess.run([sys.executable, str(CLI), *arguments], capture_output=True,
+def run_cli(*arguments, env=None, corner="tt"):
+    """The post script as signoff calls it, at a corner of the table."""
+    options = [] if corner is None else ["--corner", corner]
+    return subprocess.run([sys.executable, str(CLI), *arguments, *options], capture_output=True,
                           text=True, timeout=60, env=env)
 
 
@@ -261,10 +263,24 @@ def test_cli_prints_the_pad_figures(tmp_path):
 
     printed = cli_figures(result)
     figures = sparam.measure("tx", tmp_path)
-    assert set(printed) == set(figures)
+    modelled = model.carrier_figures("sky130", "tt")
+    own = {name: value for name, value in printed.items() if not name.startswith("model_")}
+    assert set(own) == set(figures)
     for name, value in figures.items():
         assert printed[name] == pytest.approx(value, rel=1e-5, abs=1e-9)
     assert printed["il_tx_ant_db"] == pytest.approx(3.0, abs=0.05)
+    assert printed["model_il_tx_ant_db"] == pytest.approx(modelled["il_tx_ant_db"], rel=1e-5)
+    assert printed["model_iso_tx_rx_db"] == pytest.approx(modelled["iso_tx_rx_db"], rel=1e-5)
+
+
+@pytest.mark.parametrize("corner", [None, "nocorner"])
+def test_cli_needs_a_known_corner(tmp_path, monkeypatch, corner):
+    simulate(tmp_path, "tx", pad(3.0))
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    result = run_cli("tx", "--dir", str(tmp_path), corner=corner, env=dict(os.environ))
+    assert result.returncode == 1
+    assert "corner" in result.stderr
+    assert "Traceback" not in result.stderr
 
 
 # ----------------------------------------------------------------

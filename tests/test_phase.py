@@ -1,0 +1,119 @@
+# ----------------------------------------------------------------
+# test_phase.py: phase bench and its post script
+# ----------------------------------------------------------------
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from megquad import kits, model, netlist, sim
+
+REPO     = pathlib.Path(__file__).resolve().parent.parent
+DECK     = REPO / "benches" / "phase.sp"
+POST     = REPO / "benches" / "phase.py"
+FIXTURES = REPO / "tests" / "fixtures"
+
+SLOTS = range(4)
+
+
+def run_phase(tmp_path, delay_ps=0):
+    """The phase bench on the switch_quads schematic at sky130 tt, with
+    the header that signoff would put in front, and the ideal phase
+    sources optionally late by delay_ps."""
+    path = netlist.write_block("switch_quads", "sky130", tmp_path)
+    title, body = DECK.read_text().split("\n", 1)
+    header = f".lib {kits.kit('sky130')['models']} tt\n.temp 27\n.param vdd=1.8\n.include {path}\n"
+    if delay_ps:
+        body, count = re.subn(r"(V(?:ip|qp|in|qn) \w+ 0 pulse\(0 \{vdd\} \{)",
+                              rf"\g<1>{delay_ps}p+", body)
+        assert count == 4
+    (tmp_path / "phase.sp").write_text(f"{title}\n{header}{body}")
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    result = subprocess.run(["ngspice", "-b", "phase.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=300)
+    text = result.stdout + result.stderr
+    (tmp_path / "run.log").write_text(text)
+    assert result.returncode == 0, text[-2000:]
+    assert not re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE), text[-2000:]
+    return text
+
+
+def printed(text, name):
+    found = re.findall(rf"^{re.escape(name)} = (\S+)$", text, re.MULTILINE)
+    assert len(found) == 1, f"{name} printed {len(found)} times"
+    return float(found[0])
+
+
+# ----------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------
+
+def test_gains_and_resistance_on_the_schematic(tmp_path):
+    text = run_phase(tmp_path)
+    gains = [printed(text, f"fwd_gain_s{slot}") for slot in SLOTS]
+    gains += [printed(text, f"rev_inv_s{slot}") for slot in SLOTS]
+    assert all(0.7 < gain < 0.8 for gain in gains)
+    assert max(gains) - min(gains) < 0.01
+    for slot in SLOTS:
+        assert printed(text, f"slot_width_s{slot}_ps") == pytest.approx(500, abs=1)
+
+    # Second source: two switch channels of the table's r_on in series
+    # with the 50 ohm line, against 100/sqrt(g) - 100 of the bench.
+    device = sim.device("sky130", "tt")
+    width = kits.switch_size("sky130")["width_um"]
+    expected = model.series_resistance(device["r_on_ohm_um"], width)
+    assert printed(text, "r_series_ohm") == pytest.approx(expected, rel=0.03)
+
+
+def test_slots_follow_late_phases(tmp_path):
+    """Phases 175 ps late put a fixed-slot pulse on a handover, where it
+    reads 0.387. The bench takes its slots from the crossings and holds
+    the gain of phases on time."""
+    text = run_phase(tmp_path, delay_ps=175)
+    for slot in SLOTS:
+        assert printed(text, f"fwd_gain_s{slot}") > 0.74
+        assert printed(text, f"rev_inv_s{slot}") > 0.74
+    assert printed(text, "r_series_ohm") < 17
+
+
+# ----------------------------------------------------------------
+# Post script
+# ----------------------------------------------------------------
+
+def run_post(folder, *options, env=None):
+    return subprocess.run([sys.executable, str(POST), "--dir", str(folder), *options],
+                          capture_output=True, text=True, timeout=60, cwd=REPO, env=env)
+
+
+def test_post_prints_the_model_check(tmp_path):
+    shutil.copy(FIXTURES / "phase_extracted_tt.log", tmp_path / "run.log")
+    result = run_post(tmp_path, "--corner", "tt")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["r_bench_ohm"]) == pytest.approx(25.1766, rel=1e-5)
+    ratio = float(figures["r_model_ratio"])
+    assert ratio == pytest.approx(float(figures["r_model_ohm"]) / 25.1766, rel=1e-5)
+    assert 0.7 <= ratio <= 1.3
+    assert float(figures["r_model_bare_ohm"]) < float(figures["r_model_ohm"])
+
+
+@pytest.mark.parametrize("case", ["no_log", "no_corner", "unknown_corner", "garbled"])
+def test_post_fails_without_its_inputs(tmp_path, case):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_CORNER"}
+    options = ["--corner", "tt"]
+    if case != "no_log":
+        shutil.copy(FIXTURES / "phase_extracted_tt.log", tmp_path / "run.log")
+    if case == "no_corner":
+        options = []
+    if case == "unknown_corner":
+        options = ["--corner", "nocorner"]
+    if case == "garbled":
+        (tmp_path / "run.log").write_text("r_series_ohm = 2.5e+01x\n")
+    result = run_post(tmp_path, *options, env=environment)
+    assert result.returncode == 1
+    assert result.stderr.startswith("phase: ")
+    assert "Traceback" not in result.stderr
