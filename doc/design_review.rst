@@ -5,7 +5,9 @@ megquad design review: project table
 1. Findings of the design review
 ================================
 
-The design review of the plan lists ten findings. The table below gives,
+The design review of the plan lists fourteen findings, ten from its
+first reading and four from its review after the first block. The table
+below gives,
 for each, the failing case, its severity, the fix in megquad or the
 reason for none, and the test or run that covers it. Where nothing covers
 a finding yet, the last column names the part that is still to come and
@@ -72,10 +74,16 @@ figures of the fixes name their runs in section 4.
      - medium
      - A model checked against the circulator's S21 cannot tell r_on
        from 2 r_on.
-     - Not built yet. The model is to be checked against the series
-       resistance from the phase bench, within 30%.
-     - The phase bench and the switch-loss model, still to come. The
-       phase rows stand in ``signoff/pending``.
+     - ``megquad.model`` gives the series resistance of one quad's
+       differential path, 2 (r_on + r_layout)/W, and the phase bench
+       reads it as r = 100/sqrt(g) - 100 ohm from the mean first-pass
+       gain. The row ``model_r`` holds their ratio within 0.7 to 1.3 at
+       every corner, on the extracted block.
+     - The row ``model_r`` of ``signoff/megquad_sky130.toml`` and the
+       fault ``double_ron``, which doubles r_on in the model and must
+       fail that row. ``tests/test_model.py`` holds both senses on the
+       extracted tt figure: the nominal model reads 21.65 ohm against
+       25.18 ohm (0.86), and a doubled r_on reads 36.93 ohm (1.47).
    * - 6
      - high
      - A power formula with gate capacitance alone read 24% to 31% low
@@ -125,6 +133,45 @@ figures of the fixes name their runs in section 4.
        phase order.
      - The clock bench, still to come. The duty rows stand in
        ``signoff/pending``.
+
+   * - 11
+     - high
+     - The extracted quads cost 1.25 s per simulated T_m on two cores, so
+       both kits' whole cores overrun CI's 60 minutes unless the layout
+       and benches get cheaper.
+     - Not built yet for the core. This change adds the phase bench
+       (five runs of 13.5 T_m each) and the fault ``double_ron`` (five
+       more), and section 2 gives their cost. The budget of the whole core
+       is set with gyrator_core.
+     - The CI log of a clean clone (section 2).
+   * - 12
+     - high
+     - An SG13G2 width chosen from loss and isolation with ideal phases
+       passes on the quads and fails on the core, because the chain that
+       holds the 125 ps pulse costs too much power.
+     - Not built yet. The device table and the switch-loss model now
+       cover SG13G2 at all five corners, as input to its study.
+     - ``megquad_sg13g2:spec:*`` in ``signoff/pending``.
+   * - 13
+     - high
+     - Without the drawn switch's series resistance the model check is
+       inverted: the correct model fails and a doubled r_on passes.
+     - ``megquad.model`` carries a layout term per micrometre of width,
+       from the 14 diffusion contacts of 185 ohm in each strip of the
+       drawn 5 um finger, the diffusion between gate and contact, and
+       the m2 stripe to the spine: 318.8 ohm um per switch. With it the
+       nominal model reads 0.86 of the bench at tt and the doubled r_on
+       1.47. Without it the model reads 0.61.
+     - ``tests/test_model.py``, which also counts the contacts of the
+       finger in the drawn GDS, the row ``model_r`` and the fault
+       ``double_ron``.
+   * - 14
+     - medium
+     - An area model fitted on as many layouts as it has coefficients
+       reports no error, and sizes that scale together confound its
+       terms.
+     - Not built yet. The area model comes with the least-area search.
+     - ``megquad_sky130:spec:area`` in ``signoff/pending``.
 
 2. CI time
 ==========

@@ -137,6 +137,46 @@ The rows ``dc_rf_tx`` and ``dc_rf_ant`` of the configuration hold
 dc_worst_mv at 10 mV or less at every corner. Note that the DC level on
 the line ends is mostly the carrier mixed down by the clock's third
 harmonic (f_c = 3 f_m), so it follows the source amplitude and phase.
+The post script of ``sparam_tx`` also prints the switch-loss model's
+figures at the run's corner, as ``model_*``, for comparison.
+
+The phase bench ``phase`` drives the gyrator alone, port 1 and port 2 on
+50 ohm and the ideal line between L1 and L2, with the same ideal phases,
+returns and T-element settings. A first transient of 2.5 T_m without a
+pulse reads the VDD/2 crossings of the four phases from the second period
+on. Slot k runs from the handover between phases k-1 and k to the
+handover between k and k+1, each handover midway between the fall of
+the earlier phase and the rise of the later one. A pulse of 20 mV open
+circuit, T_m/20 wide with edges of T_m/100, is launched in the middle of
+slot k in period k+2. Two transients of 5.5 T_m drive port 1 and port 2 in
+turn. Each gain is the area read at the far port over the slot that
+follows, less the area of the pulse-free run in the same window, over
+the incident area. The figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Definition
+   * - fwd_gain_s0 to fwd_gain_s3
+     - port 1 to port 2, pulse in slot k
+   * - rev_inv_s0 to rev_inv_s3
+     - port 2 to port 1, pulse in slot k, sign inverted
+   * - r_series_ohm
+     - 100/sqrt(g) - 100 ohm, with g the mean of the eight gains, the
+       series resistance of one quad's differential path
+   * - slot_width_s0_ps to slot_width_s3_ps
+     - measured slot widths
+   * - r_model_ohm, r_model_bare_ohm, r_model_ratio
+     - the switch-loss model with and without its layout term, and its
+       ratio to the bench, from the post script ``benches/phase.py``
+
+The pulse-free baseline matters after extraction, where the gate edges
+leave up to 0.09 pV s of differential area in a window, up to 7% of the
+transmitted pulse's area. Because the slots come from the crossings, phases
+that run 175 ps late still read 0.75 on the schematic, where a pulse at
+the ideal slot centre reads 0.387 (design review table, case R2).
 
 4. Results
 ==========
@@ -236,6 +276,82 @@ the higher switch path resistance of section 2. The worst corner is
 ss_hot for every row, with 0.33 dB of loss margin and 2.8 dB of isolation
 margin.
 
+The phase bench gains on the extracted block are listed below. Every
+gain is positive, so the forward and reverse tables of the Ku-band
+passive circulator paper, section 2.1, hold in every slot, and the least
+gain is 0.577 at ss_hot against the 0.5 limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 9 9 9 9 9 9 9 9 16
+
+   * - Corner
+     - fwd s0
+     - fwd s1
+     - fwd s2
+     - fwd s3
+     - rev s0
+     - rev s1
+     - rev s2
+     - rev s3
+     - r_series (ohm)
+   * - tt
+     - 0.6415
+     - 0.6417
+     - 0.6348
+     - 0.6349
+     - 0.6381
+     - 0.6382
+     - 0.6383
+     - 0.6382
+     - 25.18
+   * - ss_hot
+     - 0.5826
+     - 0.5829
+     - 0.5768
+     - 0.5770
+     - 0.5796
+     - 0.5797
+     - 0.5799
+     - 0.5797
+     - 31.33
+   * - ff_cold
+     - 0.7041
+     - 0.7041
+     - 0.6963
+     - 0.6963
+     - 0.7002
+     - 0.7002
+     - 0.7003
+     - 0.7002
+     - 19.50
+   * - sf
+     - 0.6477
+     - 0.6477
+     - 0.6408
+     - 0.6408
+     - 0.6442
+     - 0.6442
+     - 0.6443
+     - 0.6443
+     - 24.59
+   * - fs
+     - 0.6349
+     - 0.6352
+     - 0.6283
+     - 0.6285
+     - 0.6315
+     - 0.6316
+     - 0.6318
+     - 0.6316
+     - 25.82
+
+On the schematic every gain is 0.750 and r_series is 15.50 ohm at tt, so
+extraction adds 9.7 ohm to each quad's differential path, 4.8 ohm a
+switch. The forward gains of slots 2 and 3 lie about 1% under those of
+slots 0 and 1. ``doc/equations.rst`` gives the switch-loss model beside
+these figures.
+
 5. Faults
 =========
 
@@ -314,6 +430,12 @@ and the sky130A kit under PDK_ROOT.
    * - section 4 (schematic)
      - ``signoff sim signoff/megquad_sky130.toml BENCH --corner C
        --schematic --samples 0`` on the same commit
+   * - sections 3 and 4, phase bench
+     - ``signoff run signoff/megquad_sky130.toml`` with the phase bench,
+       and ``signoff sim signoff/megquad_sky130.toml phase --corner tt
+       --schematic --samples 0``
+   * - section 3, baseline and late phases
+     - the run logs of the phase bench, and ``tests/test_phase.py``
    * - section 6, run times
      - ``ngspice -b run.sp`` on the decks of those runs, each alone on
        one core

@@ -1,0 +1,389 @@
+=====================================================
+megquad equations: gyrator, devices and switch loss
+=====================================================
+
+1. Ideal gyrator
+================
+
+``megquad.gyrator`` derives the ideal gyrator of the Ku-band passive
+circulator paper, section 2.2, in sympy. Each phase is a 0/1 pulse of
+duty d, and its Fourier coefficients are integrated by sympy. Equation 1
+of the paper is the sign of one double-balanced pair, +1 while its
+straight phase is high and -1 while its crossed phase is high, with t = 0
+in the middle of the straight pulse. For the 25% clock this is ip - in,
+centred on slot 0. Its odd coefficients are
+2 sin(pi d (2n-1))/(pi (2n-1)), which equals equation 1 at d = 1/4, and
+its mean and even coefficients are zero. A lone 25% phase, the +-1 sign
+of a whole quad, and ip - in timed from the start of slot 0 do not match
+equation 1, and the derivation checks each of them.
+
+The double-mixing product of equation 2 weights each odd harmonic by
+sin^2((2n-1) pi/4)/(2n-1)^2 = (1/2)/(2n-1)^2. sympy sums 1/(2n-1)^2 over
+n to pi^2/8, so each of the two paths of a quad (the I pair and the
+Q pair) carries half of the input, and the cross terms average to zero.
+The gains follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Clock
+     - Forward, port 1 to port 2
+     - Reverse, port 2 to port 1
+   * - 25%, two paths of 1/2
+     - exp(-j w T_m/4)
+     - -exp(-j w T_m/4)
+   * - 50%, one path of 1
+     - exp(-j w T_m/4)
+     - -exp(-j w T_m/4)
+
+The ideal gyrator is therefore lossless and time-invariant, as equations
+3 and 4 state. The text copy of equation 2 prints sin^2((2n-1)/4) without
+pi, which is read as a typesetting slip, since only the form with pi
+gives the paper's own result. ``megquad.gyrator.slot_products`` also
+multiplies the sampled commutation signs of the two quads as read from
+the phase map in ``megquad/kits.py``. They give +1 forward and -1 reverse
+in all four slots. With I and Q swapped at the right quad they give -1
+forward and +1 reverse, and a swap at the left quad changes nothing.
+
+2. Device parameters
+====================
+
+``megquad.sim`` measures the devices of both kits at the five corners of
+the locked specification, each corner in one ngspice run with a single
+model load. The switch is the kit's nfet at the drawn switch size, 20
+fingers of 5 um at L = 0.15 um on SKY130 and 20 fingers of 2.5 um at
+L = 0.13 um on SG13G2, with its body and source at 0 V. The figures are
+defined below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Figure
+     - Unit
+     - Bias and definition
+   * - r_on
+     - ohm um
+     - Vgs = VDD, 10 mV across, times the total width
+   * - c_off
+     - fF/um
+     - drain capacitance of the off switch, all other terminals at AC
+       ground, from the drain current at f_c
+   * - c_g
+     - fF/um
+     - gate charge over a 0 to VDD ramp, divided by VDD
+   * - g_drive_k
+     - 1
+     - conductance at a gate drive of k/8 VDD over that at VDD
+   * - tau, p
+     - ps, 1
+     - logical effort, from stage delays d = tau (h + p) in chains of
+       unit inverters at fan-out 4 and fan-out 1
+   * - fo4
+     - ps
+     - fan-out-of-4 stage delay, the mean of rise and fall
+
+The table below gives the figures of ``sizing/devices.toml``. The
+conductance at half drive shows how soft the switch is through a clock
+edge, which the switch-loss model follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner
+     - r_on (ohm um)
+     - c_off (fF/um)
+     - c_g (fF/um)
+     - tau (ps)
+     - p
+     - fo4 (ps)
+     - g_drive_4
+   * - sky130 tt
+     - 764
+     - 0.518
+     - 1.279
+     - 15.36
+     - 0.410
+     - 67.8
+     - 0.223
+   * - sky130 ss_hot
+     - 1070
+     - 0.451
+     - 1.241
+     - 21.21
+     - 0.438
+     - 94.1
+     - 0.140
+   * - sky130 ff_cold
+     - 481
+     - 0.431
+     - 1.316
+     - 11.80
+     - 0.384
+     - 51.7
+     - 0.282
+   * - sky130 sf
+     - 737
+     - 0.393
+     - 1.292
+     - 15.72
+     - 0.396
+     - 69.1
+     - 0.259
+   * - sky130 fs
+     - 793
+     - 0.562
+     - 1.266
+     - 15.29
+     - 0.420
+     - 67.6
+     - 0.185
+   * - sg13g2 tt
+     - 655
+     - 0.640
+     - 1.305
+     - 17.40
+     - 0.523
+     - 78.7
+     - 0.139
+   * - sg13g2 ss_hot
+     - 915
+     - 0.650
+     - 1.200
+     - 26.77
+     - 0.571
+     - 122.4
+     - 0.076
+   * - sg13g2 ff_cold
+     - 523
+     - 0.636
+     - 1.420
+     - 11.86
+     - 0.485
+     - 53.2
+     - 0.214
+   * - sg13g2 sf
+     - 669
+     - 0.642
+     - 1.270
+     - 17.34
+     - 0.519
+     - 78.4
+     - 0.112
+   * - sg13g2 fs
+     - 651
+     - 0.639
+     - 1.342
+     - 17.56
+     - 0.524
+     - 79.5
+     - 0.173
+
+Note that the SKY130 sf section holds the faster nfet (lower threshold and
+higher mobility than tt), so its r_on lies below tt and fs above it. On
+SG13G2 it is the other way round. The SKY130 c_off falls with
+temperature in the models, so ss_hot lies below tt. The table also holds
+v_t, a threshold extrapolated from the conductance at VDD and 3/4 VDD,
+which is kept for the record. The SG13G2 fan-out-of-4 delay at ss_hot,
+122 ps, is almost the whole 125 ps pulse, as finding 7 of the design
+review expects.
+
+3. Switch-loss model
+====================
+
+``megquad.model`` solves the circulator bench around the gyrator at the
+carrier by conversion matrices. Each node voltage is a sum of sidebands
+f_c + k f_m for k from -40 to 40. The lines, the 50 ohm ports, the
+10 kohm returns and a shunt of 4 c_off W at every RF pin act on each
+sideband alone, and every switch couples the sidebands through the
+Fourier coefficients of its conductance over one period. The conductance
+follows the gate trapezoid of the benches (edges of T_m/12) through the
+kit's g_drive curve, with the layout term in series. The sideband
+k = -2 f_c/f_m lands on -f_c, the conjugate of the carrier, so the model
+gives the image term B beside the direct term A, and the same worst-phase
+figures as the S-parameter benches.
+
+With instant edges and no capacitance the switched network is the
+time-invariant gyrator of section 1 behind a series resistance of
+2 (r_on + r_layout)/W in each differential path on each side. This is
+the model's series resistance. The phase bench reads the same quantity as
+r = 100/sqrt(g) - 100 ohm, because a pulse passes the two quads in series
+with the 50 ohm line, g = (100/(100 + r))^2.
+
+The layout term of the drawn SKY130 switch is built from the parts
+below. Each source or drain strip of a 5 um finger holds 14 diffusion
+contacts of 185 ohm (the kit's extraction value), and a strip shared by
+two fingers carries both their currents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Part
+     - Per switch (ohm)
+     - Rule
+   * - diffusion contacts
+     - 2.577
+     - 185/14 ohm a strip, weighted by the squared current share of each
+       strip
+   * - diffusion, gate edge to strip centre
+     - 0.396
+     - 120 ohm/sq over (0.48 - 0.15)/2 um of a 5 um finger side
+   * - m2 stripe, via column to spine
+     - 0.216
+     - 0.125 ohm/sq, 0.26 um wide
+   * - total
+     - 3.188
+     - 318.8 ohm um, or 132.1 ohm um per side in contacts alone
+
+The contact count of 14 is checked against the licon cuts of the drawn
+finger in the GDS. SG13G2 has no drawn finger yet. Its term, 23.7 ohm um
+from 7 contacts of 17 ohm in each strip of a 2.5 um finger, uses the
+kit's contact rules alone.
+
+4. Model check
+==============
+
+The post script of the phase bench computes the model's series resistance
+at the run's corner and prints it beside the bench's, with and without
+the layout term. The row ``model_r`` holds the ratio of model to bench
+within 0.7 to 1.3 at every corner on the extracted block. The results
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Bench (ohm)
+     - Model (ohm)
+     - Ratio
+     - Without layout term (ohm)
+   * - tt
+     - 25.18
+     - 21.65
+     - 0.860
+     - 15.28
+   * - ss_hot
+     - 31.33
+     - 27.77
+     - 0.886
+     - 21.39
+   * - ff_cold
+     - 19.50
+     - 16.01
+     - 0.821
+     - 9.63
+   * - sf
+     - 24.59
+     - 21.12
+     - 0.859
+     - 14.75
+   * - fs
+     - 25.82
+     - 22.23
+     - 0.861
+     - 15.86
+
+A doubled r_on reads 36.93 ohm at tt (1.47) and fails, as it must. The
+model without its layout term reads 0.61 of the bench at tt and also
+fails, which is the inverted check of finding 13. The model still lies
+about 3.5 ohm under the bench at every corner, about 1.75 ohm a switch,
+because it leaves out the metal3 to metal5 port buses, the line tracks
+and the vias along each quad. On the schematic the bench reads 15.50 ohm
+against 15.28 ohm from r_on alone.
+
+5. Model beside the S-parameter benches
+=======================================
+
+The post script of ``sparam_tx`` prints the model's figures at the run's
+corner beside the bench's own. The figures at tt are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - Bench, schematic
+     - Model, no layout term
+     - Bench, extracted
+     - Model
+   * - abs(A21)
+     - 0.848
+     - 0.851
+     - 0.781
+     - 0.822
+   * - abs(B21)
+     - 0.0196
+     - 0.0149
+     - 0.0223
+     - 0.0146
+   * - abs(A31)
+     - 0.0861
+     - 0.0969
+     - 0.0980
+     - 0.1214
+   * - abs(B31)
+     - 0.0202
+     - 0.0154
+     - 0.0224
+     - 0.0153
+   * - il_tx_ant (dB)
+     - 1.635
+     - 1.554
+     - 2.398
+     - 1.854
+   * - isolation (dB)
+     - 19.47
+     - 18.99
+     - 18.39
+     - 17.29
+
+On the schematic the model's loss lies within 0.1 dB and its isolation
+within 0.5 dB of the bench. After extraction it reads 0.54 dB less loss
+and 1.1 dB less isolation, from the unmodelled wiring of section 4 and
+the extracted netlist's own capacitance. The image terms come out about
+25% under the schematic bench's and about 33% under the extracted.
+
+6. Clock-chain delay
+====================
+
+A stage of logical effort g and electrical effort h has the delay
+d = tau (g h + p), and a chain of N inverters of taper F has
+N tau (F + p). ``megquad.model.chain_delay`` takes tau and p from the
+table of section 2. One fan-out-of-4 stage at SKY130 tt is
+15.36 (4 + 0.410) = 67.8 ps. The table's fan-out-of-2 prediction,
+tau (2 + p), lies within 0.4% of a simulated fan-out-of-2 chain at SKY130
+tt (``tests/test_sim.py``).
+
+7. Runs
+=======
+
+The figures of this document come from the runs below, all with
+ngspice 45 and the kits under PDK_ROOT.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figures
+     - Run
+   * - section 1
+     - ``python3 -m megquad derive``
+   * - section 2
+     - ``python3 -m megquad sim devices --jobs 6``, which wrote
+       ``sizing/devices.toml``
+   * - section 3, and the model columns of sections 4 and 5
+     - ``python3 -m megquad model --kit sky130`` and the post scripts of
+       the sign-off run below
+   * - section 4, bench column
+     - ``signoff run signoff/megquad_sky130.toml``, the phase bench on the
+       extracted switch_quads
+   * - section 4, doubled r_on and schematic bench
+     - ``tests/test_model.py`` and ``tests/test_phase.py``
+   * - section 5, bench columns
+     - ``signoff sim signoff/megquad_sky130.toml sparam_tx --corner tt
+       --schematic`` and the extracted sign-off run of
+       ``doc/switch_quads_sky130.rst``
