@@ -8,10 +8,11 @@ The switched network is solved at the carrier by conversion matrices:
 every node voltage is a sum of sidebands f_c + k f_m, the lines, ports,
 returns and capacitors act on each sideband alone, and each switch
 couples the sidebands through the Fourier coefficients of its
-conductance. With instant edges this is exactly the time-invariant
-gyrator with a series resistance 2 (r_on + r_layout)/W in each
-differential path. The finite edges add the image term, because the
-sideband k = -2 f_c/f_m lands on -f_c, the conjugate of the carrier.
+conductance. With instant edges and no capacitance this is the
+time-invariant gyrator with a series resistance 2 (r_on + r_layout)/W
+in each differential path. The edges and the capacitance on the line
+side add the image term, because the sideband k = -2 f_c/f_m lands on
+-f_c, the conjugate of the carrier.
 """
 import math
 import pathlib
