@@ -154,31 +154,6 @@ def test_raw_value_must_be_positive(name, value):
         sim.derive({**HAND, name: value}, "sky130", TT)
 
 
-# The drive conductances may start at zero, but must rise to the
-# full-drive current and never fall on the way.
-DRIVE_CASES = {
-    "negative":           ({"i_drive_1": -1e-12}, "1/8 drive"),
-    "falls":              ({"i_drive_5": 0.2e-3 * (1 - 1e-6)}, "5/8 drive"),
-    "level":              ({"i_drive_5": 0.2e-3}, None),
-    "at_full":            ({"i_drive_7": 1.0e-3}, None),
-    "above_full":         ({"i_drive_7": 1.0e-3 * (1 + 1e-6)}, "7/8 drive"),
-    "not_finite":         ({"i_drive_3": math.nan}, "3/8 drive"),
-}
-
-
-@pytest.mark.parametrize("case", sorted(DRIVE_CASES))
-def test_drive_curve_limits(case):
-    change, message = DRIVE_CASES[case]
-    raw = {**HAND, **change}
-    if message is None:
-        figures = sim.derive(raw, "sky130", TT)
-        curve = [figures[name] for name in sim.CURVE]
-        assert curve == sorted(curve)
-    else:
-        with pytest.raises(sim.SimError, match=f"sky130 tt: conductance at {re.escape(message)}"):
-            sim.derive(raw, "sky130", TT)
-
-
 # v_t falls to zero where the current at 3/4 drive reaches 3/4 of the
 # full-drive current, and tau and p where d4 = d1 and d4 = 4 d1.
 LIMITS = {
@@ -192,6 +167,17 @@ LIMITS = {
     "d4_over_4_d1":       ({"fall_4": 4 * 30e-12 * 1.001, "rise_4": 4 * 20e-12 * 1.001}, "p ="),
 }
 
+# The drive conductances may start at zero, but must rise to the
+# full-drive current and never fall on the way.
+LIMITS.update({
+    "drive_negative":     ({"i_drive_1": -1e-12}, "conductance at 1/8 drive"),
+    "drive_falls":        ({"i_drive_5": 0.2e-3 * (1 - 1e-6)}, "conductance at 5/8 drive"),
+    "drive_level":        ({"i_drive_5": 0.2e-3}, None),
+    "drive_at_full":      ({"i_drive_7": 1.0e-3}, None),
+    "drive_above_full":   ({"i_drive_7": 1.0e-3 * (1 + 1e-6)}, "conductance at 7/8 drive"),
+    "drive_not_finite":   ({"i_drive_3": math.nan}, "conductance at 3/8 drive"),
+})
+
 
 @pytest.mark.parametrize("case", sorted(LIMITS))
 def test_figure_limits(case):
@@ -200,6 +186,8 @@ def test_figure_limits(case):
     if message is None:
         figures = sim.derive(raw, "sky130", TT)
         assert all(figures[name] > 0 for name in sim.FIGURES)
+        curve = [figures[name] for name in sim.CURVE]
+        assert curve == sorted(curve)
     else:
         with pytest.raises(sim.SimError, match=f"sky130 tt: .*{re.escape(message)}"):
             sim.derive(raw, "sky130", TT)
