@@ -11,7 +11,7 @@ import pytest
 from megquad import kits, layout, model, sim
 
 FIXTURES = pathlib.Path(__file__).resolve().parent / "fixtures"
-PHASE_LOG = FIXTURES / "phase_extracted_tt.log"
+PHASE_LOG = FIXTURES / "phase_extracted_tt.txt"
 
 # sparam_tx on the switch_quads schematic at SKY130 tt, from
 # 'signoff sim signoff/megquad_sky130.toml sparam_tx --corner tt --schematic'

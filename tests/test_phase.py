@@ -90,7 +90,7 @@ def run_post(folder, *options, env=None):
 
 
 def test_post_prints_the_model_check(tmp_path):
-    shutil.copy(FIXTURES / "phase_extracted_tt.log", tmp_path / "run.log")
+    shutil.copy(FIXTURES / "phase_extracted_tt.txt", tmp_path / "run.log")
     result = run_post(tmp_path, "--corner", "tt")
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
@@ -106,7 +106,7 @@ def test_post_fails_without_its_inputs(tmp_path, case):
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_CORNER"}
     options = ["--corner", "tt"]
     if case != "no_log":
-        shutil.copy(FIXTURES / "phase_extracted_tt.log", tmp_path / "run.log")
+        shutil.copy(FIXTURES / "phase_extracted_tt.txt", tmp_path / "run.log")
     if case == "no_corner":
         options = []
     if case == "unknown_corner":
