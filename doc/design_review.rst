@@ -205,13 +205,14 @@ step of T_m/300 in place of T_m/600 saved 1.7 times at a change of
 ===============================
 
 A second review of the plan, by reading, raised two cases. Each was run
-in the shortest simulation that would show it. Both held for the plan.
-Both concern benches that are not built yet, so their rules are written
-in the last column below, as the description of each bench. The phase
-rows stay in ``signoff/pending`` with the rule of R2 in their reason. The
-noise figure is a stretch row, which ``signoff`` only notes while its
-bench is missing, and ``signoff`` refuses a pending row under which
-nothing fails, so R1 is held open in this table alone.
+in the shortest simulation that would show it. Both held for the plan,
+and their rules are written in the last column below. The phase bench
+``benches/phase.sp`` now follows the rule of R2, and
+``tests/test_phase.py`` runs it with the phases 175 ps late, where every
+gain still reads above 0.74 on the schematic at tt. The noise bench is
+not built yet. The noise figure is a stretch row, which ``signoff`` only
+notes while its bench is missing, and ``signoff`` refuses a pending row
+under which nothing fails, so R1 is held open in this table alone.
 
 .. list-table::
    :header-rows: 1
@@ -262,6 +263,12 @@ Figures quoted in this document come from the runs below.
    * - gains 0.749 and 0.387
      - ``python3 -m pytest tests/test_review_cases.py``, ngspice 45,
        sky130A tt, schematic netlist of switch_quads at W = 100 um
+   * - findings 5 and 13, series resistances and ratios
+     - ``signoff run signoff/megquad_sky130.toml`` on the extracted
+       switch_quads (the phase bench and its post script), and
+       ``tests/test_model.py`` for the doubled r_on
+   * - R2, gains above 0.74 with late phases
+     - ``python3 -m pytest tests/test_phase.py``, ngspice 45, sky130A tt
    * - 0 V and 60 uV rms
      - the same test, ``no_device_noise.sp``
    * - fault figures 3.2, 13.2 and 2.97 dB

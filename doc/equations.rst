@@ -293,7 +293,10 @@ fails, which is the inverted check of finding 13. The model still lies
 about 3.5 ohm under the bench at every corner, about 1.75 ohm a switch,
 because it leaves out the metal3 to metal5 port buses, the line tracks
 and the vias along each quad. On the schematic the bench reads 15.50 ohm
-against 15.28 ohm from r_on alone.
+against 15.28 ohm from r_on alone. Note that the plan quotes the path of
+one switch (7.67 ohm on the schematic and 12.3 ohm extracted at tt),
+whereas r holds the two switches of a differential path and reads twice
+as much.
 
 5. Model beside the S-parameter benches
 =======================================
