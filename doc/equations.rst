@@ -290,9 +290,34 @@ are listed below.
 A doubled r_on reads 36.93 ohm at tt (1.47) and fails, as it must. The
 model without its layout term reads 0.61 of the bench at tt and also
 fails, which is the inverted check of finding 13. The model still lies
-about 3.5 ohm under the bench at every corner, about 1.75 ohm a switch,
-because it leaves out the metal3 to metal5 port buses, the line tracks
-and the vias along each quad. On the schematic the bench reads 15.50 ohm
+about 3.5 ohm under the bench at every corner, about 1.75 ohm a switch.
+The split below places the difference. Its extracted figures come from DC
+runs of the extracted switch_quads at tt with every finger's channel
+replaced by an ideal switch, ip on, and 10 mV from P1P to L1P.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Part of one switch path
+     - Extracted (ohm)
+     - Model (ohm)
+   * - contacts, diffusion and local interconnect (resistors of 5 ohm
+       and more)
+     - 3.61
+     - 2.97
+   * - metal, vias and buses (resistors under 5 ohm)
+     - 0.95
+     - 0.22
+   * - wiring in all
+     - 4.56
+     - 3.19
+
+Magic gives each finger side of a shared strip 34.79 ohm, which is half
+the strip's 14 contacts (26.43 ohm) and 8.36 ohm of diffusion, where the
+model takes 3.96 ohm of diffusion from the gate edge to the strip's
+middle. The metal part also holds the metal3 to metal5 port buses and
+the line tracks along each quad, which the model leaves out. On the schematic the bench reads 15.50 ohm
 against 15.28 ohm from r_on alone. Note that the plan quotes the path of
 one switch (7.67 ohm on the schematic and 12.3 ohm extracted at tt),
 whereas r holds the two switches of a differential path and reads twice
@@ -386,6 +411,12 @@ ngspice 45 and the kits under PDK_ROOT.
        extracted switch_quads
    * - section 4, doubled r_on and schematic bench
      - ``tests/test_model.py`` and ``tests/test_phase.py``
+   * - section 4, wiring split
+     - ngspice DC runs on ``build/extracted/switch_quads.spice`` from
+       ``signoff extract signoff/megquad_sky130.toml switch_quads``, with
+       the nfet replaced by a behavioural switch of 1 mohm when its gate
+       is high, once as extracted and once with every resistor under
+       5 ohm set to 1 uohm
    * - section 5, bench columns
      - ``signoff sim signoff/megquad_sky130.toml sparam_tx --corner tt
        --schematic`` and the extracted sign-off run of
