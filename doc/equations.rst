@@ -187,8 +187,8 @@ SG13G2 it is the other way round. The SKY130 c_off falls with
 temperature in the models, so ss_hot lies below tt. The table also holds
 v_t, a threshold extrapolated from the conductance at VDD and 3/4 VDD,
 which is kept for the record. The SG13G2 fan-out-of-4 delay at ss_hot,
-122 ps, is almost the whole 125 ps pulse, as finding 7 of the design
-review expects.
+122 ps, is nearly the 125 ps width of a phase, which is why finding 7 of
+the design review sizes the chain from simulated pulse widths.
 
 3. Switch-loss model
 ====================
