@@ -34,7 +34,7 @@ def main(argv=None):
         figures = sparam.measure(args.bench, args.dir, args.kit)
         if not args.corner:
             raise model.ModelError("no corner given and SIGNOFF_CORNER is not set")
-        modelled = model.carrier_figures(args.kit, args.corner)
+        modelled = model.carrier_figures(args.kit, args.corner, driven=(args.bench,))
     except (sparam.MeasureError, model.ModelError, sim.SimError, KeyError) as error:
         print(f"sparam: {error}", file=sys.stderr)
         return 1

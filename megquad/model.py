@@ -458,29 +458,38 @@ def loss_db(magnitude):
     return -20 * math.log10(magnitude)
 
 
-def carrier_figures(kit_name, corner, with_layout=True, edge=None, devices=None):
+def carrier_figures(kit_name, corner, with_layout=True, edge=None, devices=None,
+                    driven=("tx", "ant")):
     """Model S-parameters at the carrier for one corner, in the terms
-    of the S-parameter benches (worst source phase)."""
+    of the S-parameter benches (worst source phase), for a drive at
+    each of the given ports."""
     device = (devices or sim.device)(kit_name, corner)
     layout_ohm_um = layout_term(kit_name)["switch_ohm_um"] if with_layout else 0.0
     arguments = dict(r_on_ohm_um=device["r_on_ohm_um"],
                      c_off_ff_um=device["c_off_ff_um"], curve=drive_curve(device),
                      layout_ohm_um=layout_ohm_um, edge=edge)
-    from_tx = carrier_response(kit_name, "tx", **arguments)
-    from_ant = carrier_response(kit_name, "ant", **arguments)
-    (a21, b21), (a31, b31) = from_tx["ant"], from_tx["rx"]
-    a32, b32 = from_ant["rx"]
-    return {
-        "a21_mag":      abs(a21),
-        "b21_mag":      abs(b21),
-        "a31_mag":      abs(a31),
-        "b31_mag":      abs(b31),
-        "a32_mag":      abs(a32),
-        "b32_mag":      abs(b32),
-        "il_tx_ant_db": loss_db(abs(abs(a21) - abs(b21))),
-        "iso_tx_rx_db": loss_db(abs(a31) + abs(b31)),
-        "il_ant_rx_db": loss_db(abs(abs(a32) - abs(b32))),
-    }
+    figures = {}
+    if "tx" in driven:
+        from_tx = carrier_response(kit_name, "tx", **arguments)
+        (a21, b21), (a31, b31) = from_tx["ant"], from_tx["rx"]
+        figures.update({
+            "a21_mag":      abs(a21),
+            "b21_mag":      abs(b21),
+            "a31_mag":      abs(a31),
+            "b31_mag":      abs(b31),
+            "il_tx_ant_db": loss_db(abs(abs(a21) - abs(b21))),
+            "iso_tx_rx_db": loss_db(abs(a31) + abs(b31)),
+        })
+    if "ant" in driven:
+        a32, b32 = carrier_response(kit_name, "ant", **arguments)["rx"]
+        figures.update({
+            "a32_mag":      abs(a32),
+            "b32_mag":      abs(b32),
+            "il_ant_rx_db": loss_db(abs(abs(a32) - abs(b32))),
+        })
+    if not figures:
+        raise ModelError(f"no known port among {', '.join(driven) or 'none'}")
+    return figures
 
 
 # ----------------------------------------------------------------

@@ -260,7 +260,7 @@ def time_invariant_ring(f_c, t_m, r_series, z0=50.0):
 def test_model_beside_the_schematic_bench():
     """Second source: sparam_tx on the schematic at tt. A factor of 2 in
     any magnitude or a swapped sense of circulation falls outside."""
-    figures = model.carrier_figures("sky130", "tt", with_layout=False)
+    figures = model.carrier_figures("sky130", "tt", with_layout=False, driven=("tx",))
     assert figures["il_tx_ant_db"] == pytest.approx(SCHEMATIC_TT["il_tx_ant_db"], abs=0.25)
     assert figures["iso_tx_rx_db"] == pytest.approx(SCHEMATIC_TT["iso_tx_rx_db"], abs=1.0)
     assert figures["a21_mag"] == pytest.approx(SCHEMATIC_TT["a21_mag"], rel=0.03)
@@ -273,14 +273,24 @@ def test_swapped_phase_map_turns_the_circulator(monkeypatch):
     swapped = {"left": kits.PHASE_MAP["left"],
                "right": {"straight": ("ip", "qn"), "crossed": ("in", "qp")}}
     monkeypatch.setattr(kits, "PHASE_MAP", swapped)
-    figures = model.carrier_figures("sky130", "tt")
+    figures = model.carrier_figures("sky130", "tt", driven=("tx",))
     assert figures["iso_tx_rx_db"] < 6
 
 
 def test_more_r_on_loses_more():
-    nominal = model.carrier_figures("sky130", "tt")
-    doubled = model.carrier_figures("sky130", "tt", devices=scaled(2.0))
+    nominal = model.carrier_figures("sky130", "tt", driven=("tx",))
+    doubled = model.carrier_figures("sky130", "tt", devices=scaled(2.0), driven=("tx",))
     assert doubled["il_tx_ant_db"] > nominal["il_tx_ant_db"] + 0.5
+
+
+def test_both_paths_of_the_symmetric_ring():
+    figures = model.carrier_figures("sky130", "tt", driven=("ant",))
+    assert set(figures) == {"a32_mag", "b32_mag", "il_ant_rx_db"}
+    both = model.carrier_figures("sky130", "tt")
+    assert figures["il_ant_rx_db"] == pytest.approx(both["il_ant_rx_db"])
+    assert both["il_ant_rx_db"] == pytest.approx(both["il_tx_ant_db"], abs=0.01)
+    with pytest.raises(model.ModelError, match="no known port"):
+        model.carrier_figures("sky130", "tt", driven=("nowhere",))
 
 
 def test_unknown_port_fails():
