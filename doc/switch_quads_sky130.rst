@@ -355,8 +355,11 @@ these figures.
 5. Faults
 =========
 
-The configuration plants three faults, each a patch of ``megquad/kits.py``
-that both the netlist and the layout follow, so LVS stays clean.
+The configuration plants three faults in the block, each a patch of
+``megquad/kits.py`` that both the netlist and the layout follow, so LVS
+stays clean. A fourth, ``double_ron``, doubles r_on in the switch-loss
+model and runs the model check of ``tests/test_model.py`` on the phase
+bench's extracted tt figure, which must then fail.
 
 .. list-table::
    :header-rows: 1
@@ -378,6 +381,10 @@ that both the netlist and the layout follow, so LVS stays clean.
      - the same patch
      - il_tx_ant
      - missed, 2.97 dB at ss_hot
+   * - double_ron
+     - r_on doubled in ``megquad/model.py``
+     - model check, own test
+     - caught, ratio 1.47 at tt
 
 half_fingers_il misses because isolation, not loss, sets the switch
 width. It stays in ``signoff/pending`` with its figure. The design is not
