@@ -176,9 +176,9 @@ figures of the fixes name their runs in section 4.
 2. CI time
 ==========
 
-``.ci/run`` ran on a clean clone with an empty HOME, held to two cores
-with ``taskset -c 0,1``, in 1238 s. The steps took the times below, as
-printed by pytest and ``signoff``.
+``.ci/run`` ran on a clean clone of commit 25d19eb with an empty HOME,
+held to two cores with ``taskset -c 0,1``, in 3336 s. The steps took the
+times below, as printed by pytest and ``signoff``.
 
 .. list-table::
    :header-rows: 1
@@ -186,19 +186,25 @@ printed by pytest and ``signoff``.
 
    * - Step
      - Time
-   * - unit tests (67)
-     - 10 s
+   * - unit tests (240)
+     - 118 s
    * - drc, lvs and pex of switch_quads
-     - 18 s
-   * - spec, 30 extracted runs of two transients each
-     - 903 s
-   * - faults, 15 extracted runs
-     - 318 s
+     - 44 s
+   * - spec, 30 extracted S-parameter runs and 5 phase runs
+     - 2482 s
+   * - faults, 15 extracted runs and one own test
+     - 717 s
 
-One run of ``sparam_tx`` at tt took 1.1 s on the schematic and 54.5 s on
-the extracted block, each alone on one core. KLU ran a 6 ns trial of the
-extracted bench 3.2 times faster than the default sparse solver, and a
-step of T_m/300 in place of T_m/600 saved 1.7 times at a change of
+The commit before the phase bench and the model, dd427d3, took 3013 s in
+the same way on the same machine, beside the run above on two other
+cores. The machine is slower than the one of the first block's figures.
+One run of ``sparam_tx`` at tt on the extracted block took 157 s here,
+alone on one core, against 54.5 s there. One phase bench run at tt (13.5
+T_m in three transients) took 82 s on the extracted block and 1.6 s on
+the schematic, each alone on one core. The phase bench's share of the
+spec step is thus about 5 x 82 s over two cores. KLU ran a 6 ns trial of
+the extracted bench 3.2 times faster than the default sparse solver, and
+a step of T_m/300 in place of T_m/600 saved 1.7 times at a change of
 0.002 dB or less. The block report gives the details.
 
 3. Cases from the second review
@@ -274,5 +280,9 @@ Figures quoted in this document come from the runs below.
    * - fault figures 3.2, 13.2 and 2.97 dB
      - ``make signoff`` on the sources of commit c16aa06
    * - CI times
-     - ``bash .ci/run`` on a clean clone of commit c16aa06 with an empty
-       HOME and ``taskset -c 0,1``, ngspice 45, sky130A
+     - ``bash .ci/run`` on clean clones of commits 25d19eb and dd427d3
+       with an empty HOME and ``taskset -c 0,1`` (cores 2 and 3 for the
+       second), ngspice 45, sky130A
+   * - run times of one bench
+     - ``ngspice -b run.sp`` on the tt decks of the sign-off runs, each
+       alone on one core with ``taskset``
