@@ -25,7 +25,7 @@ KITS = {
         "lib_section":      "{process}",
         "osdi":             [],
         "inverter":         {"wn_um": 1.0, "wp_um": 2.0},
-        # one ndc,nsc contact, ngspice style of sky130A.tech (185000 milliohm)
+        # one ndc,nsc contact in the extraction rules of sky130A.tech (185000 milliohm)
         "diff_contact_ohm": 185.0,
     },
     "ihp-sg13g2": {
@@ -45,7 +45,7 @@ KITS = {
         "lib_section":      "mos_{process}",
         "osdi":             ["$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"],
         "inverter":         {"wn_um": 1.0, "wp_um": 2.0},
-        # one alldiffcont contact, ngspice style of ihp-sg13g2-extract.tech (17000 milliohm)
+        # one alldiffcont contact in the extraction rules of ihp-sg13g2-extract.tech (17000 milliohm)
         "diff_contact_ohm": 17.0,
     },
 }
