@@ -21,7 +21,7 @@ import numpy
 import scipy.sparse
 import scipy.sparse.linalg
 
-from megquad import kits, sim
+from megquad import kits, sim, sparam
 
 # ----------------------------------------------------------------
 # Bench around the gyrator
@@ -45,7 +45,7 @@ RING = (
     (("l1p", "l1n"), ("l2p", "l2n"), None),
 )
 PORTS = {"tx": ("txp", "txn"), "ant": ("antp", "antn"), "rx": ("rxp", "rxn")}
-RF_PINS = ("p1p", "p1n", "l1p", "l1n", "l2p", "l2n", "p2p", "p2n")
+RF_PINS = sparam.RF_PINS
 NODES = ("txp", "txn", "antp", "antn", "rxp", "rxn") + RF_PINS
 
 # Quad terminals (port +, port -, line +, line -) of each side
@@ -453,9 +453,11 @@ def carrier_response(kit_name, driven, r_on_ohm_um, c_off_ff_um, curve=LINEAR,
 
 
 def loss_db(magnitude):
-    if not magnitude > 0:
-        raise ModelError(f"magnitude {magnitude} has no loss in dB")
-    return -20 * math.log10(magnitude)
+    """Loss in dB, as the S-parameter benches take it."""
+    try:
+        return sparam.to_db(magnitude)
+    except sparam.MeasureError as error:
+        raise ModelError(str(error)) from None
 
 
 def carrier_figures(kit_name, corner, with_layout=True, edge=None, devices=None,
@@ -477,15 +479,15 @@ def carrier_figures(kit_name, corner, with_layout=True, edge=None, devices=None,
             "b21_mag":      abs(b21),
             "a31_mag":      abs(a31),
             "b31_mag":      abs(b31),
-            "il_tx_ant_db": loss_db(abs(abs(a21) - abs(b21))),
-            "iso_tx_rx_db": loss_db(abs(a31) + abs(b31)),
+            "il_tx_ant_db": loss_db(sparam.worst_transmission(a21, b21)),
+            "iso_tx_rx_db": loss_db(sparam.worst_leakage(a31, b31)),
         })
     if "ant" in driven:
         a32, b32 = carrier_response(kit_name, "ant", **arguments)["rx"]
         figures.update({
             "a32_mag":      abs(a32),
             "b32_mag":      abs(b32),
-            "il_ant_rx_db": loss_db(abs(abs(a32) - abs(b32))),
+            "il_ant_rx_db": loss_db(sparam.worst_transmission(a32, b32)),
         })
     if not figures:
         raise ModelError(f"no known port among {', '.join(driven) or 'none'}")
