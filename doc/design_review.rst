@@ -273,6 +273,8 @@ Figures quoted in this document come from the runs below.
      - ``signoff run signoff/megquad_sky130.toml`` on the extracted
        switch_quads (the phase bench and its post script), and
        ``tests/test_model.py`` for the doubled r_on
+   * - finding 13, layout term of 318.8 ohm um
+     - ``python3 -m megquad model --kit sky130``
    * - R2, gains above 0.74 with late phases
      - ``python3 -m pytest tests/test_phase.py``, ngspice 45, sky130A tt
    * - 0 V and 60 uV rms

@@ -443,6 +443,10 @@ and the sky130A kit under PDK_ROOT.
        --schematic --samples 0``
    * - section 3, baseline and late phases
      - the run logs of the phase bench, and ``tests/test_phase.py``
+   * - section 5, double_ron
+     - ``signoff run signoff/megquad_sky130.toml`` on clean clones of
+       commits 25d19eb and later, where the fault's own test reads the
+       doubled model at 1.47 of the extracted tt figure
    * - section 6, run times
      - ``ngspice -b run.sp`` on the decks of those runs, each alone on
        one core
