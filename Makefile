@@ -4,7 +4,7 @@
 
 PYTHON  ?= python3
 BLOCKS  := switch_quads clock_gen
-SOURCES := $(wildcard megquad/*.py templates/*.j2)
+SOURCES := $(wildcard megquad/*.py megquad/layout/*.py templates/*.j2)
 CONFIGS := signoff/megquad_sky130.toml signoff/megquad_sg13g2.toml
 
 .PHONY: all views netlist layout signoff unit test clean

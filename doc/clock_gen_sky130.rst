@@ -95,16 +95,18 @@ extraction.
 2. Layout
 =========
 
-``megquad/clock_layout.py`` writes one Magic script per cell, and every
-transistor and resistor comes from the kit's own device generators. The
-cell is one row, with the pfets above the nfets, metal1 and metal2
-rails, and metal3 supply straps. The divider sits at the left. Each NOR
-gate sits directly left of its own buffer, so the four phase slices are
-identical and evenly spaced. The route from each gate to its buffer and
-from each buffer to its pin is the same piece of metal in every slice.
-Each feedback resistor sits in a gap cut in the n-well, so its body is
-on VSS. The taps are continuous strips with 3 substrate and 5 well
-contacts, the fewest that the kit's latch-up rules LU.2 and LU.3 allow.
+The modules under ``megquad/layout`` write one Magic script per cell,
+from ``devices.py`` for the device cells up to ``clock_gen.py`` for the
+top cell, and every transistor and resistor comes from the kit's own
+device generators. The cell is one row, with the pfets above the nfets,
+metal1 and metal2 rails, and metal3 supply straps. The divider sits at
+the left. Each NOR gate sits directly left of its own buffer, so the
+four phase slices are identical and evenly spaced. The route from each
+gate to its buffer and from each buffer to its pin is the same piece of
+metal in every slice. Each feedback resistor sits in a gap cut in the
+n-well, so its body is on VSS. The taps are continuous strips with 3
+substrate and 5 well contacts, the fewest that the kit's latch-up rules
+LU.2 and LU.3 allow.
 
 The drawn cell measures 66.7 um by 18.1 um, 1208.4 um2 (signoff's
 clock_gen.area_um2). drc, lvs and pex pass. The extracted netlist holds

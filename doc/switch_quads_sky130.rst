@@ -49,13 +49,13 @@ the top cell.
 2. Layout
 =========
 
-The layout is drawn by ``megquad/layout.py``, which writes one Magic
-script per cell (``switch_fet``, ``switch_pair``, ``switch_quad`` and
-``switch_quads``) and runs Magic in batch. Each switch comes from the
-kit's own nfet generator. The scripts add the straps that the generator
-leaves out: a metal1 frame that joins every gate contact (the generator's
-gate pads alone break met1.6), and a metal2 comb that takes sources up and
-drains down to their spines.
+The layout is drawn by the package ``megquad/layout``, which writes one
+Magic script per cell (``switch_fet``, ``switch_pair``, ``switch_quad``
+and ``switch_quads``, each from its own module) and runs Magic in batch.
+Each switch comes from the kit's own nfet generator. The scripts add the
+straps that the generator leaves out: a metal1 frame that joins every
+gate contact (the generator's gate pads alone break met1.6), and a
+metal2 comb that takes sources up and drains down to their spines.
 
 The two switches of a pair are mirrored about a central line channel.
 The port buses run along the top (P+) and bottom (P-) of each quad in

@@ -123,9 +123,9 @@ def strap_per_strip(kit_name):
     rules = finger_rules(kit_name)
     if not rules["drawn"]:
         return 0.0
-    from megquad import layout
-    geo = layout.Geometry(kit_name)
-    width = 2 * layout.STRIPE_HALF
+    from megquad.layout import geometry
+    geo = geometry.SwitchGeometry(kit_name)
+    width = 2 * geometry.STRIPE_HALF
     squares = (2 * geo.via_half / 3 + (geo.spine_low - geo.via_half)) / width
     return rules["strap_sheet"] * squares
 
@@ -136,8 +136,8 @@ def diffusion_per_side(kit_name, finger_um):
     rules = finger_rules(kit_name)
     if not rules["drawn"]:
         return 0.0
-    from megquad import layout
-    pitch = layout.KIT_GEOMETRY[kit_name]["pitch"]
+    from megquad.layout import geometry
+    pitch = geometry.KIT_GEOMETRY[kit_name]["pitch"]
     length = kits.operating_point(kit_name)["length_um"]
     return rules["diffusion_sheet"] * (pitch - length) / 2 / finger_um
 

@@ -1,17 +1,18 @@
 # ----------------------------------------------------------------
-# test_clock_layout.py: Magic scripts of the clock generator
+# test_layout_clock.py: Magic scripts of the clock generator
 # ----------------------------------------------------------------
 import re
 
 import pytest
 
-from megquad import clock_layout, kits, netlist
+from megquad import kits, layout, netlist
+from megquad.layout import buffer, clock_gen
 
-CELLS = clock_layout.BLOCKS["clock_gen"]
+CELLS = layout.BLOCKS["clock_gen"]
 
 
 def script(cell):
-    return clock_layout.cell_script(cell, "sky130")
+    return layout.cell_script(cell, "sky130")
 
 
 def commands(cell, word):
@@ -65,7 +66,7 @@ def test_cells_come_leaves_first():
 
 def test_unknown_kit_raises():
     with pytest.raises(NotImplementedError, match="nokit"):
-        clock_layout.cell_script("clock_gen", "nokit")
+        layout.cell_script("clock_gen", "nokit")
 
 
 # ----------------------------------------------------------------
@@ -74,9 +75,9 @@ def test_unknown_kit_raises():
 
 def test_every_pin_is_labelled_in_order_on_metal():
     pins = commands("clock_gen", "pin")
-    assert [fields[1] for fields in sorted(pins, key=lambda f: int(f[2]))] == list(clock_layout.PINS)
+    assert [fields[1] for fields in sorted(pins, key=lambda f: int(f[2]))] == list(clock_gen.PINS)
     for fields in pins:
-        assert int(fields[2]) == clock_layout.PINS.index(fields[1]) + 1
+        assert int(fields[2]) == clock_gen.PINS.index(fields[1]) + 1
         assert fields[3].startswith("metal")
 
 
@@ -126,7 +127,7 @@ def test_resistor_length_is_the_netlist_length():
 
 def test_every_feedback_stage_places_one_resistor():
     for stage in kits.clock_size("sky130")["buffer"]:
-        cell = clock_layout.stage_cell(stage)
+        cell = buffer.stage_cell(stage)
         count = sum(fields[1] == "feedback_resistor" for fields in commands(cell, "place"))
         assert count == (1 if stage["feedback"] else 0)
 

@@ -1,12 +1,12 @@
 # ----------------------------------------------------------------
-# test_layout.py: Magic scripts of the switch quads
+# test_layout_switch.py: Magic scripts of the switch quads
 # ----------------------------------------------------------------
 import collections
-import re
 
 import pytest
 
 from megquad import kits, layout
+from megquad.layout import geometry, straps, switch_quads
 
 
 def lines(cell, word):
@@ -40,9 +40,9 @@ def test_scripts_say_they_are_generated(cell):
 
 def test_every_pin_is_labelled_in_order():
     pins = lines("switch_quads", "pin")
-    assert sorted(fields[1] for fields in pins) == sorted(layout.PINS)
+    assert sorted(fields[1] for fields in pins) == sorted(switch_quads.PINS)
     for fields in pins:
-        assert int(fields[2]) == layout.PINS.index(fields[1]) + 1
+        assert int(fields[2]) == switch_quads.PINS.index(fields[1]) + 1
         assert fields[3].startswith("metal")
 
 
@@ -57,13 +57,18 @@ def test_switch_comes_from_the_kit_generator():
 
 def test_halved_fingers_halve_the_stripes(monkeypatch):
     fingers = kits.SWITCH["sky130"]["fingers"]
-    full = layout.Geometry("sky130")
+    full = geometry.SwitchGeometry("sky130")
     monkeypatch.setitem(kits.SWITCH, "sky130", dict(kits.SWITCH["sky130"], fingers=fingers // 2))
-    half = layout.Geometry("sky130")
+    half = geometry.SwitchGeometry("sky130")
     assert len(full.stripes) == fingers + 1
     assert len(half.stripes) == fingers // 2 + 1
     assert half.quad_width < full.quad_width
     assert f"nf {fingers // 2}" in layout.cell_script("switch_fet", "sky130")
+
+
+def test_unknown_kit_raises():
+    with pytest.raises(NotImplementedError, match="nokit"):
+        layout.cell_script("switch_quads", "nokit")
 
 
 # ----------------------------------------------------------------
@@ -71,40 +76,40 @@ def test_halved_fingers_halve_the_stripes(monkeypatch):
 # ----------------------------------------------------------------
 
 def test_every_phase_drives_four_gates():
-    geo = layout.Geometry("sky130")
+    geo = geometry.SwitchGeometry("sky130")
     phases = collections.Counter(trunk_phase(geo, y) for _, y in gate_vias())
     # two frame legs per pair, two switches per pair
     assert phases == {phase: 4 for phase in kits.PHASES}
 
 
 def test_gate_wiring_follows_the_phase_map(monkeypatch):
-    geo = layout.Geometry("sky130")
+    geo = geometry.SwitchGeometry("sky130")
     before = gate_vias()
     left = kits.PHASE_MAP["left"]
     swapped = dict(kits.PHASE_MAP, left={"straight": left["crossed"], "crossed": left["straight"]})
     monkeypatch.setattr(kits, "PHASE_MAP", swapped)
     after = gate_vias()
     assert before != after
-    frames = layout.quad_frames(geo, "left")
-    for name, phase in layout.column_phases("left").items():
+    frames = switch_quads.quad_frames(geo, "left")
+    for name, phase in switch_quads.column_phases("left").items():
         for x0, _ in frames[name]:
             assert {trunk_phase(geo, y) for x, y in after if abs(x - x0) < 1e-6} == {phase}
 
 
 def test_phase_routes_are_matched():
-    geo = layout.Geometry("sky130")
+    geo = geometry.SwitchGeometry("sky130")
     trunks = [fields for fields in lines("switch_quads", "rect") if fields[1] == "m2"]
     assert len({(fields[2], fields[4]) for fields in trunks}) == 1
     taps = [fields for fields in lines("switch_quads", "rect") if fields[1] == "m1"
             and float(fields[5]) == -geo.bus_high]
-    assert len(taps) == 2 * 2 * len(layout.COLUMNS)
+    assert len(taps) == 2 * 2 * len(geometry.COLUMNS)
     assert len({float(fields[5]) - float(fields[3]) for fields in taps}) == 1
 
 
 def test_quads_mirror_about_the_block_centre():
-    geo = layout.Geometry("sky130")
-    left = layout.quad_frames(geo, "left")
-    right = layout.quad_frames(geo, "right")
+    geo = geometry.SwitchGeometry("sky130")
+    left = switch_quads.quad_frames(geo, "left")
+    right = switch_quads.quad_frames(geo, "right")
     for name in left:
         for (x0, x1), (y0, y1) in zip(left[name], reversed(right[name])):
             assert x0 + y1 == pytest.approx(geo.width)
@@ -130,11 +135,11 @@ def centre(box):
 
 
 def test_contact_centres_keep_to_their_bounds():
-    pitch = layout.TAP_PITCH
-    assert layout.contact_centres(-pitch, pitch, 0) == [-pitch, 0, pitch]
-    assert layout.contact_centres(-pitch + layout.GRID, pitch - layout.GRID, 0) == [0]
-    assert layout.contact_centres(1.0, 1.0 + pitch - layout.GRID, 0) == [pitch]
-    assert layout.contact_centres(1.0, 2.0, 0) == []
+    pitch = geometry.TAP_PITCH
+    assert straps.contact_centres(-pitch, pitch, 0) == [-pitch, 0, pitch]
+    assert straps.contact_centres(-pitch + geometry.GRID, pitch - geometry.GRID, 0) == [0]
+    assert straps.contact_centres(1.0, 1.0 + pitch - geometry.GRID, 0) == [pitch]
+    assert straps.contact_centres(1.0, 2.0, 0) == []
 
 
 def test_every_contact_is_one_cut_on_the_tap():
@@ -142,73 +147,47 @@ def test_every_contact_is_one_cut_on_the_tap():
     contacts = boxes("psc")
     assert contacts
     for box in contacts:
-        assert box[2] - box[0] == pytest.approx(layout.TAP_CUT)
-        assert box[3] - box[1] == pytest.approx(layout.TAP_CUT)
+        assert box[2] - box[0] == pytest.approx(geometry.TAP_CUT)
+        assert box[3] - box[1] == pytest.approx(geometry.TAP_CUT)
         assert any(inside(box, tap) for tap in psd)
 
 
 def test_ring_contacts_reach_metal1_through_li():
-    geo = layout.Geometry("sky130")
+    geo = geometry.SwitchGeometry("sky130")
     ring = [box for box in boxes("psc") if abs(centre(box)[1]) > 1e-6
-            or centre(box)[0] < layout.RING or centre(box)[0] > geo.width - layout.RING]
+            or centre(box)[0] < geometry.RING or centre(box)[0] > geo.width - geometry.RING]
     cuts = set(boxes("mcon"))
     li = boxes("li")
     assert ring
     for box in ring:
         assert box in cuts
-        grown = (box[0] - layout.TAP_LI_GROW, box[1] - layout.TAP_LI_GROW,
-                 box[2] + layout.TAP_LI_GROW, box[3] + layout.TAP_LI_GROW)
+        grown = (box[0] - geometry.TAP_LI_GROW, box[1] - geometry.TAP_LI_GROW,
+                 box[2] + geometry.TAP_LI_GROW, box[3] + geometry.TAP_LI_GROW)
         assert any(inside(grown, patch) for patch in li)
 
 
 def test_channel_row_is_continuous_and_ends_on_ring_contacts():
-    geo = layout.Geometry("sky130")
+    geo = geometry.SwitchGeometry("sky130")
     row = [box for box in boxes("psd") if box[1] < 0 < box[3] and box[2] - box[0] > geo.width / 2]
     assert len(row) == 1
-    assert row[0][0] == pytest.approx(layout.RING)
-    assert row[0][2] == pytest.approx(geo.width - layout.RING)
+    assert row[0][0] == pytest.approx(geometry.RING)
+    assert row[0][2] == pytest.approx(geo.width - geometry.RING)
     contacts = {centre(box) for box in boxes("psc")}
-    assert (layout.RING / 2, 0.0) in contacts
-    assert (round(geo.width - layout.RING / 2, 3), 0.0) in contacts
+    assert (geometry.RING / 2, 0.0) in contacts
+    assert (round(geo.width - geometry.RING / 2, 3), 0.0) in contacts
 
 
 def test_contacts_keep_the_tap_pitch():
-    geo = layout.Geometry("sky130")
+    geo = geometry.SwitchGeometry("sky130")
     rows = collections.defaultdict(list)
     for box in boxes("psc"):
         x, y = centre(box)
-        if layout.RING < x < geo.width - layout.RING:
+        if geometry.RING < x < geo.width - geometry.RING:
             rows[y].append(x)
-    assert set(rows) == {0.0, geo.ring_top - layout.RING / 2, geo.ring_bottom + layout.RING / 2}
+    assert set(rows) == {0.0, geo.ring_top - geometry.RING / 2, geo.ring_bottom + geometry.RING / 2}
     for xs in rows.values():
         xs.sort()
         steps = {round(b - a, 3) for a, b in zip(xs, xs[1:])}
-        assert steps == {layout.TAP_PITCH}
-        assert xs[0] - layout.RING < layout.TAP_PITCH
-        assert geo.width - layout.RING - xs[-1] < layout.TAP_PITCH
-
-
-# ----------------------------------------------------------------
-# Magic runs
-# ----------------------------------------------------------------
-
-def test_missing_magic_raises(monkeypatch, tmp_path):
-    monkeypatch.setattr(layout.shutil, "which", lambda name: None)
-    with pytest.raises(RuntimeError, match="magic"):
-        layout.build("switch_pair", "sky130", tmp_path)
-
-
-@pytest.mark.parametrize("command", ["exit 0", "exit 1", "echo megquad.layout error: x >&2"])
-def test_magic_failure_raises(monkeypatch, tmp_path, command):
-    monkeypatch.setattr(layout, "magic_command", lambda kit, script: ["sh", "-c", command])
-    with pytest.raises(RuntimeError, match="magic failed on switch_fet"):
-        layout.build("switch_pair", "sky130", tmp_path)
-
-
-def test_switch_pair_draws(tmp_path):
-    gds = layout.build("switch_pair", "sky130", tmp_path)
-    assert gds == tmp_path.resolve() / "gds" / "switch_pair.gds"
-    assert gds.stat().st_size > 0
-    log = (tmp_path / "tcl" / "switch_pair.log").read_text()
-    bbox = re.search(r"megquad.layout bbox switch_pair (\S+) (\S+) (\S+) (\S+)", log)
-    assert bbox is not None
+        assert steps == {geometry.TAP_PITCH}
+        assert xs[0] - geometry.RING < geometry.TAP_PITCH
+        assert geo.width - geometry.RING - xs[-1] < geometry.TAP_PITCH

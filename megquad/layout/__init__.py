@@ -1,0 +1,134 @@
+# ----------------------------------------------------------------
+# layout: cell lists, cell scripts and the Magic batch run
+# ----------------------------------------------------------------
+import os
+import pathlib
+import shutil
+import subprocess
+
+from megquad import kits
+from megquad.layout import (
+    buffer, clock_gen, devices, divider, latch, nor2, switch_fet, switch_pair, switch_quad,
+    switch_quads)
+from megquad.layout.geometry import ClockGeometry, SwitchGeometry
+from megquad.layout.script import Script
+
+MAGIC_TIMEOUT_S = 300
+
+# ----------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------
+
+SWITCH_CELLS = {
+    "switch_fet":   switch_fet.draw,
+    "switch_pair":  switch_pair.draw,
+    "switch_quad":  switch_quad.draw,
+    "switch_quads": switch_quads.draw,
+}
+
+# Clock cells besides the device and stage cells, which are named by size
+CLOCK_CELLS = {
+    "latch":     latch.draw,
+    "nor2":      nor2.draw,
+    "divider":   divider.draw,
+    "buffer":    buffer.draw,
+    "clock_gen": clock_gen.draw,
+}
+
+
+def clock_cells(geo):
+    return devices.cells(geo) + ["latch", "nor2", "divider"] + buffer.stage_cells(geo) + \
+        ["buffer", "clock_gen"]
+
+
+# Cells of each block, leaves first
+BLOCKS = {
+    "switch_pair":  ["switch_fet", "switch_pair"],
+    "switch_quad":  ["switch_fet", "switch_pair", "switch_quad"],
+    "switch_quads": ["switch_fet", "switch_pair", "switch_quad", "switch_quads"],
+    "clock_gen":    clock_cells(ClockGeometry("sky130")),
+}
+
+
+def draw_clock_cell(geo, script, cell):
+    stages = {buffer.stage_cell(stage): stage["number"] for stage in geo.stages}
+    if cell in geo.devices:
+        devices.draw_device(geo, script, cell)
+    elif cell == "feedback_resistor":
+        devices.draw_resistor(geo, script)
+    elif cell in stages:
+        buffer.draw_stage(geo, script, stages[cell])
+    elif cell in CLOCK_CELLS:
+        CLOCK_CELLS[cell](geo, script)
+    else:
+        raise KeyError(f"no layout for cell '{cell}'")
+
+
+def cell_script(cell, kit_name, gds=None):
+    script = Script(cell, kit_name)
+    if cell in SWITCH_CELLS:
+        SWITCH_CELLS[cell](SwitchGeometry(kit_name), script)
+    else:
+        draw_clock_cell(ClockGeometry(kit_name), script, cell)
+    return script.text(gds)
+
+
+# ----------------------------------------------------------------
+# Magic runs
+# ----------------------------------------------------------------
+
+
+def magic_command(kit_name, script_path):
+    magic = shutil.which("magic")
+    if magic is None:
+        raise RuntimeError("magic is not on PATH")
+    magicrc = kits.kit(kit_name)["magicrc"]
+    if not os.path.isfile(magicrc):
+        raise RuntimeError(f"no Magic startup file at {magicrc}")
+    return [magic, "-dnull", "-noconsole", "-rcfile", magicrc, str(script_path)]
+
+
+def run_magic(kit_name, cell, script_path, folder, log_path):
+    command = magic_command(kit_name, script_path)
+    try:
+        result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL,
+                                capture_output=True, text=True, timeout=MAGIC_TIMEOUT_S)
+    except subprocess.TimeoutExpired as error:
+        raise RuntimeError(f"magic timed out on {cell}") from error
+    log_path.write_text(result.stdout + result.stderr)
+    done = f"megquad.layout done {cell}"
+    if result.returncode != 0 or done not in result.stdout or "megquad.layout error" in result.stderr:
+        errors = [line for line in result.stderr.splitlines() if line.strip()]
+        tail = "\n".join(errors[-10:] or result.stdout.splitlines()[-10:])
+        raise RuntimeError(f"magic failed on {cell} (exit {result.returncode}), log {log_path}:\n{tail}")
+    return result.stdout
+
+
+def build(block, kit_name, out):
+    """Draw a block in Magic and return its GDS path."""
+    if block not in BLOCKS:
+        raise KeyError(f"unknown block '{block}'")
+    out = pathlib.Path(out).resolve()
+    tcl = out / "tcl"
+    mag = out / "mag"
+    gds = out / "gds"
+    for folder in (tcl, mag, gds):
+        folder.mkdir(parents=True, exist_ok=True)
+    gds_path = gds / f"{block}.gds"
+    if gds_path.exists():
+        gds_path.unlink()
+
+    for cell in BLOCKS[block]:
+        script_path = tcl / f"{cell}.tcl"
+        top = gds_path if cell == block else None
+        script_path.write_text(cell_script(cell, kit_name, top))
+        mag_path = mag / f"{cell}.mag"
+        if mag_path.exists():
+            mag_path.unlink()
+        run_magic(kit_name, cell, script_path, mag, tcl / f"{cell}.log")
+        if not mag_path.is_file():
+            raise RuntimeError(f"magic wrote no {mag_path}")
+
+    if not gds_path.is_file() or gds_path.stat().st_size == 0:
+        raise RuntimeError(f"magic wrote no {gds_path}")
+    return gds_path

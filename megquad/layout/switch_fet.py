@@ -1,0 +1,38 @@
+# ----------------------------------------------------------------
+# switch_fet.py: one switch from the kit's nfet generator
+# ----------------------------------------------------------------
+from megquad.layout.geometry import STRIPE_HALF, um
+
+
+def draw(geo, script):
+    parameters = (f"w {geo.finger:g} l {geo.length:g} nf {geo.fingers} m 1 guard 0")
+    script.comment("kit generator")
+    script.raw("box values 0 0 0 0")
+    script.raw(f"set parameters [dict merge [sky130::{geo.device}_defaults] {{{parameters}}}]")
+    script.raw(f"sky130::{geo.device}_draw $parameters")
+    script.raw("select top cell")
+    script.raw(f"set expected {um(geo.diff_edge)}")
+    script.raw("set drawn [magic::i2u [lindex [box values] 2]]")
+    script.raw("if {abs($drawn - $expected) > 0.001} {")
+    script.raw("    error \"generator half width $drawn um, straps drawn for $expected um\"")
+    script.raw("}")
+
+    script.comment("source and drain stripes")
+    for index, x in enumerate(geo.stripes):
+        x0, x1 = x - STRIPE_HALF, x + STRIPE_HALF
+        script.rect("m1", x0, -geo.half_finger, x1, geo.half_finger)
+        script.rect("via1", x0, -geo.via_half, x1, geo.via_half)
+        if index % 2 == 0:
+            script.rect("m2", x0, -geo.via_half, x1, geo.spine_high)
+        else:
+            script.rect("m2", x0, -geo.spine_high, x1, geo.via_half)
+
+    script.comment("spines")
+    script.rect("m2", -geo.stripe_edge, geo.spine_low, geo.stripe_edge, geo.spine_high)
+    script.rect("m2", -geo.stripe_edge, -geo.spine_high, geo.stripe_edge, -geo.spine_low)
+
+    script.comment("gate frame")
+    script.rect("m1", -geo.frame_out, geo.gate_low, geo.frame_out, geo.gate_high)
+    script.rect("m1", -geo.frame_out, -geo.gate_high, geo.frame_out, -geo.gate_low)
+    for side in (-1, 1):
+        script.rect("m1", side * geo.frame_in, -geo.gate_high, side * geo.frame_out, geo.gate_high)
