@@ -4,7 +4,7 @@
 import argparse
 import sys
 
-from megquad import netlist
+from megquad import mc, netlist
 
 
 def main(argv=None):
@@ -34,6 +34,8 @@ def main(argv=None):
     mod.add_argument("--kit", default="sky130")
     mod.add_argument("--corner", nargs="+", default=None, help="default every corner")
 
+    mc.add_commands(commands.add_parser("mc", help="worst mismatch sample of each sampled row"))
+
     args = parser.parse_args(argv)
 
     if args.command == "netlist":
@@ -48,6 +50,8 @@ def main(argv=None):
         return simulate(args)
     elif args.command == "model":
         return show_model(args)
+    elif args.command == "mc":
+        return mc.run(args)
     return 0
 
 
