@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------
 
 PYTHON  ?= python3
-BLOCKS  := switch_quads clock_gen
+BLOCKS  := gyrator_core
 SOURCES := $(wildcard megquad/*.py megquad/layout/*.py templates/*.j2)
 CONFIGS := signoff/megquad_sky130.toml signoff/megquad_sg13g2.toml
 
@@ -36,6 +36,29 @@ signoff: views
 	for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; \
+	exit $$status
+
+# ----------------------------------------------------------------
+# Mismatch rows with more samples, another seed, at tt
+# ----------------------------------------------------------------
+
+KIT     ?= sky130
+SAMPLES ?= 60
+SEED    ?= 1
+JOBS    ?= 2
+
+.PHONY: mc
+
+# The benches are looked up before the views are built, so a kit with
+# no bench fails at once.
+mc:
+	@$(PYTHON) -m megquad mc benches --kit $(KIT) > /dev/null
+	@$(MAKE) --no-print-directory views
+	@status=0; \
+	signoff sim signoff/megquad_$(KIT).toml $$($(PYTHON) -m megquad mc benches --kit $(KIT)) \
+	    --corner tt --samples $(SAMPLES) --seed $(SEED) -j $(JOBS) --out build/mc/$(KIT) || status=1; \
+	$(PYTHON) -m megquad mc worst --kit $(KIT) --samples $(SAMPLES) \
+	    build/mc/$(KIT)/spec/values.csv || status=1; \
 	exit $$status
 
 # ----------------------------------------------------------------

@@ -1,17 +1,17 @@
-* clock: clock_gen with switch gate loads, SKY130
+* clock: four phases at the switch gates of gyrator_core, SKY130
 * ----------------------------------------------------------------
-* clock.sp: clock bench of the four phases on clock_gen
+* clock.sp: phase duty, overlap and power of gyrator_core
 * ----------------------------------------------------------------
 
 .param fin=1e9 tin={1/fin} tm={2*tin} tedge={tin/10}
 .param z0=50
-.param periods=10 steps=300
+.param periods=6 window=4 steps=150
 
 * ----------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------
 
-Xdut ckp ckn ip qp in qn vdd 0 clock_gen
+Xdut ckp ckn p1p p1n l1p l1n l2p l2n p2p p2n vdd 0 gyrator_core
 
 Vvdd vdd 0 {vdd}
 
@@ -26,21 +26,17 @@ Rckp sckp ckp {z0}
 Rckn sckn ckn {z0}
 
 * ----------------------------------------------------------------
-* Switch gate loads, four switches on each phase
+* RF pins, 50 ohm differential with the centre tap on ground
 * ----------------------------------------------------------------
 
-* Sized as one switch of the quads, with drain, source and body on ground.
-.subckt switch_gates g
-XM1 0 g 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20
-XM2 0 g 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20
-XM3 0 g 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20
-XM4 0 g 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20
-.ends switch_gates
-
-XGip ip switch_gates
-XGqp qp switch_gates
-XGin in switch_gates
-XGqn qn switch_gates
+Rp1p p1p 0 {z0/2}
+Rp1n p1n 0 {z0/2}
+Rl1p l1p 0 {z0/2}
+Rl1n l1n 0 {z0/2}
+Rl2p l2p 0 {z0/2}
+Rl2n l2n 0 {z0/2}
+Rp2p p2p 0 {z0/2}
+Rp2n p2n 0 {z0/2}
 
 * ----------------------------------------------------------------
 * Divider state
@@ -50,22 +46,25 @@ XGqn qn switch_gates
 * transient, and an .ic on the transparent latch alone is overwritten
 * (megquad design review, finding 10), so both latch outputs are set.
 * With CKP low, M high and S low is the held state, and ip rises first.
-.ic v(xdut.M)={vdd} v(xdut.S)=0
+.ic v(xdut.xclk.M)={vdd} v(xdut.xclk.S)=0
 
 * ----------------------------------------------------------------
-* Run, 10 T_m at a step of T_m/300
+* Run, settling and then the measured window
 * ----------------------------------------------------------------
 
+* The post script reads the last window periods of the run from this
+* deck's .param line. The divider starts in its state, so the periods
+* before the window need only settle the chain.
 .tran {tm/steps} {periods*tm} 0 {tm/steps}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+option numdgt=15
 
 run
-wrdata clock.txt v(ckp) v(ckn) v(ip) v(qp) v(in) v(qn) v(vdd) i(vvdd)
+wrdata clock.txt v(ckp) v(ckn) v(xdut.ip) v(xdut.qp) v(xdut.in) v(xdut.qn) v(vdd) i(vvdd)
 .endc
 
 .end

@@ -1,34 +1,38 @@
 * phase: pulse gains of the gyrator per slot, SKY130
 * ----------------------------------------------------------------
-* The gyrator alone, port 1 and port 2 on 50 ohm, the ideal line
-* between L1 and L2. Ideal 25% phase sources stand in for the clock
-* chain until it is built. A first transient of 2 T_m measures the
-* VDD/2 crossings of the four phases at the switch gates. Each slot
-* runs between the two handovers around its phase, and a pulse of
-* width T_m/20 is launched midway between them, in four separate
-* periods. The area read one slot later at the far port, over the
-* incident area, is the gain of that slot.
+* phase.sp: pulse gain of each slot, both ways
 * ----------------------------------------------------------------
 
-.param fm=0.5e9 tm={1/fm} tedge={tm/12}
+.param fin=1e9 tin={1/fin} tm={2*tin} tedge={tin/10}
 .param z0=50 rdc=10k
 .param amp=0.02 fwd=1
+.param steps=150 cross_periods=2.5 pulse_periods=5.5
 .param launch0={1.125*tm} launch1={2.375*tm} launch2={3.625*tm} launch3={4.875*tm}
+
+* Counts and levels for the control block
+.csparam tm={tm}
+.csparam mid={vdd/2}
+.csparam steps={steps}
+.csparam cross_periods={cross_periods}
+.csparam pulse_periods={pulse_periods}
 
 * ----------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------
 
-Xdut p1p p1n l1p l1n l2p l2n p2p p2n ip qp in qn 0 switch_quads
+Xdut ckp ckn p1p p1n l1p l1n l2p l2n p2p p2n vdd 0 gyrator_core
+
+Vvdd vdd 0 {vdd}
 
 * ----------------------------------------------------------------
-* Ideal phase clock, one slot apart
+* Input clock, complementary, 50 ohm each side
 * ----------------------------------------------------------------
 
-Vip ip 0 pulse(0 {vdd} {0*tm/4} {tedge} {tedge} {tm/4-tedge} {tm})
-Vqp qp 0 pulse(0 {vdd} {1*tm/4} {tedge} {tedge} {tm/4-tedge} {tm})
-Vin in 0 pulse(0 {vdd} {2*tm/4} {tedge} {tedge} {tm/4-tedge} {tm})
-Vqn qn 0 pulse(0 {vdd} {3*tm/4} {tedge} {tedge} {tm/4-tedge} {tm})
+* CKP starts low and crosses VDD/2 first at half an input period.
+Vckp sckp 0 pulse(0 {vdd} {tin/2-tedge/2} {tedge} {tedge} {tin/2-tedge} {tin})
+Vckn sckn 0 pulse({vdd} 0 {tin/2-tedge/2} {tedge} {tedge} {tin/2-tedge} {tin})
+Rckp sckp ckp {z0}
+Rckn sckn ckn {z0}
 
 * ----------------------------------------------------------------
 * DC returns of the RF pins
@@ -75,34 +79,38 @@ R2p d2p p2p {z0/2}
 R2n d2n p2n {z0/2}
 
 * ----------------------------------------------------------------
-* Reference levels, read back as vectors in the control block
+* Divider state
 * ----------------------------------------------------------------
 
-Vhalf half 0 {vdd/2}
-Vtm   per  0 {tm}
+* Both latch outputs are set, because a static latch pair rests at
+* its metastable point in a noiseless transient. M high and S low
+* with CKP low puts ip first.
+.ic v(xdut.xclk.M)={vdd} v(xdut.xclk.S)=0
 
 * ----------------------------------------------------------------
 * Slots from the phase crossings, then one transient each way
 * ----------------------------------------------------------------
 
-* Crossings are read from the second period on, so that a clock
-* chain started from .ic has one period to settle. Slot k runs from
-* the handover between phases k-1 and k to the handover between k
-* and k+1. Each handover is midway between the fall of the earlier
-* phase and the rise of the later one nearest to it.
+* The first transient has no pulse and reads the VDD/2 crossings at
+* the switch gates from the second period on, after the chain has
+* settled, so the slots carry the chain's delay from CKP, whatever it
+* is. Slot k runs from the handover between phases k-1 and k to the
+* handover between k and k+1, each handover midway between the fall
+* of the earlier phase and the nearest rise of the later one. A pulse
+* of width T_m/20 is launched in the middle of each slot, one slot a
+* period, and the area read one slot later at the far port, over the
+* incident area, is the gain of that slot.
 
 .control
 set num_threads=1
-option numdgt=9
+option numdgt=15
 
-* period, step and lengths from the operating point
-op
-let tm = v(per)
-let step = tm/300
-let cross_stop = 2.5*tm
-let pulse_stop = 5.5*tm
+* step and run lengths
+let step = tm/steps
+let cross_stop = cross_periods*tm
+let pulse_stop = pulse_periods*tm
 set tm = "$&tm"
-set mid = "$&v(half)"
+set mid = "$&mid"
 set step = "$&step"
 set cross_stop = "$&cross_stop"
 set pulse_stop = "$&pulse_stop"
@@ -111,33 +119,32 @@ set pulse_stop = "$&pulse_stop"
 alterparam amp=0
 reset
 tran $step $cross_stop 0 $step
-meas tran rise0 when v(ip)=$mid rise=1 td=$tm
-meas tran rise1 when v(qp)=$mid rise=1 td=$tm
-meas tran rise2 when v(in)=$mid rise=1 td=$tm
-meas tran rise3 when v(qn)=$mid rise=1 td=$tm
-meas tran fall0 when v(ip)=$mid fall=1 td=$&rise0
-meas tran fall1 when v(qp)=$mid fall=1 td=$&rise1
-meas tran fall2 when v(in)=$mid fall=1 td=$&rise2
-meas tran fall3 when v(qn)=$mid fall=1 td=$&rise3
+meas tran rise0 when v(xdut.ip)=$mid rise=1 td=$tm
+meas tran rise1 when v(xdut.qp)=$mid rise=1 td=$tm
+meas tran rise2 when v(xdut.in)=$mid rise=1 td=$tm
+meas tran rise3 when v(xdut.qn)=$mid rise=1 td=$tm
+meas tran fall0 when v(xdut.ip)=$mid fall=1 td=$&rise0
+meas tran fall1 when v(xdut.qp)=$mid fall=1 td=$&rise1
+meas tran fall2 when v(xdut.in)=$mid fall=1 td=$&rise2
+meas tran fall3 when v(xdut.qn)=$mid fall=1 td=$&rise3
 
 * fall of the phase before each rise, and rise of the phase after each fall
-let tm = $tm
 let from = rise0 - tm/2
-meas tran before0 when v(qn)=$mid fall=1 td=$&from
+meas tran before0 when v(xdut.qn)=$mid fall=1 td=$&from
 let from = rise1 - tm/2
-meas tran before1 when v(ip)=$mid fall=1 td=$&from
+meas tran before1 when v(xdut.ip)=$mid fall=1 td=$&from
 let from = rise2 - tm/2
-meas tran before2 when v(qp)=$mid fall=1 td=$&from
+meas tran before2 when v(xdut.qp)=$mid fall=1 td=$&from
 let from = rise3 - tm/2
-meas tran before3 when v(in)=$mid fall=1 td=$&from
+meas tran before3 when v(xdut.in)=$mid fall=1 td=$&from
 let from = fall0 - tm/2
-meas tran after0 when v(qp)=$mid rise=1 td=$&from
+meas tran after0 when v(xdut.qp)=$mid rise=1 td=$&from
 let from = fall1 - tm/2
-meas tran after1 when v(in)=$mid rise=1 td=$&from
+meas tran after1 when v(xdut.in)=$mid rise=1 td=$&from
 let from = fall2 - tm/2
-meas tran after2 when v(qn)=$mid rise=1 td=$&from
+meas tran after2 when v(xdut.qn)=$mid rise=1 td=$&from
 let from = fall3 - tm/2
-meas tran after3 when v(ip)=$mid rise=1 td=$&from
+meas tran after3 when v(xdut.ip)=$mid rise=1 td=$&from
 
 * slot widths, and one launch per period from the second period on,
 * with the pulse-free output areas of this run in the same windows
@@ -170,7 +177,6 @@ alterparam fwd=1
 reset
 tran $step $pulse_stop 0 $step
 set fwdplot = $curplot
-let tm = $tm
 let out_fwd = v(p2p) - v(p2n)
 foreach slot 0 1 2 3
   let launch = {$crossplot}.launch$slot
@@ -188,7 +194,6 @@ print fwd_gain_s0 fwd_gain_s1 fwd_gain_s2 fwd_gain_s3
 alterparam fwd=0
 reset
 tran $step $pulse_stop 0 $step
-let tm = $tm
 let out_rev = v(p1p) - v(p1n)
 foreach slot 0 1 2 3
   let launch = {$crossplot}.launch$slot

@@ -1,28 +1,29 @@
-* sparam_tx: circulator driven at TX around switch_quads, SKY130
+* sparam_tx: circulator driven at TX around gyrator_core, SKY130
 * ----------------------------------------------------------------
-* Ideal 25% phase sources stand in for the clock chain until it is
-* built. Two transients run with the source sine at 0 and at 90
-* degrees to the phase clock. benches/sparam.py solves for the
-* direct and image terms and prints the figures.
+* sparam_tx.sp: carrier S-parameters with TX driven
 * ----------------------------------------------------------------
 
-.param fm=0.5e9 fc=1.5e9 tm={1/fm} tedge={tm/12}
-.param amp=0.1 z0=50 rdc=10k phase=0
+.param fin=1e9 tin={1/fin} tm={2*tin} tedge={tin/10}
+.param fc=1.5e9 amp=0.1 z0=50 rdc=10k phase=0
+.param periods=8 window=4 steps=150
 
 * ----------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------
 
-Xdut p1p p1n l1p l1n l2p l2n p2p p2n ip qp in qn 0 switch_quads
+Xdut ckp ckn p1p p1n l1p l1n l2p l2n p2p p2n vdd 0 gyrator_core
+
+Vvdd vdd 0 {vdd}
 
 * ----------------------------------------------------------------
-* Ideal phase clock, one slot apart
+* Input clock, complementary, 50 ohm each side
 * ----------------------------------------------------------------
 
-Vip ip 0 pulse(0 {vdd} {0*tm/4} {tedge} {tedge} {tm/4-tedge} {tm})
-Vqp qp 0 pulse(0 {vdd} {1*tm/4} {tedge} {tedge} {tm/4-tedge} {tm})
-Vin in 0 pulse(0 {vdd} {2*tm/4} {tedge} {tedge} {tm/4-tedge} {tm})
-Vqn qn 0 pulse(0 {vdd} {3*tm/4} {tedge} {tedge} {tm/4-tedge} {tm})
+* CKP starts low and crosses VDD/2 first at half an input period.
+Vckp sckp 0 pulse(0 {vdd} {tin/2-tedge/2} {tedge} {tedge} {tin/2-tedge} {tin})
+Vckn sckn 0 pulse({vdd} 0 {tin/2-tedge/2} {tedge} {tedge} {tin/2-tedge} {tin})
+Rckp sckp ckp {z0}
+Rckn sckn ckn {z0}
 
 * ----------------------------------------------------------------
 * DC returns of the RF pins
@@ -55,6 +56,7 @@ Tgtx  p1p p1n txp txn z0={z0} td={0.125/fc}   rel=10 abs=10
 * Ports, 50 ohm differential with the centre tap on ground
 * ----------------------------------------------------------------
 
+* The sine's phase is in degrees against CKP, taken at t = 0.
 Vsp  sp 0 sin(0 {amp/2} {fc} 0 0 {phase})
 Esn  sn 0 sp 0 -1
 Rtxp sp txp {z0/2}
@@ -65,24 +67,36 @@ Rrxp rxp 0 {z0/2}
 Rrxn rxn 0 {z0/2}
 
 * ----------------------------------------------------------------
-* Two source phases, 12 T_m each, step T_m/300
+* Divider state
 * ----------------------------------------------------------------
 
-* A step of T_m/600 moved the extracted figures at tt by at most
-* 0.002 dB against T_m/300, at 1.7 times the run time.
+* Both latch outputs are set, because a static latch pair rests at
+* its metastable point in a noiseless transient. M high and S low
+* with CKP low puts ip first.
+.ic v(xdut.xclk.M)={vdd} v(xdut.xclk.S)=0
+
+* ----------------------------------------------------------------
+* Two transients, the sine at 0 and at 90 degrees
+* ----------------------------------------------------------------
+
+* benches/sparam.py solves the direct and image terms from the two
+* runs, over the last window periods. On the extracted switch_quads
+* with ideal phases, a step of T_m/600 moved the figures at tt by at
+* most 0.002 dB against T_m/300, at 1.7 times the run time.
+.tran {tm/steps} {periods*tm} 0 {tm/steps}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+option numdgt=15
 
-tran 6.666667p 24n 0 6.666667p
+run
 wrdata sparam_phase0.txt v(sp)-v(sn) v(txp)-v(txn) v(antp)-v(antn) v(rxp)-v(rxn) v(p1p) v(p1n) v(l1p) v(l1n) v(l2p) v(l2n) v(p2p) v(p2n)
 
 alterparam phase=90
 reset
-tran 6.666667p 24n 0 6.666667p
+run
 wrdata sparam_phase90.txt v(sp)-v(sn) v(txp)-v(txn) v(antp)-v(antn) v(rxp)-v(rxn) v(p1p) v(p1n) v(l1p) v(l1n) v(l2p) v(l2n) v(p2p) v(p2n)
 .endc
 

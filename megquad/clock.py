@@ -2,19 +2,19 @@
 # clock.py: duty, overlap, edges, power and order of the phases
 # ----------------------------------------------------------------
 import pathlib
+import re
 
 import numpy
 
 from megquad import kits
+from megquad import sparam
 from megquad.sparam import MeasureError, read_waveform
 
-# ----------------------------------------------------------------
-# Run length and window, in modulation periods
-# ----------------------------------------------------------------
+REPO = pathlib.Path(__file__).resolve().parent.parent
+DECK = REPO / "benches" / "clock.sp"
 
-RUN_PERIODS    = 10
-WINDOW_PERIODS = 6
-STEPS_PER_TM   = 300
+# Counts of the deck's .param lines that set the run and its window:
+# run length and measured window in T_m, steps per T_m
 
 # Columns that the bench writes and the post script reads
 WAVEFORM = "clock.txt"
@@ -22,7 +22,8 @@ CLOCK    = "v(ckp)"
 SUPPLY   = "v(vdd)"
 CURRENT  = "i(vvdd)"
 PHASES   = kits.PHASES
-COLUMNS  = [CLOCK] + [f"v({phase})" for phase in PHASES] + [SUPPLY, CURRENT]
+GATES    = {phase: f"v(xdut.{phase})" for phase in PHASES}
+COLUMNS  = [CLOCK] + list(GATES.values()) + [SUPPLY, CURRENT]
 
 # Adjacent pairs, the earlier phase first
 PAIRS = tuple(zip(PHASES, PHASES[1:] + PHASES[:1]))
@@ -30,6 +31,21 @@ PAIRS = tuple(zip(PHASES, PHASES[1:] + PHASES[:1]))
 LOW  = 0.1
 MID  = 0.5
 HIGH = 0.9
+
+
+# ----------------------------------------------------------------
+# Run length and window from the deck
+# ----------------------------------------------------------------
+
+def deck_counts(path=DECK):
+    """The counts of the clock deck's .param lines."""
+    return sparam.deck_counts(path)
+
+
+def window(t_m, counts):
+    """Start and end of the measured window, the last periods of the run."""
+    t_stop = counts["periods"] * t_m
+    return t_stop - counts["window"] * t_m, t_stop
 
 
 # ----------------------------------------------------------------
@@ -146,10 +162,16 @@ def overlap_ps(time, earlier, later, level, start, stop, t_m, names=("earlier", 
     overlaps = []
     for fall in falls:
         rise = rises[numpy.argmin(numpy.abs(rises - fall))]
+        # A fall within a slot of the end of the record may have its rise
+        # past the end, so that handover is left out.
+        if abs(fall - rise) > t_m / 4 and fall + t_m / 4 > time[-1]:
+            continue
         if abs(fall - rise) > t_m / 4:
             raise MeasureError(f"{names[1]}: no rise within a slot of the fall of {names[0]} "
                                f"at {fall * 1e9:.4f} ns")
         overlaps.append(fall - rise)
+    if not overlaps:
+        raise MeasureError(f"{names[0]}, {names[1]}: no whole handover in the window")
     return 1e12 * float(numpy.mean(overlaps))
 
 
@@ -206,19 +228,14 @@ def phase_order_ok(time, phases, clock, level, t_m):
 # Bench figures
 # ----------------------------------------------------------------
 
-def window(t_m):
-    """Start and end of the measured window, the last periods of the run."""
-    t_stop = RUN_PERIODS * t_m
-    return t_stop - WINDOW_PERIODS * t_m, t_stop
-
-
-def measure(folder, kit_name="sky130"):
-    """Figures of one clock bench run from the waveform in its folder."""
+def measure(folder, kit_name="sky130", deck=DECK):
+    """Figures of one clock bench run from the waveform in its folder,
+    over the window that the deck's counts set."""
     try:
         t_m = kits.operating_point(kit_name)["t_m"]
     except KeyError as error:
         raise MeasureError(str(error).strip("\"'")) from None
-    start, stop = window(t_m)
+    start, stop = window(t_m, deck_counts(deck))
     waves = read_waveform(pathlib.Path(folder) / WAVEFORM, COLUMNS, stop)
     time = waves["time"]
 
@@ -226,7 +243,7 @@ def measure(folder, kit_name="sky130"):
     if not vdd > 0:
         raise MeasureError(f"supply at {vdd:.4g} V, so no VDD/2 level")
     level = MID * vdd
-    phases = {name: waves[f"v({name})"] for name in PHASES}
+    phases = {name: waves[GATES[name]] for name in PHASES}
 
     order = phase_order_ok(time, phases, waves[CLOCK], level, t_m)
 

@@ -57,7 +57,7 @@ KITS = {
 
 # Width of one switch is fingers times finger width.
 SWITCH = {
-    "sky130":     {"fingers": 20, "finger_um": 5.0},
+    "sky130":     {"fingers": 10, "finger_um": 10.0},
     "ihp-sg13g2": {"fingers": 20, "finger_um": 2.5},
 }
 

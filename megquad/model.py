@@ -117,16 +117,32 @@ def strip_weights(fingers):
     return source, drain
 
 
-def strap_per_strip(kit_name):
+def stripe_geometry(kit_name, finger_um):
+    """Half length of the via1 column and the spine's near edge, from
+    the finger centre, for a finger of the given width. These are the
+    rules of geometry.SwitchGeometry, which draws the kit's size alone."""
+    from megquad.layout import geometry
+    rules = geometry.KIT_GEOMETRY[kit_name]
+    vias = math.floor(finger_um / rules["via1_pitch"] + 1e-9)
+    if vias < 1:
+        raise ModelError(f"finger of {finger_um} um holds no via1 column on {kit_name}")
+    via_half = geometry.snap(vias * rules["via1_pitch"] / 2)
+    spine_low = geometry.snap(finger_um / 2 + geometry.SPINE_OFFSET)
+    return via_half, spine_low
+
+
+def strap_per_strip(kit_name, finger_um=None):
     """Resistance of the m2 stripe that joins a strip's via column to
     its spine, with the current picked up evenly along the column."""
     rules = finger_rules(kit_name)
     if not rules["drawn"]:
         return 0.0
     from megquad.layout import geometry
-    geo = geometry.SwitchGeometry(kit_name)
+    if finger_um is None:
+        finger_um = kits.switch_size(kit_name)["finger_um"]
+    via_half, spine_low = stripe_geometry(kit_name, finger_um)
     width = 2 * geometry.STRIPE_HALF
-    squares = (2 * geo.via_half / 3 + (geo.spine_low - geo.via_half)) / width
+    squares = (2 * via_half / 3 + (spine_low - via_half)) / width
     return rules["strap_sheet"] * squares
 
 
@@ -158,7 +174,7 @@ def layout_term(kit_name, fingers=None, finger_um=None):
     source, drain = strip_weights(fingers)
     contact_ohm = strip * (source + drain)
     diffusion_ohm = 2 * diffusion_per_side(kit_name, finger_um) / fingers
-    strap_ohm = strap_per_strip(kit_name) * (source + drain)
+    strap_ohm = strap_per_strip(kit_name, finger_um) * (source + drain)
     total = contact_ohm + diffusion_ohm + strap_ohm
     width = fingers * finger_um
     return {
@@ -513,3 +529,153 @@ def chain_delay(kit_name, corner, stages, taper, devices=None):
         raise ModelError(f"stage count {stages} is not a positive integer")
     device = (devices or sim.device)(kit_name, corner)
     return stages * stage_delay(device["tau_ps"], device["p"], taper)
+
+
+# ----------------------------------------------------------------
+# Finger gate
+# ----------------------------------------------------------------
+
+# Gate RC of one finger against the last-stage edge, the limit of the
+# fewer, longer fingers in the megquad architecture, section 9
+GATE_RC_SHARE = 0.05
+
+# Poly sheet resistance (ohm/sq), one poly contact cut and one mcon
+# (ohm) of the kits' Magic extraction rules, by resistor corner. The kit
+# generator interleaves the gate contacts of a multi-finger device below
+# a gate length of interleave_um, so each finger then has a contact at
+# one end only.
+GATE_POLY = {
+    "sky130": {
+        "nominal":       {"sheet": 48.2, "contact": 152.0, "mcon": 9.3},
+        "high":          {"sheet": 55.8, "contact": 252.0, "mcon": 23.0},
+        "low":           {"sheet": 42.2, "contact": 52.0,  "mcon": 1.6},
+        "interleave_um": 0.26,
+    },
+}
+
+
+def resistor_corner(kit_name, corner_name):
+    """Resistor corner (nominal, high or low) of a sign-off corner."""
+    import tomllib
+    path = sim.limits_file(kit_name)
+    with open(path, "rb") as stream:
+        limits = tomllib.load(stream)
+    for corner in limits.get("corner", []):
+        if corner.get("name") == corner_name:
+            return corner.get("res", "nominal")
+    raise ModelError(f"{kit_name}: no corner '{corner_name}' in {path.name}")
+
+
+def gate_contact_ends(kit_name, fingers, length_um):
+    """Ends of each finger that the kit generator contacts, drawn with
+    topc 1 and botc 1. The switch layout adds a pad at the other end
+    of a finger that the generator contacts at one end only
+    (SwitchGeometry.added_pads), which finger_gate counts by default."""
+    if kit_name not in GATE_POLY:
+        raise ModelError(f"no gate poly rules for kit '{kit_name}'")
+    if fingers > 1 and length_um < GATE_POLY[kit_name]["interleave_um"]:
+        return 1
+    return 2
+
+
+def gate_line(near_ohm, far_ohm, poly_ohm, gate_ff, points=4001):
+    """Elmore delays of a uniform RC line behind a pad at its near end
+    and, unless far_ohm is None, another at its far end. The delay at
+    x is C times the mean over y of the transfer resistance of the
+    line with both pads grounded. Returns the latest delay, its place
+    (0 at the near end) and the mean delay, in ps."""
+    x = numpy.linspace(0.0, 1.0, points)
+    near = near_ohm / poly_ohm
+    if far_ohm is None:
+        share = near + x - x * x / 2
+    else:
+        far = far_ohm / poly_ohm
+        total = near + far + 1
+        share = ((far + 1 - x) * (near * x + x * x / 2)
+                 + (near + x) * ((far + 1) * (1 - x) - (1 - x * x) / 2)) / total
+    delay = share * poly_ohm * gate_ff * 1e-3
+    latest = int(numpy.argmax(delay))
+    return float(delay[latest]), float(x[latest]), float(numpy.trapezoid(delay, x))
+
+
+def gate_pad_necks(kit_name):
+    """Poly from the finger end to the cut centre of the generator's
+    gate pad and of the pad that the switch layout adds at the other
+    end, in um."""
+    from megquad.layout import geometry
+    geo = geometry.SwitchGeometry(kit_name)
+    near = geometry.snap(geo.pad_row - geo.half_finger - geo.pad_cut / 2)
+    far = geometry.snap(geo.outer_row - geo.half_finger - geo.pad_cut / 2)
+    return near, far
+
+
+# far_neck_um of finger_gate for the pad that the switch layout draws
+DRAWN_PAD = "drawn"
+
+
+def finger_gate(kit_name, corner, fingers=None, finger_um=None, devices=None,
+                far_neck_um=DRAWN_PAD):
+    """Gate RC of one finger of the drawn switch.
+
+    The poly over the finger is a uniform RC line behind the pad that
+    the kit generator draws (cut, mcon and the poly neck to the
+    diffusion edge). Where the generator contacts one end only, the
+    switch layout draws a second pad at the other end, which is counted
+    by default. A far_neck_um in um (poly from the finger end to the
+    cut centre) counts a pad at that neck instead, and None leaves the
+    generator's pad alone. tau_far is the Elmore delay from the pads to
+    the latest point of the finger, which is also the lag of that point
+    behind a ramp at the pads, and tau_mean its mean over the finger.
+    """
+    if kit_name not in GATE_POLY:
+        raise ModelError(f"no gate poly rules for kit '{kit_name}'")
+    size = kits.switch_size(kit_name)
+    fingers = size["fingers"] if fingers is None else fingers
+    finger_um = size["finger_um"] if finger_um is None else finger_um
+    if not finger_um > 0:
+        raise ModelError(f"finger width {finger_um} um is not positive")
+    length = kits.operating_point(kit_name)["length_um"]
+    rules = GATE_POLY[kit_name][resistor_corner(kit_name, corner)]
+    device = (devices or sim.device)(kit_name, corner)
+
+    def pad(neck_um):
+        return rules["contact"] + rules["mcon"] + rules["sheet"] * neck_um / length
+
+    near_neck, drawn_neck = gate_pad_necks(kit_name)
+    if far_neck_um == DRAWN_PAD:
+        far_neck_um = drawn_neck
+    elif far_neck_um is not None:
+        if isinstance(far_neck_um, bool) or not isinstance(far_neck_um, (int, float)) \
+                or not (math.isfinite(far_neck_um) and far_neck_um >= 0):
+            raise ModelError(f"far pad neck {far_neck_um!r} is not a length of 0 um or more")
+
+    near = pad(near_neck)
+    if gate_contact_ends(kit_name, fingers, length) == 2:
+        far = near
+    elif far_neck_um is None:
+        far = None
+    else:
+        far = pad(far_neck_um)
+    poly_ohm = rules["sheet"] * finger_um / length
+    gate_ff = device["c_g_ff_um"] * finger_um
+    latest, place, mean = gate_line(near, far, poly_ohm, gate_ff)
+    return {
+        "contact_ends":  1 if far is None else 2,
+        "pad_ohm":       near,
+        "far_pad_ohm":   far,
+        "poly_ohm":      poly_ohm,
+        "gate_ff":       gate_ff,
+        "tau_far_ps":    latest,
+        "far_at":        place,
+        "tau_mean_ps":   mean,
+    }
+
+
+def gate_rc_check(tau_ps, edge_ps, share=GATE_RC_SHARE):
+    """Gate RC over the last-stage edge, and whether it lies under the share."""
+    if not (edge_ps > 0 and math.isfinite(edge_ps)):
+        raise ModelError(f"last-stage edge {edge_ps} ps is not positive")
+    if not (tau_ps >= 0 and math.isfinite(tau_ps)):
+        raise ModelError(f"gate RC {tau_ps} ps is not a finite delay")
+    ratio = tau_ps / edge_ps
+    return ratio, ratio < share

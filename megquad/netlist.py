@@ -16,6 +16,8 @@ BLOCKS = {
     "switch_quads": ["switch_pair", "switch_quad", "switch_quads"],
     "clock_gen":    ["latch", "nor2", "divider", "inverter", "fb_inverter", "buffer",
                      "clock_gen"],
+    "gyrator_core": ["switch_pair", "switch_quad", "switch_quads", "latch", "nor2", "divider",
+                     "inverter", "fb_inverter", "buffer", "clock_gen", "gyrator_core"],
 }
 
 

@@ -49,6 +49,11 @@ TIMEOUT_S = 600
 
 # Figures of the table, in its order
 FIGURES = ("r_on_ohm_um", "c_off_ff_um", "c_g_ff_um", "v_t_v", "tau_ps", "p", "fo4_ps")
+
+# v_t is the intercept of two points of the linear conductance, which
+# mobility degradation can push below zero at the fast corner. No model
+# reads it, so it is held finite only.
+POSITIVE = tuple(name for name in FIGURES if name != "v_t_v")
 CURVE   = tuple(f"g_drive_{step}" for step in DRIVES)
 RECORD  = ("process", "vdd", "temp")
 
@@ -322,7 +327,9 @@ def derive(raw, kit_name, corner, label=None):
         "p":           fo1 / tau - 1 if tau > 0 else math.nan,
         "fo4_ps":      fo4,
     }
-    positive(figures, FIGURES, label)
+    positive(figures, POSITIVE, label)
+    if not math.isfinite(figures["v_t_v"]):
+        raise SimError(f"{label}: v_t_v is not finite")
 
     # conductance through an edge, rising with the drive
     previous = 0.0
@@ -490,7 +497,7 @@ def read_entry(entry, label):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise SimError(f"{label}: {key} = {value!r} is not a finite number")
         values[key] = float(value)
-    positive(values, FIGURES, label)
+    positive(values, POSITIVE, label)
     curve = [0.0] + [values[key] for key in CURVE] + [1.0]
     if any(later < earlier for earlier, later in zip(curve, curve[1:])):
         raise SimError(f"{label}: the drive conductances do not rise from 0 to 1")

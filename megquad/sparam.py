@@ -11,6 +11,7 @@ S-parameters are normalised as S = 2 V_port / V_source.
 """
 import math
 import pathlib
+import re
 
 import numpy
 
@@ -20,9 +21,9 @@ from megquad import kits
 # Run length and window, in modulation periods
 # ----------------------------------------------------------------
 
-RUN_PERIODS    = 12
-WINDOW_PERIODS = 4
-STEPS_PER_TM   = 300
+BENCHES_DIR = pathlib.Path(__file__).resolve().parent.parent / "benches"
+DECKS = {"tx": BENCHES_DIR / "sparam_tx.sp", "ant": BENCHES_DIR / "sparam_ant.sp"}
+COUNTS = ("periods", "window", "steps")
 
 # Columns that the benches write
 SOURCE = "v(sp)-v(sn)"
@@ -95,6 +96,44 @@ def read_waveform(path, columns, t_stop):
     for name in columns:
         waves[name] = data[:, names.index(name)]
     return waves
+
+
+def deck_counts(path):
+    """The counts of a deck's .param lines as integers. Fails on a
+    missing deck, a missing or repeated count, one that is not a whole
+    number above zero, or a window longer than the run."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no deck")
+    found = {}
+    for line in path.read_text().splitlines():
+        if not line.lower().startswith(".param"):
+            continue
+        for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
+            if name in COUNTS:
+                if name in found:
+                    raise MeasureError(f"{path}: {name} is set twice")
+                found[name] = value
+
+    counts = {}
+    for name in COUNTS:
+        if name not in found:
+            raise MeasureError(f"{path}: no .param {name}")
+        if not re.fullmatch(r"[0-9]+", found[name]) or int(found[name]) < 1:
+            raise MeasureError(f"{path}: {name}={found[name]} is not a whole count")
+        counts[name] = int(found[name])
+    if counts["window"] > counts["periods"]:
+        raise MeasureError(f"{path}: a window of {counts['window']} T_m is longer than the run "
+                           f"of {counts['periods']} T_m")
+    return counts
+
+
+# The post reads the counts of the sparam_tx deck, which a test holds
+# equal to those of the sparam_ant deck.
+_COUNTS = deck_counts(DECKS["tx"])
+RUN_PERIODS    = _COUNTS["periods"]
+WINDOW_PERIODS = _COUNTS["window"]
+STEPS_PER_TM   = _COUNTS["steps"]
 
 
 # ----------------------------------------------------------------

@@ -24,11 +24,20 @@ CASES = REPO / "tests" / "cases" / "clock"
 # Timing and levels, sky130
 # ----------------------------------------------------------------
 
+COUNTS  = clock.deck_counts()
+PERIODS = COUNTS["periods"]
+WINDOW  = COUNTS["window"]
+
 VDD   = 1.8
 T_M   = 2e-9
-STOP  = clock.RUN_PERIODS * T_M
-STEP  = T_M / clock.STEPS_PER_TM
-START = STOP - clock.WINDOW_PERIODS * T_M
+STOP  = PERIODS * T_M
+STEP  = T_M / COUNTS["steps"]
+START = STOP - WINDOW * T_M
+
+# First and last period of the window, and the last one before it
+FIRST  = PERIODS - WINDOW
+LAST   = PERIODS - 1
+BEFORE = PERIODS - WINDOW - 1
 
 # Chain delay from the input clock rise, 10-90 edges and supply current
 # of the synthetic runs
@@ -73,7 +82,7 @@ def train(time, pulses, vdd=VDD):
     return numpy.interp(time, corner_times, corner_levels)
 
 
-def regular(slot, periods=range(clock.RUN_PERIODS + 1), delay=DELAY, width=T_M / 4,
+def regular(slot, periods=range(PERIODS + 1), delay=DELAY, width=T_M / 4,
             rise=RISE, fall=FALL):
     """The pulses of one phase, slot k high from k T_m/4 after the input
     clock rise, late by the chain delay. Slot 3 is high from the start
@@ -88,7 +97,7 @@ def regular(slot, periods=range(clock.RUN_PERIODS + 1), delay=DELAY, width=T_M /
 def input_clock():
     half = T_M / 2
     return [[T_M / 4 + number * half, T_M / 2 + number * half, 80e-12, 80e-12]
-            for number in range(2 * clock.RUN_PERIODS + 1)]
+            for number in range(2 * PERIODS + 1)]
 
 
 def time_axis(pulses, end):
@@ -116,7 +125,7 @@ def write_run(folder, phases=None, end=STOP, current=CURRENT, supply=VDD):
                "v(vdd)": numpy.full_like(time, supply), "i(vvdd)": numpy.full_like(time, -current)}
     columns["v(ckn)"] = VDD - columns["v(ckp)"]
     for name in kits.PHASES:
-        columns[f"v({name})"] = train(time, phases[name])
+        columns[clock.GATES[name]] = train(time, phases[name])
     write_wrdata(pathlib.Path(folder) / WAVEFORM, columns)
     return folder
 
@@ -207,30 +216,73 @@ def test_deck_runs_what_measure_reads():
     params = deck_params()
     assert float(params["fin"]) == kits.kit("sky130")["f_in"]
     assert params["tm"] == "{2*tin}"
-    assert int(params["periods"]) == clock.RUN_PERIODS
-    assert int(params["steps"]) == clock.STEPS_PER_TM
 
     text = DECK.read_text()
     assert ".tran {tm/steps} {periods*tm} 0 {tm/steps}" in text
     assert "set num_threads=1" in text
-    assert "Xdut ckp ckn ip qp in qn vdd 0 clock_gen" in text
-    assert ".ic v(xdut.M)={vdd} v(xdut.S)=0" in text
-    assert "uic" not in text.lower()
 
 
-def test_gate_load_is_the_switch_size():
-    entry, size = kits.kit("sky130"), kits.switch_size("sky130")
-    lines = DECK.read_text().splitlines()
-    switches = [line.split() for line in lines if entry["switch"] in line.split()]
-    assert len(switches) == 4
-    for fields in switches:
-        assert fields[1:5] == ["0", "g", "0", "0"]
-        cards = dict(field.split("=") for field in fields[6:])
-        assert float(cards["L"]) == entry["length_um"]
-        assert float(cards["W"]) == size["width_um"]
-        assert int(cards["nf"]) == size["fingers"]
-    loads = sorted(line.split()[1] for line in lines if re.match(r"XG\w+ \w+ switch_gates$", line))
-    assert loads == sorted(kits.PHASES)
+def test_short_form_of_the_deck():
+    """The divider set by .ic, 2 T_m of settling and the last 4 T_m
+    read, at a step of T_m/150."""
+    assert COUNTS == {"periods": 6, "window": 4, "steps": 150}
+    assert clock.window(T_M, COUNTS) == pytest.approx((4e-9, 12e-9), abs=1e-18)
+
+
+def test_window_follows_the_deck(tmp_path):
+    """A late qp rise in the last settling period is not read, the same
+    rise in the first period of the window is, and a deck with a
+    shorter window moves the start."""
+    phases = standard()
+    phases["qp"][BEFORE][0] += 40e-12
+    figures = clock.measure(write_run(tmp_path, phases))
+    assert figures["overlap_ip_qp_ps"] == pytest.approx(0, abs=0.1)
+
+    phases = standard()
+    phases["qp"][FIRST][0] += 40e-12
+    figures = clock.measure(write_run(tmp_path, phases))
+    assert figures["overlap_ip_qp_ps"] == pytest.approx(-40 / WINDOW, abs=0.1)
+
+    deck = tmp_path / "short.sp"
+    deck.write_text(DECK.read_text().replace(f"window={WINDOW}", "window=1"))
+    phases = standard()
+    phases["qp"][LAST][0] += 40e-12
+    figures = clock.measure(write_run(tmp_path, phases), deck=deck)
+    assert figures["overlap_ip_qp_ps"] == pytest.approx(-40, abs=0.1)
+
+
+@pytest.mark.parametrize("window, passes", [(PERIODS, True), (PERIODS + 1, False)])
+def test_window_up_to_the_run(tmp_path, window, passes):
+    deck = tmp_path / "clock.sp"
+    deck.write_text(DECK.read_text().replace(f"window={WINDOW}", f"window={window}"))
+    if passes:
+        assert clock.deck_counts(deck)["window"] == window
+    else:
+        with pytest.raises(clock.MeasureError, match="longer than the run"):
+            clock.deck_counts(deck)
+
+
+COUNT_EDITS = {
+    "no_deck":    (None, "no deck"),
+    "no_window":  ((f"window={WINDOW} ", ""), "no .param window"),
+    "twice":      ((".param z0=50", ".param z0=50 steps=150"), "steps is set twice"),
+    "expression": ((f"periods={PERIODS}", "periods={3*2}"), "not a whole count"),
+    "fraction":   ((f"periods={PERIODS}", "periods=6.5"), "not a whole count"),
+    "zero":       (("steps=150", "steps=0"), "not a whole count"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(COUNT_EDITS))
+def test_broken_counts_fail(tmp_path, case):
+    edit, message = COUNT_EDITS[case]
+    deck = tmp_path / "clock.sp"
+    if edit:
+        text = DECK.read_text()
+        assert edit[0] in text
+        deck.write_text(text.replace(edit[0], edit[1], 1))
+    write_run(tmp_path)
+    with pytest.raises(clock.MeasureError, match=re.escape(message)):
+        clock.measure(tmp_path, deck=deck)
 
 
 # ----------------------------------------------------------------
@@ -280,13 +332,13 @@ def test_post_prints_every_figure(tmp_path):
 
 
 def test_overlap_is_the_mean_over_the_window(tmp_path):
-    """qp rises 30 ps late in one of the six periods of the window, so
-    the mean gap is 5 ps. A later rise before the window is not read."""
+    """qp rises 30 ps late in one of the four periods of the window, so
+    the mean gap is 7.5 ps. A later rise before the window is not read."""
     phases = standard()
-    phases["qp"][6][0] += 30e-12
-    phases["qp"][2][0] += 100e-12
+    phases["qp"][FIRST + 1][0] += 30e-12
+    phases["qp"][BEFORE][0] += 100e-12
     figures = clock.measure(write_run(tmp_path, phases))
-    assert figures["overlap_ip_qp_ps"] == pytest.approx(-5, abs=0.1)
+    assert figures["overlap_ip_qp_ps"] == pytest.approx(-30 / WINDOW, abs=0.1)
     assert figures["overlap_qn_ip_ps"] == pytest.approx(0, abs=0.1)
 
 
@@ -301,6 +353,33 @@ def test_overlap_pairs_edges_within_a_slot(late, passes):
     else:
         with pytest.raises(clock.MeasureError, match="no rise within a slot"):
             clock.overlap_ps(time, earlier, later, VDD / 2, START, STOP, T_M)
+
+
+@pytest.mark.parametrize("margin, skipped", [(0.26, False), (0.24, True)])
+def test_fall_near_the_end_of_the_record(margin, skipped):
+    """A fall less than a slot before the last sample may have its later
+    rise past the record, so that handover is left out. One more than a
+    slot before the end is read, and a rise missing there fails."""
+    time = numpy.arange(0.0, STOP + STEP / 2, STEP)
+    end = time[-1]
+    earlier = train(time, [[START + T_M, START + 2 * T_M, RISE, FALL],
+                           [end - T_M, end - margin * T_M, RISE, FALL]])
+    later = train(time, [[START + 2 * T_M, START + 2.25 * T_M, RISE, FALL]])
+    if skipped:
+        overlap = clock.overlap_ps(time, earlier, later, VDD / 2, START, STOP, T_M)
+        assert overlap == pytest.approx(0, abs=0.1)
+    else:
+        with pytest.raises(clock.MeasureError, match="no rise within a slot"):
+            clock.overlap_ps(time, earlier, later, VDD / 2, START, STOP, T_M)
+
+
+def test_no_whole_handover_fails():
+    time = numpy.arange(0.0, STOP + STEP / 2, STEP)
+    end = time[-1]
+    earlier = train(time, [[end - T_M / 2, end - 0.1 * T_M, RISE, FALL]])
+    later = train(time, [[START, START + T_M / 4, RISE, FALL]])
+    with pytest.raises(clock.MeasureError, match="no whole handover"):
+        clock.overlap_ps(time, earlier, later, VDD / 2, START, STOP, T_M)
 
 
 @pytest.mark.parametrize("level", [0.0, VDD])
@@ -322,13 +401,13 @@ def test_power_of_a_switched_capacitor(tmp_path):
     spice(tmp_path, "inverter_load.sp", render(
         "inverter_load.sp.j2", models=entry["models"], vdd=VDD, frequency=f"{frequency:g}",
         nfet=entry["switch"], pfet=entry["pfet"], length=entry["length_um"], load="1p",
-        step=f"{period / clock.STEPS_PER_TM:.9g}", stop=f"{clock.RUN_PERIODS * period:.9g}"))
+        step=f"{period / COUNTS['steps']:.9g}", stop=f"{PERIODS * period:.9g}"))
 
-    stop = clock.RUN_PERIODS * period
+    stop = PERIODS * period
     waves = clock.read_waveform(tmp_path / "inverter.txt", ["v(vdd)", "i(vvdd)", "v(out)"], stop)
     assert waves["v(out)"].max() > 0.99 * VDD and waves["v(out)"].min() < 0.01 * VDD
 
-    start = stop - clock.WINDOW_PERIODS * period
+    start = stop - WINDOW * period
     power = clock.power_mw(waves["time"], waves["v(vdd)"], waves["i(vvdd)"], start, stop)
     assert power == pytest.approx(1e3 * load * VDD ** 2 * frequency, rel=0.10)
 
@@ -338,14 +417,14 @@ def test_power_of_a_switched_capacitor(tmp_path):
 # ----------------------------------------------------------------
 
 @pytest.mark.parametrize("sense", ["rise", "fall"])
-@pytest.mark.parametrize("period", [4, 9])
+@pytest.mark.parametrize("period", [FIRST, LAST])
 def test_worst_edge_over_the_window(tmp_path, sense, period):
     """One slow edge of qp, early or late in the window, sets its
     figure. A slower one before the window is not read."""
     phases = standard()
     column = 2 if sense == "rise" else 3
     phases["qp"][period][column] = 150e-12
-    phases["qp"][2][column] = 200e-12
+    phases["qp"][BEFORE][column] = 200e-12
     figures = clock.measure(write_run(tmp_path, phases))
     assert figures[f"{sense}_qp_ps"] == pytest.approx(150, abs=0.5)
     assert figures["edge_max_ps"] == pytest.approx(150, abs=0.5)
@@ -412,7 +491,7 @@ def test_swapped_phases_read_zero_through_the_post(tmp_path):
 
 def test_swap_in_one_period_fails():
     phases = standard()
-    phases["ip"][4], phases["qp"][4] = phases["qp"][4], phases["ip"][4]
+    phases["ip"][FIRST], phases["qp"][FIRST] = phases["qp"][FIRST], phases["ip"][FIRST]
     assert order_of(phases) == 0
 
 
@@ -423,14 +502,14 @@ def test_other_divider_state_fails():
     assert order_of(phases) == 0
 
 
-@pytest.mark.parametrize("period", [0, 5, 9])
+@pytest.mark.parametrize("period", [0, PERIODS // 2, LAST])
 def test_missing_pulse_fails(period):
     phases = standard()
     del phases["in"][period]
     assert order_of(phases) == 0
 
 
-@pytest.mark.parametrize("period", [0, 5, 9])
+@pytest.mark.parametrize("period", [0, PERIODS // 2, LAST])
 def test_extra_pulse_fails(period):
     phases = standard()
     up = phases["qp"][period][1] + 0.1 * T_M
@@ -457,17 +536,20 @@ def stuck_phase(folder):
 
 def runt_pulse(folder):
     phases = standard()
-    phases["ip"][7].append(0.8 * VDD)
+    phases["ip"][LAST - 1].append(0.8 * VDD)
     write_run(folder, phases)
 
 
+# A row in the window, 80% into the run
+ROW = int(0.8 * PERIODS * COUNTS["steps"])
+
 BROKEN = {
     "missing_file":   (lambda folder: (folder / WAVEFORM).unlink(), "no waveform file"),
-    "missing_column": (lambda folder: edit_lines(folder / WAVEFORM, drop_column("v(qn)")), "missing column"),
+    "missing_column": (lambda folder: edit_lines(folder / WAVEFORM, drop_column("v(xdut.qn)")), "missing column"),
     "missing_supply": (lambda folder: edit_lines(folder / WAVEFORM, drop_column("i(vvdd)")), "missing column"),
     "ends_early":     (lambda folder: edit_lines(folder / WAVEFORM, lambda lines: lines[:-400]), "before the stop time"),
-    "garbled_line":   (lambda folder: edit_lines(folder / WAVEFORM, replace_field(2000, 3, "1.2e-0x")), "unparsed line"),
-    "not_a_number":   (lambda folder: edit_lines(folder / WAVEFORM, replace_field(2000, 4, "nan")), "not finite"),
+    "garbled_line":   (lambda folder: edit_lines(folder / WAVEFORM, replace_field(ROW, 3, "1.2e-0x")), "unparsed line"),
+    "not_a_number":   (lambda folder: edit_lines(folder / WAVEFORM, replace_field(ROW, 4, "nan")), "not finite"),
     "stuck_phase":    (stuck_phase, "too few crossings"),
     "dead_supply":    (lambda folder: write_run(folder, supply=0.0), "no VDD/2 level"),
     "runt_pulse":     (runt_pulse, "misses the 10% or 90% level"),
@@ -521,15 +603,15 @@ def test_post_with_an_unknown_corner_fails(tmp_path):
 
 
 # ----------------------------------------------------------------
-# Bench on the clock_gen schematic
+# Bench on the gyrator_core schematic
 # ----------------------------------------------------------------
 
 @pytest.fixture(scope="module")
 def schematic_run(tmp_path_factory):
-    """The clock bench on the clock_gen schematic at sky130 tt, with the
-    header that signoff would put in front."""
+    """The clock bench on the gyrator_core schematic at sky130 tt, with
+    the header that signoff would put in front."""
     folder = tmp_path_factory.mktemp("clock_tt")
-    path = netlist.write_block("clock_gen", "sky130", folder)
+    path = netlist.write_block("gyrator_core", "sky130", folder)
     title, body = DECK.read_text().split("\n", 1)
     header = f".lib {kits.kit('sky130')['models']} tt\n.temp 27\n.param vdd={VDD}\n.include {path}\n"
     spice(folder, "clock.sp", f"{title}\n{header}{body}")

@@ -58,17 +58,126 @@ def test_switch_comes_from_the_kit_generator():
 def test_halved_fingers_halve_the_stripes(monkeypatch):
     fingers = kits.SWITCH["sky130"]["fingers"]
     full = geometry.SwitchGeometry("sky130")
+    full_pitch = geometry.natural_pair_width("sky130")
     monkeypatch.setitem(kits.SWITCH, "sky130", dict(kits.SWITCH["sky130"], fingers=fingers // 2))
     half = geometry.SwitchGeometry("sky130")
     assert len(full.stripes) == fingers + 1
     assert len(half.stripes) == fingers // 2 + 1
-    assert half.quad_width < full.quad_width
+    # the pair pitch may be held up by the clock generator's slice pitch
+    assert geometry.natural_pair_width("sky130") < full_pitch
+    assert half.quad_width <= full.quad_width
     assert f"nf {fingers // 2}" in layout.cell_script("switch_fet", "sky130")
 
 
 def test_unknown_kit_raises():
     with pytest.raises(NotImplementedError, match="nokit"):
         layout.cell_script("switch_quads", "nokit")
+
+
+# ----------------------------------------------------------------
+# Gate contacts
+# ----------------------------------------------------------------
+
+def pad_list(text, index):
+    """(x, y) pairs of the index-th foreach list of a script."""
+    loops = [line for line in text.splitlines() if line.strip().startswith("foreach {x y}")]
+    values = [float(value) for value in loops[index].split("{")[2].split("}")[0].split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def test_script_checks_the_generator_pads_and_adds_the_other_end():
+    geo = geometry.SwitchGeometry("sky130")
+    text = layout.cell_script("switch_fet", "sky130")
+    drawn, added = pad_list(text, 0), pad_list(text, 1)
+    assert [x for x, _ in drawn] == [x for x, _ in added] == pytest.approx(geo.gates)
+    # first finger at the bottom, then alternating, as the generator draws them
+    assert [y > 0 for _, y in drawn] == [k % 2 == 1 for k in range(geo.fingers)]
+    for (_, low), (_, high) in zip(drawn, added):
+        assert abs(low) == pytest.approx(geo.pad_row)
+        assert high == pytest.approx(-low * geo.outer_row / geo.pad_row)
+
+    cuts = {(float(f[2]), float(f[3]), float(f[4]), float(f[5]))
+            for f in lines("switch_fet", "rect") if f[1] == "pc"}
+    vias = {(float(f[2]), float(f[3]), float(f[4]), float(f[5]))
+            for f in lines("switch_fet", "rect") if f[1] == "mcon"}
+    half = geo.pad_cut / 2
+    expected = {(round(x - half, 3), round(y - half, 3), round(x + half, 3), round(y + half, 3))
+                for x, y in geo.added_pads}
+    assert cuts == expected
+    assert vias == expected
+
+
+def test_outer_row_clears_the_generator_pads():
+    geo = geometry.SwitchGeometry("sky130")
+    rules = geometry.KIT_GEOMETRY["sky130"]
+    # poly pads of the two rows, and the poly line past a pad of the first row
+    assert geo.outer_row - geo.pad_row - geo.pad_poly >= rules["poly_space"] - 1e-9
+    gap = rules["pitch"] - geo.pad_poly / 2 - geo.length / 2
+    assert gap >= rules["poly_space"] - 1e-9
+
+
+def test_gate_bars_cover_both_rows():
+    geo = geometry.SwitchGeometry("sky130")
+    bars = [tuple(float(value) for value in f[2:6]) for f in lines("switch_fet", "rect")
+            if f[1] == "m1" and float(f[2]) == -geo.frame_out and float(f[4]) == geo.frame_out]
+    assert len(bars) == 2
+    half = geo.pad_cut / 2
+    for x, y in geo.generator_pads + geo.added_pads:
+        covering = [bar for bar in bars if inside((x - half, y - half, x + half, y + half), bar)]
+        assert len(covering) == 1
+
+
+@pytest.mark.parametrize("garble, message", [
+    ("flipped", "no generator gate contact"),
+    ("doubled", "straps add one there"),
+])
+def test_generator_pads_unlike_the_straps_fail(monkeypatch, tmp_path, garble, message):
+    original = layout.SwitchGeometry
+
+    def garbled(kit_name):
+        geo = original(kit_name)
+        if garble == "flipped":
+            geo.generator_pads = [(x, -y) for x, y in geo.generator_pads]
+        else:
+            geo.added_pads = list(geo.generator_pads)
+        return geo
+
+    monkeypatch.setattr(layout, "SwitchGeometry", garbled)
+    script = tmp_path / "switch_fet.tcl"
+    script.write_text(layout.cell_script("switch_fet", "sky130"))
+    with pytest.raises(RuntimeError, match=message):
+        layout.run_magic("sky130", "switch_fet", script, tmp_path, tmp_path / "switch_fet.log")
+
+
+def test_every_finger_is_contacted_at_both_ends(tmp_path):
+    import klayout.db as db
+    geo = geometry.SwitchGeometry("sky130")
+    gds = layout.build("switch_pair", "sky130", tmp_path)
+    drawing = db.Layout()
+    drawing.read(str(gds))
+    cell = drawing.cell("switch_fet")
+
+    def region(layer, datatype):
+        return db.Region(cell.begin_shapes_rec(drawing.layer(layer, datatype))).merged()
+
+    diffusion, poly, licon, mcon = region(65, 20), region(66, 20), region(66, 44), region(67, 44)
+    gate_cuts = (licon & poly) - diffusion
+    scale = drawing.dbu
+    ends = collections.defaultdict(list)
+    for shape in gate_cuts.each():
+        centre = shape.bbox().center()
+        ends[round(centre.x * scale, 3)].append(centre.y * scale)
+    assert sorted(ends) == pytest.approx(geo.gates)
+    for x, ys in ends.items():
+        assert len(ys) == 2 and min(ys) < -geo.half_finger and max(ys) > geo.half_finger
+        # both cuts sit on the finger's own poly
+        finger = [piece for piece in poly.each() if piece.bbox().contains(
+            db.Point(round(x / scale), 0))]
+        assert len(finger) == 1
+        for y in ys:
+            assert finger[0].bbox().contains(db.Point(round(x / scale), round(y / scale)))
+    # an mcon on every gate cut
+    assert (gate_cuts - mcon).is_empty()
 
 
 # ----------------------------------------------------------------
@@ -98,8 +207,16 @@ def test_gate_wiring_follows_the_phase_map(monkeypatch):
 
 def test_phase_routes_are_matched():
     geo = geometry.SwitchGeometry("sky130")
-    trunks = [fields for fields in lines("switch_quads", "rect") if fields[1] == "m2"]
-    assert len({(fields[2], fields[4]) for fields in trunks}) == 1
+    trunks = [fields for fields in lines("switch_quads", "rect") if fields[1] == "m2"
+              and (float(fields[3]), float(fields[5])) in
+              {(low, high) for low, high in geo.trunks}]
+    assert len(trunks) == len(geo.trunks)
+    assert len({round(float(fields[4]) - float(fields[2]), 3) for fields in trunks}) == 1
+    pins = {fields[1]: fields for fields in lines("switch_quads", "pin")}
+    for fields in trunks:
+        phase = [name for name, pin in pins.items() if pin[5] == fields[3]][0]
+        middle = (float(fields[2]) + float(fields[4])) / 2
+        assert (float(pins[phase][4]) + float(pins[phase][6])) / 2 == pytest.approx(middle, abs=0.006)
     taps = [fields for fields in lines("switch_quads", "rect") if fields[1] == "m1"
             and float(fields[5]) == -geo.bus_high]
     assert len(taps) == 2 * 2 * len(geometry.COLUMNS)
@@ -108,10 +225,11 @@ def test_phase_routes_are_matched():
 
 def test_quads_mirror_about_the_block_centre():
     geo = geometry.SwitchGeometry("sky130")
-    left = switch_quads.quad_frames(geo, "left")
-    right = switch_quads.quad_frames(geo, "right")
-    for name in left:
-        for (x0, x1), (y0, y1) in zip(left[name], reversed(right[name])):
+    left = list(switch_quads.quad_frames(geo, "left").values())
+    right = list(switch_quads.quad_frames(geo, "right").values())
+    assert len(left) == len(right) == len(geometry.COLUMNS)
+    for legs, mirrored in zip(left, right):
+        for (x0, x1), (y0, y1) in zip(legs, reversed(mirrored)):
             assert x0 + y1 == pytest.approx(geo.width)
             assert x1 + y0 == pytest.approx(geo.width)
 
@@ -184,7 +302,8 @@ def test_contacts_keep_the_tap_pitch():
         x, y = centre(box)
         if geometry.RING < x < geo.width - geometry.RING:
             rows[y].append(x)
-    assert set(rows) == {0.0, geo.ring_top - geometry.RING / 2, geo.ring_bottom + geometry.RING / 2}
+    assert set(rows) == {0.0, round(geo.ring_top - geometry.RING / 2, 3),
+                         round(geo.ring_bottom + geometry.RING / 2, 3)}
     for xs in rows.values():
         xs.sort()
         steps = {round(b - a, 3) for a, b in zip(xs, xs[1:])}

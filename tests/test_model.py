@@ -33,8 +33,10 @@ def scaled(factor):
 # ----------------------------------------------------------------
 
 def test_contacts_of_a_sky130_finger():
-    # 5 um finger: 4.88 um of contact area holds 14 cuts of 0.17 at 0.34
+    # 5 um finger: 4.88 um of contact area holds 14 cuts of 0.17 at 0.34,
+    # 10 um finger: 9.88 um holds 29
     assert model.contacts_per_strip("sky130", 5.0) == 14
+    assert model.contacts_per_strip("sky130", 10.0) == 29
     assert model.contacts_per_strip("sky130", 0.12 + 0.17) == 1
     with pytest.raises(model.ModelError):
         model.contacts_per_strip("sky130", 0.12 + 0.16)
@@ -47,11 +49,13 @@ def test_contact_count_matches_the_drawn_finger(tmp_path):
     drawing.read(str(gds))
     cell = drawing.cell("switch_fet")
     licon = drawing.layer(66, 44)
+    size = kits.switch_size("sky130")
     columns = {}
+    # gate contacts lie past the finger's ends
     for shape in cell.shapes(licon).each():
         box = shape.bbox()
-        columns.setdefault(box.left, []).append(box)
-    size = kits.switch_size("sky130")
+        if abs(box.center().y) * drawing.dbu < size["finger_um"] / 2:
+            columns.setdefault(box.left, []).append(box)
     strips = [boxes for boxes in columns.values() if len(boxes) > 1]
     assert len(strips) == size["fingers"] + 1
     expected = model.contacts_per_strip("sky130", size["finger_um"])
@@ -78,15 +82,54 @@ def test_strip_weights_by_hand():
 
 
 def test_layout_term_by_hand():
-    term = model.layout_term("sky130")
+    term = model.layout_term("sky130", fingers=20, finger_um=5.0)
     strip = 185.0 / 14
     assert term["contact_ohm"] == pytest.approx(strip * (0.095 + 0.1))
     assert term["contact_side_ohm_um"] == pytest.approx(2 * 185.0 * 5 / 14)
     # 120 ohm/sq over (0.48 - 0.15)/2 um of a 5 um finger, 20 finger sides
     # in parallel on each of the two sides
     assert term["diffusion_ohm"] == pytest.approx(2 * 120 * 0.165 / 5 / 20)
-    assert 0 < term["strap_ohm"] < term["contact_ohm"]
+    # m2 stripe 0.26 um wide: 15 vias at 0.32 um make a 4.8 um column, a
+    # third of its half length plus 0.7 um to the spine at 3.1 um
+    stripe = 0.125 * (2 * 2.4 / 3 + (3.1 - 2.4)) / 0.26
+    assert term["strap_ohm"] == pytest.approx(stripe * (0.095 + 0.1))
+    assert term["strap_ohm"] == pytest.approx(0.216, abs=5e-4)
     assert term["switch_ohm_um"] == pytest.approx(term["switch_ohm"] * 100)
+
+
+def test_layout_term_of_ten_long_fingers_by_hand():
+    # 10 fingers: 2 end strips at 1/10 and 4 shared at 2/10 on the source,
+    # 5 shared at 2/10 on the drain, 29 cuts a strip
+    term = model.layout_term("sky130", fingers=10, finger_um=10.0)
+    strip = 185.0 / 29
+    assert term["contacts_per_strip"] == 29
+    assert term["contact_ohm"] == pytest.approx(strip * (0.18 + 0.2))
+    assert term["contact_side_ohm_um"] == pytest.approx(2 * 185.0 * 10 / 29)
+    assert term["diffusion_ohm"] == pytest.approx(2 * 120 * 0.165 / 10 / 10)
+    # 31 vias make a 9.92 um column, 0.64 um from its end to the spine
+    stripe = 0.125 * (2 * 4.96 / 3 + (5.6 - 4.96)) / 0.26
+    assert term["strap_ohm"] == pytest.approx(stripe * (0.18 + 0.2))
+    assert term["strap_ohm"] == pytest.approx(0.721, abs=5e-4)
+    assert term["switch_ohm_um"] == pytest.approx(term["switch_ohm"] * 100)
+    # the kit's switch is this size
+    assert model.layout_term("sky130") == term
+
+
+def test_stripe_follows_the_finger_asked_for(monkeypatch):
+    # The stripe must come from the finger passed in, whatever size the
+    # kit table holds, and match the layout's own geometry at that size.
+    from megquad.layout import geometry
+    for fingers, finger_um, strap in ((20, 5.0, 0.216), (10, 10.0, 0.721)):
+        monkeypatch.setitem(kits.SWITCH, "sky130", {"fingers": fingers, "finger_um": finger_um})
+        drawn = geometry.SwitchGeometry("sky130")
+        assert model.stripe_geometry("sky130", finger_um) == (drawn.via_half, drawn.spine_low)
+        for other in ((20, 5.0), (10, 10.0)):
+            monkeypatch.setitem(kits.SWITCH, "sky130", {"fingers": other[0], "finger_um": other[1]})
+            term = model.layout_term("sky130", fingers=fingers, finger_um=finger_um)
+            assert term["strap_ohm"] == pytest.approx(strap, abs=5e-4), (fingers, other)
+    with pytest.raises(model.ModelError, match="no via1 column"):
+        model.strap_per_strip("sky130", 0.31)
+    assert model.strap_per_strip("sky130", 0.32) > 0
 
 
 def test_contact_resistance_is_the_kits_extraction_value():
@@ -137,7 +180,7 @@ def test_check_refuses_a_bad_bench_figure(bench):
 
 def test_nominal_model_passes_on_the_extracted_block():
     figures = model.phase_check("sky130", "tt", PHASE_LOG)
-    assert figures["r_bench_ohm"] == pytest.approx(25.1865, rel=1e-5)
+    assert figures["r_bench_ohm"] == pytest.approx(24.6514, rel=1e-5)
     assert 0.7 <= figures["r_model_ratio"] <= 1.3
 
 

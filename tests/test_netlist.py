@@ -85,7 +85,7 @@ def test_switch_pair_devices():
         assert fields[5] == "sky130_fd_pr__nfet_01v8"
         params = dict(field.split("=") for field in fields[6:])
         assert float(params["W"]) == 100.0
-        assert int(params["nf"]) == 20
+        assert int(params["nf"]) == 10
         assert float(params["L"]) == 0.15
 
 
@@ -129,7 +129,7 @@ def test_block_has_sixteen_switches_and_its_pins():
 
 def test_unknown_block_fails():
     with pytest.raises(KeyError):
-        netlist.render_block("gyrator_core", "sky130")
+        netlist.render_block("circulator_tile", "sky130")
 
 
 def test_operating_point_needs_no_pdk_root(monkeypatch):

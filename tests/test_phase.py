@@ -21,16 +21,16 @@ SLOTS = range(4)
 
 
 def run_phase(tmp_path, delay_ps=0):
-    """The phase bench on the switch_quads schematic at sky130 tt, with
-    the header that signoff would put in front, and the ideal phase
-    sources optionally late by delay_ps."""
-    path = netlist.write_block("switch_quads", "sky130", tmp_path)
+    """The phase bench on the gyrator_core schematic at sky130 tt, with
+    the header that signoff would put in front, and the input clock
+    optionally late by delay_ps."""
+    path = netlist.write_block("gyrator_core", "sky130", tmp_path)
     title, body = DECK.read_text().split("\n", 1)
     header = f".lib {kits.kit('sky130')['models']} tt\n.temp 27\n.param vdd=1.8\n.include {path}\n"
     if delay_ps:
-        body, count = re.subn(r"(V(?:ip|qp|in|qn) \w+ 0 pulse\(0 \{vdd\} \{)",
-                              rf"\g<1>{delay_ps}p+", body)
-        assert count == 4
+        body, count = re.subn(r"^(Vck[pn] \w+ 0 pulse\(\S+ \S+ \{)", rf"\g<1>{delay_ps}p+", body,
+                              flags=re.MULTILINE)
+        assert count == 2
     (tmp_path / "phase.sp").write_text(f"{title}\n{header}{body}")
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     result = subprocess.run(["ngspice", "-b", "phase.sp"], cwd=tmp_path, capture_output=True,
@@ -48,18 +48,34 @@ def printed(text, name):
     return float(found[0])
 
 
+def measured(text, name):
+    """A value of a meas line, which ngspice pads with spaces."""
+    found = re.findall(rf"^{re.escape(name)}\s+=\s+(\S+)", text, re.MULTILINE)
+    assert len(found) == 1, f"{name} measured {len(found)} times"
+    return float(found[0])
+
+
+@pytest.fixture(scope="module")
+def on_time(tmp_path_factory):
+    return run_phase(tmp_path_factory.mktemp("phase_tt"))
+
+
 # ----------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------
 
-def test_gains_and_resistance_on_the_schematic(tmp_path):
-    text = run_phase(tmp_path)
+def test_gains_and_resistance_on_the_schematic(on_time):
+    text = on_time
     gains = [printed(text, f"fwd_gain_s{slot}") for slot in SLOTS]
     gains += [printed(text, f"rev_inv_s{slot}") for slot in SLOTS]
     assert all(0.7 < gain < 0.8 for gain in gains)
     assert max(gains) - min(gains) < 0.01
-    for slot in SLOTS:
-        assert printed(text, f"slot_width_s{slot}_ps") == pytest.approx(500, abs=1)
+    # The chain's own edges move each handover by a few ps, and the
+    # four slots still tile the period.
+    widths = [printed(text, f"slot_width_s{slot}_ps") for slot in SLOTS]
+    assert widths == pytest.approx([500] * 4, abs=2.5)
+    # crossings are interpolated between points T_m/150 apart
+    assert sum(widths) == pytest.approx(2000, abs=0.5)
 
     # Second source: two switch channels of the table's r_on in series
     # with the 50 ohm line, against 100/sqrt(g) - 100 of the bench.
@@ -69,11 +85,15 @@ def test_gains_and_resistance_on_the_schematic(tmp_path):
     assert printed(text, "r_series_ohm") == pytest.approx(expected, rel=0.03)
 
 
-def test_slots_follow_late_phases(tmp_path):
-    """Phases 175 ps late put a fixed-slot pulse on a handover, where it
-    reads 0.387. The bench takes its slots from the crossings and holds
-    the gain of phases on time."""
+def test_slots_follow_late_phases(tmp_path, on_time):
+    """An input clock 175 ps late moves the phases by as much on top of
+    the chain's own delay, which on a fixed slot would put the pulse
+    near a handover. The bench takes its slots from the crossings at
+    the gates and holds the gain of phases on time."""
     text = run_phase(tmp_path, delay_ps=175)
+    for slot in SLOTS:
+        late, early = measured(text, f"rise{slot}"), measured(on_time, f"rise{slot}")
+        assert late - early == pytest.approx(175e-12, abs=1e-12)
     for slot in SLOTS:
         assert printed(text, f"fwd_gain_s{slot}") > 0.74
         assert printed(text, f"rev_inv_s{slot}") > 0.74
@@ -94,9 +114,9 @@ def test_post_prints_the_model_check(tmp_path):
     result = run_post(tmp_path, "--corner", "tt")
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(figures["r_bench_ohm"]) == pytest.approx(25.1865, rel=1e-5)
+    assert float(figures["r_bench_ohm"]) == pytest.approx(24.6514, rel=1e-5)
     ratio = float(figures["r_model_ratio"])
-    assert ratio == pytest.approx(float(figures["r_model_ohm"]) / 25.1865, rel=1e-5)
+    assert ratio == pytest.approx(float(figures["r_model_ohm"]) / 24.6514, rel=1e-5)
     assert 0.7 <= ratio <= 1.3
     assert float(figures["r_model_bare_ohm"]) < float(figures["r_model_ohm"])
 

@@ -155,10 +155,11 @@ def test_raw_value_must_be_positive(name, value):
 
 
 # v_t falls to zero where the current at 3/4 drive reaches 3/4 of the
-# full-drive current, and tau and p where d4 = d1 and d4 = 4 d1.
+# full-drive current, and is held below zero as long as it is finite.
+# tau and p fail where d4 = d1 and d4 = 4 d1.
 LIMITS = {
     "i_mid_below_3/4":    ({"i_mid": 0.75e-3 * (1 - 1e-6)}, None),
-    "i_mid_above_3/4":    ({"i_mid": 0.75e-3 * (1 + 1e-6)}, "v_t_v"),
+    "i_mid_above_3/4":    ({"i_mid": 0.75e-3 * (1 + 1e-6)}, None),
     "i_mid_at_i_on":      ({"i_mid": 1.0e-3}, "three-quarter drive"),
     "d4_just_over_d1":    ({"fall_4": 30.001e-12, "rise_4": 20.001e-12}, None),
     "d4_at_d1":           ({"fall_4": 30e-12, "rise_4": 20e-12}, "tau_ps"),
@@ -166,6 +167,13 @@ LIMITS = {
     "d4_under_4_d1":      ({"fall_4": 4 * 30e-12 * 0.999, "rise_4": 4 * 20e-12 * 0.999}, None),
     "d4_over_4_d1":       ({"fall_4": 4 * 30e-12 * 1.001, "rise_4": 4 * 20e-12 * 1.001}, "p ="),
 }
+
+def test_v_t_changes_sign_at_three_quarters():
+    below = sim.derive({**HAND, "i_mid": 0.75e-3 * (1 - 1e-6)}, "sky130", TT)
+    above = sim.derive({**HAND, "i_mid": 0.75e-3 * (1 + 1e-6)}, "sky130", TT)
+    assert 0 < below["v_t_v"] < 1e-4
+    assert -1e-4 < above["v_t_v"] < 0
+
 
 # The drive conductances may start at zero, but must rise to the
 # full-drive current and never fall on the way.
@@ -185,7 +193,8 @@ def test_figure_limits(case):
     raw = {**HAND, **change}
     if message is None:
         figures = sim.derive(raw, "sky130", TT)
-        assert all(figures[name] > 0 for name in sim.FIGURES)
+        assert all(figures[name] > 0 for name in sim.FIGURES if name != "v_t_v")
+        assert math.isfinite(figures["v_t_v"])
         curve = [figures[name] for name in sim.CURVE]
         assert curve == sorted(curve)
     else:
@@ -265,7 +274,9 @@ def test_committed_table_holds_every_kit_and_corner():
         assert list(entries) == ["tt", "ss_hot", "ff_cold", "sf", "fs"]
         for corner in sim.corners(kit_name):
             entry = entries[corner["name"]]
-            assert all(isinstance(entry[name], float) and entry[name] > 0 for name in sim.FIGURES)
+            assert all(isinstance(entry[name], float) and entry[name] > 0
+                       for name in sim.FIGURES if name != "v_t_v")
+            assert isinstance(entry["v_t_v"], float) and math.isfinite(entry["v_t_v"])
             assert (entry["process"], entry["vdd"], entry["temp"]) == \
                    (corner["process"], corner["vdd"], corner["temp"])
     assert sim.device("ihp-sg13g2", "ss_hot") == table["ihp-sg13g2"]["ss_hot"]
@@ -331,6 +342,22 @@ def test_table_garbled_value_fails(tmp_path, value, message):
     path = edited_table(tmp_path, old, f"tau_ps       = {value}")
     with pytest.raises(sim.SimError, match=f"sky130 tt: tau_ps = .* {message}"):
         sim.load_devices(path)
+
+
+@pytest.mark.parametrize("value, message", [
+    ("-0.5",    None),
+    ("0.0",     None),
+    ("nan",     "is not a finite number"),
+    ("inf",     "is not a finite number"),
+])
+def test_table_v_t_is_held_finite_only(tmp_path, value, message):
+    old = re.search(r"^v_t_v .*$", sim.TABLE.read_text(), re.MULTILINE).group(0)
+    path = edited_table(tmp_path, old, f"v_t_v        = {value}")
+    if message is None:
+        assert sim.load_devices(path)["sky130"]["tt"]["v_t_v"] == float(value)
+    else:
+        with pytest.raises(sim.SimError, match=f"sky130 tt: v_t_v = .* {message}"):
+            sim.load_devices(path)
 
 
 def test_table_unparsed_fails(tmp_path):

@@ -16,7 +16,7 @@ import pytest
 REPO = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
 
-from megquad import model, sparam  # noqa: E402
+from megquad import clock, model, sparam  # noqa: E402
 from waveform_edits import drop_column, drop_field, edit_lines, replace_field  # noqa: E402
 
 CASES = REPO / "tests" / "cases"
@@ -28,9 +28,9 @@ CLI   = REPO / "benches" / "sparam.py"
 
 F_C          = 1.5e9
 T_M          = 2e-9
-STOP         = 12 * T_M
+STOP         = sparam.RUN_PERIODS * T_M
 STEP         = T_M / sparam.STEPS_PER_TM
-WINDOW_START = STOP - 4 * T_M
+WINDOW_START = STOP - sparam.WINDOW_PERIODS * T_M
 AMPLITUDE    = 0.1
 
 PINS = ("p1p", "p1n", "l1p", "l1n", "l2p", "l2n", "p2p", "p2n")
@@ -192,9 +192,16 @@ def test_bench_writes_what_measure_reads(bench):
     assert set(needed) <= set(COLUMNS)
     assert sparam.PHASES == (0, 90)
 
-    text = (REPO / "benches" / f"sparam_{bench}.sp").read_text()
-    assert text.count("tran 6.666667p 24n 0 6.666667p") == 2
-    assert "alterparam phase=90" in text
+    deck = REPO / "benches" / f"sparam_{bench}.sp"
+    assert clock.deck_counts(deck) == {"periods": sparam.RUN_PERIODS,
+                                       "window":  sparam.WINDOW_PERIODS,
+                                       "steps":   sparam.STEPS_PER_TM}
+    text = deck.read_text()
+    assert ".tran {tm/steps} {periods*tm} 0 {tm/steps}" in text
+    control = text[text.index(".control"):text.index(".endc")].splitlines()
+    assert control.count("run") == 2
+    assert control.index("alterparam phase=90") == control.index("reset") - 1
+    assert control.index("reset") < max(index for index, line in enumerate(control) if line == "run")
 
 
 # ----------------------------------------------------------------
@@ -370,16 +377,19 @@ def repeat_row(row):
 
 LATE = "sparam_phase90.txt"
 
+# A row in the measured window
+ROW = int(0.8 * sparam.RUN_PERIODS * sparam.STEPS_PER_TM)
+
 BROKEN = {
     "ends_early":      (lambda folder: edit_lines(folder / LATE, lambda lines: lines[:len(lines) * 5 // 6]), "before the stop time"),
     "missing_column":  (lambda folder: edit_lines(folder / LATE, drop_column("v(antp)-v(antn)")), "missing column"),
-    "garbled_line":    (lambda folder: edit_lines(folder / LATE, replace_field(3000, 2, "abc")), "unparsed line"),
-    "missing_field":   (lambda folder: edit_lines(folder / LATE, drop_field(3000)), "fields, expected"),
+    "garbled_line":    (lambda folder: edit_lines(folder / LATE, replace_field(ROW, 2, "abc")), "unparsed line"),
+    "missing_field":   (lambda folder: edit_lines(folder / LATE, drop_field(ROW)), "fields, expected"),
     "missing_file":    (lambda folder: (folder / LATE).unlink(), "no waveform file"),
     "empty_file":      (lambda folder: (folder / LATE).write_text(""), "empty waveform file"),
     "same_phase":      (lambda folder: shutil.copy(folder / "sparam_phase0.txt", folder / LATE), "same source phase"),
-    "not_finite":      (lambda folder: edit_lines(folder / LATE, replace_field(3000, 3, "nan")), "not finite"),
-    "time_not_rising": (lambda folder: edit_lines(folder / LATE, repeat_row(3000)), "does not rise"),
+    "not_finite":      (lambda folder: edit_lines(folder / LATE, replace_field(ROW, 3, "nan")), "not finite"),
+    "time_not_rising": (lambda folder: edit_lines(folder / LATE, repeat_row(ROW)), "does not rise"),
 }
 
 
@@ -402,7 +412,7 @@ def test_broken_run_fails(tmp_path, case):
 
 
 @pytest.mark.parametrize("end, passes", [
-    (20e-9,       False),
+    (STOP * 5 / 6, False),
     (STOP - STEP, False),
     (STOP,        True),
 ])

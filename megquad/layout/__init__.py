@@ -8,8 +8,8 @@ import subprocess
 
 from megquad import kits
 from megquad.layout import (
-    buffer, clock_gen, devices, divider, latch, nor2, switch_fet, switch_pair, switch_quad,
-    switch_quads)
+    buffer, clock_gen, devices, divider, gyrator_core, latch, nor2, switch_fet, switch_pair,
+    switch_quad, switch_quads)
 from megquad.layout.geometry import ClockGeometry, SwitchGeometry
 from megquad.layout.script import Script
 
@@ -23,6 +23,7 @@ SWITCH_CELLS = {
     "switch_fet":   switch_fet.draw,
     "switch_pair":  switch_pair.draw,
     "switch_quad":  switch_quad.draw,
+    "switch_quad_right": switch_quad.draw_right,
     "switch_quads": switch_quads.draw,
 }
 
@@ -45,9 +46,11 @@ def clock_cells(geo):
 BLOCKS = {
     "switch_pair":  ["switch_fet", "switch_pair"],
     "switch_quad":  ["switch_fet", "switch_pair", "switch_quad"],
-    "switch_quads": ["switch_fet", "switch_pair", "switch_quad", "switch_quads"],
+    "switch_quads": ["switch_fet", "switch_pair", "switch_quad", "switch_quad_right",
+                     "switch_quads"],
     "clock_gen":    clock_cells(ClockGeometry("sky130")),
 }
+BLOCKS["gyrator_core"] = BLOCKS["switch_quads"] + BLOCKS["clock_gen"] + ["gyrator_core"]
 
 
 def draw_clock_cell(geo, script, cell):
@@ -66,7 +69,9 @@ def draw_clock_cell(geo, script, cell):
 
 def cell_script(cell, kit_name, gds=None):
     script = Script(cell, kit_name)
-    if cell in SWITCH_CELLS:
+    if cell == "gyrator_core":
+        gyrator_core.draw(gyrator_core.CoreGeometry(kit_name), script)
+    elif cell in SWITCH_CELLS:
         SWITCH_CELLS[cell](SwitchGeometry(kit_name), script)
     else:
         draw_clock_cell(ClockGeometry(kit_name), script, cell)

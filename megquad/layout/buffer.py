@@ -59,10 +59,10 @@ def draw_stage(geo, script, number):
     start = stage_input(geo, number) - 0.16 if tie is None else tie - 0.1
     gate_bar(script, geo, start, n.gate(fingers - 1) + 0.145)
     if fingers > 1:
-        # The generator alternates gate contacts between the gap and the
-        # rail side. The rail-side contacts are tied back to the gap
-        # through the well gap on the left, so that every finger is
-        # driven from both ends and its poly delay falls fourfold.
+        # The generator contacts each finger's gate at one end only,
+        # alternating between the gap and the rail side. The rail-side
+        # contacts are tied back to the gap through the well gap on the
+        # left, so that both rows of contacts are driven.
         for part, side in ((p, "top"), (n, "bottom")):
             gates = [snap(part.x + x) for x in part.device.pad_gates(side)]
             y = part.pad_y(side)

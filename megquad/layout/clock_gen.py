@@ -20,7 +20,6 @@ def strap_vias(geo, starts, ends):
 
 
 def draw(geo, script):
-    index_of = {name: number for number, name in enumerate(PINS, start=1)}
 
     script.comment("divider")
     script.place("divider", 0, 0)
@@ -65,24 +64,44 @@ def draw(geo, script):
     draw_wells(geo, script)
 
     script.comment("pins")
-    for phase, buffer in zip(kits.PHASES, geo.buffer_x):
-        x = buffer + last
-        script.pin(phase, index_of[phase], "metal3", x - PLATE_HALF, 0, x + PLATE_HALF, PIN_HEIGHT)
-    for bus in ("CKP", "CKN"):
-        y = geo.tracks[bus]
-        script.pin(bus, index_of[bus], "metal3", 0, y - TRACK / 2, 1.0, y + TRACK / 2)
-    # Supplies are labelled midway between the outer last stages, which
-    # draw most of the current, so that the phases see matched rails.
-    middle = snap((geo.buffer_x[0] + geo.buffer_x[-1]) / 2 + last)
-    script.pin("VDD", index_of["VDD"], "metal1", middle - 0.5, geo.vdd_bottom, middle + 0.5,
-               geo.vdd_top)
-    script.pin("VSS", index_of["VSS"], "metal1", middle - 0.5, 0, middle + 0.5, geo.vss_top)
+    for index, (name, box) in enumerate(pin_boxes(geo).items(), start=1):
+        script.pin(name, index, *box)
 
     script.comment("latch outputs")
-    master = geo.latch_x[0] + latch.taps(geo)["Q"][0]
-    slave = geo.latch_x[1] + latch.taps(geo)["Q"][0]
-    for name, x in (("M", master), ("S", slave)):
+    for name, (layer, x0, y0, x1, y1) in state_boxes(geo).items():
+        script.rect("m3", x0, y0, x1, y1)
+        script.raw(f"box_um {um(x0)} {um(y0)} {um(x1)} {um(y1)}")
+        script.raw(f"label {name} c {layer}")
+
+
+def output_x(geo):
+    """Centre x of each phase's output plate."""
+    last = geo.stage_x[-1]
+    return {phase: snap(buffer + last) for phase, buffer in zip(kits.PHASES, geo.buffer_x)}
+
+
+def pin_boxes(geo):
+    """Layer and box of every pin, in schematic order."""
+    boxes = {}
+    for bus in ("CKP", "CKN"):
+        y = geo.tracks[bus]
+        boxes[bus] = ("metal3", 0, y - TRACK / 2, 1.0, y + TRACK / 2)
+    for phase, x in output_x(geo).items():
+        boxes[phase] = ("metal3", x - PLATE_HALF, 0, x + PLATE_HALF, PIN_HEIGHT)
+    # Supplies are labelled midway between the outer last stages, which
+    # draw most of the current, so that the phases see matched rails.
+    last = geo.stage_x[-1]
+    middle = snap((geo.buffer_x[0] + geo.buffer_x[-1]) / 2 + last)
+    boxes["VDD"] = ("metal1", middle - 0.5, geo.vdd_bottom, middle + 0.5, geo.vdd_top)
+    boxes["VSS"] = ("metal1", middle - 0.5, 0, middle + 0.5, geo.vss_top)
+    return {name: boxes[name] for name in PINS}
+
+
+def state_boxes(geo):
+    """Layer and box of the latch outputs M and S, labelled for .ic."""
+    boxes = {}
+    for name, column in (("M", 0), ("S", 1)):
+        x = geo.latch_x[column] + latch.taps(geo)["Q"][0]
         y = geo.tracks[name]
-        script.rect("m3", x - 0.5, y - TRACK / 2, x + 0.5, y + TRACK / 2)
-        script.raw(f"box_um {um(x - 0.5)} {um(y - TRACK / 2)} {um(x + 0.5)} {um(y + TRACK / 2)}")
-        script.raw(f"label {name} c metal3")
+        boxes[name] = ("metal3", x - 0.5, y - TRACK / 2, x + 0.5, y + TRACK / 2)
+    return boxes

@@ -15,7 +15,8 @@ GRID = 0.005
 # pitch, diffusion past the outer stripe, stripe offset of a one-finger
 # device, gate contact centre past the diffusion, and the shift of a
 # one-finger device drawn with a single gate contact), then where the
-# switch's gate pads sit and the spacing rules its straps are drawn to.
+# switch's gate bars sit, the poly, cut and li sizes of a gate pad, and
+# the spacing rules its straps are drawn to.
 # Every device script checks the generator's drawing against the
 # straps (diffusion edge of the switch, gate box of each clock device,
 # resistor length).
@@ -35,6 +36,10 @@ KIT_GEOMETRY = {
         # switch and its straps
         "switch_device":  "sky130_fd_pr__nfet_01v8",
         "pad_gap":        0.16,
+        "pad_poly":       0.33,
+        "pad_cut":        0.17,
+        "pad_li":         0.33,
+        "poly_space":     0.21,
         "via1_pitch":     0.32,
         "m1_space":       0.14,
         "m3_space":       0.30,
@@ -68,7 +73,7 @@ LINE_GAP      = 0.40
 DROP_WIDTH    = 2.80
 DROP_GAP      = 0.30
 QUAD_GAP      = 2.00
-TRUNK         = 0.60
+TRUNK         = 1.00
 TRUNK_GAP     = 0.30
 TRUNK_OFFSET  = 0.40
 RING          = 0.60
@@ -131,6 +136,15 @@ def um(value):
 # ----------------------------------------------------------------
 
 
+def natural_pair_width(kit_name):
+    """Least pitch of the pair columns: both gate frames and their gap."""
+    rules = KIT_GEOMETRY[kit_name]
+    fingers = kits.switch_size(kit_name)["fingers"]
+    stripe_edge = snap(fingers / 2 * rules["pitch"]) + STRIPE_HALF
+    frame_out = snap(snap(stripe_edge + rules["m1_space"]) + FRAME_WIDTH)
+    return snap(2 * frame_out + FRAME_GAP)
+
+
 class SwitchGeometry:
     """Every coordinate of the switch quads, from the kit's switch size."""
 
@@ -158,8 +172,20 @@ class SwitchGeometry:
         if via_count < 1:
             raise ValueError("finger too short for a via1 column")
         self.via_half = snap(via_count * rules["via1_pitch"] / 2)
+        # The generator contacts each finger at one end only, even fingers
+        # at the bottom. A second pad row beyond its own gives every finger
+        # a contact at both ends, fed by a poly line between two pads.
+        self.gates = [snap((k - (self.fingers - 1) / 2) * pitch) for k in range(self.fingers)]
+        self.pad_row = snap(self.half_finger + rules["pad"]["nfet"])
+        self.outer_row = snap(self.pad_row + rules["pad_poly"] + rules["poly_space"])
+        self.pad_poly = rules["pad_poly"]
+        self.pad_cut = rules["pad_cut"]
+        self.pad_li = rules["pad_li"]
+        ends = [1 if k % 2 else -1 for k in range(self.fingers)]
+        self.generator_pads = [(x, end * self.pad_row) for x, end in zip(self.gates, ends)]
+        self.added_pads = [(x, -end * self.outer_row) for x, end in zip(self.gates, ends)]
         self.gate_low = snap(self.half_finger + rules["pad_gap"])
-        self.gate_high = snap(self.gate_low + GATE_BAR)
+        self.gate_high = snap(self.gate_low + self.outer_row - self.pad_row + GATE_BAR)
         self.frame_in = snap(self.stripe_edge + rules["m1_space"])
         self.frame_out = snap(self.frame_in + FRAME_WIDTH)
         self.spine_low = snap(self.half_finger + SPINE_OFFSET)
@@ -171,7 +197,11 @@ class SwitchGeometry:
         self.center = snap(self.channel + SPINE + self.spine_low)
         self.bus_low = snap(self.center + self.spine_low)
         self.bus_high = snap(self.bus_low + BUS)
-        self.pair_width = snap(2 * self.frame_out + FRAME_GAP)
+        # The pairs sit at half the buffer pitch of the clock generator, so
+        # that the four phase routes of gyrator_core come out equal.
+        self.pair_width = natural_pair_width(kit_name)
+        if kit_name in kits.CLOCK:
+            self.pair_width = snap(ClockGeometry(kit_name).slice_pitch / 2)
 
         # quad, origin at its port edge and channel centre
         self.quad_width = snap(len(COLUMNS) * self.pair_width)
@@ -328,7 +358,7 @@ class ClockGeometry:
         # gates and buffers
         self.nor_pitch = 1.0
         self.stage_x = self.buffer_offsets()
-        self.slice_pitch = self.find_slice_pitch()
+        self.slice_pitch = snap(max(self.find_slice_pitch(), 2 * natural_pair_width(kit_name)))
         self.gate_x = [snap(self.latch_x[1] + 5.0 + index * self.slice_pitch)
                        for index in range(len(kits.PHASES))]
         self.buffer_x = [snap(x + 2 * self.nor_pitch) for x in self.gate_x]

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------
 # switch_fet.py: one switch from the kit's nfet generator
 # ----------------------------------------------------------------
-from megquad.layout.geometry import STRIPE_HALF, um
+from megquad.layout.geometry import GRID, STRIPE_HALF, um
 
 
 def draw(geo, script):
@@ -16,6 +16,35 @@ def draw(geo, script):
     script.raw("if {abs($drawn - $expected) > 0.001} {")
     script.raw("    error \"generator half width $drawn um, straps drawn for $expected um\"")
     script.raw("}")
+
+    script.comment("gate contacts of the generator")
+    script.raw(f"proc gate_contact {{x y {{probe {um(GRID)}}}}} {{")
+    script.raw("    box_um [expr {$x - $probe}] [expr {$y - $probe}] [expr {$x + $probe}] [expr {$y + $probe}]")
+    script.raw("    select clear")
+    script.raw("    select area pc")
+    script.raw("    set found [expr {[lindex [what -list] 0] ne \"\"}]")
+    script.raw("    select clear")
+    script.raw("    return $found")
+    script.raw("}")
+    drawn = " ".join(f"{um(x)} {um(y)}" for x, y in geo.generator_pads)
+    added = " ".join(f"{um(x)} {um(y)}" for x, y in geo.added_pads)
+    script.raw(f"foreach {{x y}} {{{drawn}}} {{")
+    script.raw("    if {![gate_contact $x $y]} {error \"no generator gate contact at $x $y um\"}")
+    script.raw("}")
+    script.raw(f"foreach {{x y}} {{{added}}} {{")
+    script.raw("    if {[gate_contact $x $y]} {error \"generator gate contact at $x $y um, straps add one there\"}")
+    script.raw("}")
+
+    script.comment("gate contacts at the other end")
+    cut, poly, li = geo.pad_cut / 2, geo.pad_poly / 2, geo.pad_li / 2
+    line = geo.length / 2
+    for x, y in geo.added_pads:
+        end = geo.half_finger if y > 0 else -geo.half_finger
+        script.rect("poly", x - line, end, x + line, y)
+        script.rect("mcon", x - cut, y - cut, x + cut, y + cut)
+        script.rect("pc", x - cut, y - cut, x + cut, y + cut)
+        script.rect("poly", x - poly, y - poly, x + poly, y + poly)
+        script.rect("li", x - li, y - cut, x + li, y + cut)
 
     script.comment("source and drain stripes")
     for index, x in enumerate(geo.stripes):

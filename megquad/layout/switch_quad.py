@@ -1,8 +1,32 @@
 # ----------------------------------------------------------------
 # switch_quad.py: four pairs on shared port buses and line tracks
 # ----------------------------------------------------------------
+from megquad import kits
 from megquad.layout.geometry import COLUMNS
 from megquad.layout.straps import bus_stack, drop_pieces
+
+# Cell of each quad
+CELLS = {"left": "switch_quad", "right": "switch_quad_right"}
+
+
+def columns(side):
+    """Pair columns of one quad from its port edge inwards.
+
+    The right quad holds at position j the phase of the left quad's
+    position 3 - j. With the right quad mirrored, the two columns of a
+    phase then lie one quad pitch apart, every phase trunk has the same
+    length, and each is fed at its middle.
+    """
+    if side == "left":
+        return COLUMNS
+    if side != "right":
+        raise KeyError(f"no quad side '{side}'")
+    left = [kits.PHASE_MAP["left"][kind][slot] for _, kind, slot in COLUMNS]
+    by_phase = {kits.PHASE_MAP["right"][kind][slot]: (name, kind, slot)
+                for name, kind, slot in COLUMNS}
+    if sorted(by_phase) != sorted(left):
+        raise ValueError("the two quads of the phase map hold different phases")
+    return tuple(by_phase[phase] for phase in reversed(left))
 
 
 def draw_column_lines(geo, script, x, kind):
@@ -25,16 +49,16 @@ def draw_column_lines(geo, script, x, kind):
         script.via("via2", x0, low, x1, high - clear)
 
 
-def draw(geo, script):
+def draw(geo, script, columns=COLUMNS):
     edge = geo.stripe_edge
     script.comment("pairs")
-    for index in range(len(COLUMNS)):
+    for index in range(len(columns)):
         script.place("switch_pair", geo.column_center(index), 0)
 
     script.comment("port buses")
     for sign in (1, -1):
         bus_stack(script, 0, sign * geo.bus_low, geo.quad_width, sign * geo.bus_high)
-        for index in range(len(COLUMNS)):
+        for index in range(len(columns)):
             x = geo.column_center(index)
             script.via("via2", x - edge, sign * geo.bus_low, x + edge, sign * geo.bus_high)
 
@@ -43,5 +67,9 @@ def draw(geo, script):
     for sign in (1, -1):
         bus_stack(script, start, sign * geo.track_low, geo.quad_width, sign * geo.channel,
                   sign * geo.m5_track_low, sign * geo.channel)
-    for index, (_, kind, _) in enumerate(COLUMNS):
+    for index, (_, kind, _) in enumerate(columns):
         draw_column_lines(geo, script, geo.column_center(index), kind)
+
+
+def draw_right(geo, script):
+    draw(geo, script, columns("right"))

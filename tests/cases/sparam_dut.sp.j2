@@ -54,7 +54,7 @@ Vp2n p2n {{ third }}n 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+option numdgt=15
 
 tran {{ step }} {{ stop }} 0 {{ step }}
 wrdata sparam_phase0.txt {{ columns }}

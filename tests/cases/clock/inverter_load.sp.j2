@@ -27,7 +27,7 @@ Cload out 0 {{ load }}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+option numdgt=15
 
 tran {{ step }} {{ stop }} 0 {{ step }}
 wrdata inverter.txt v(in) v(out) v(vdd) i(vvdd)
