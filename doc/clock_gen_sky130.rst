@@ -5,6 +5,13 @@ clock_gen on SKY130: block report
 1. Design
 =========
 
+Since the whole core was built, ``clock_gen`` is signed off inside
+``gyrator_core`` (``doc/gyrator_core_sky130.rst``), where its phases
+drive the drawn switches, and its buffers sit at twice the pair pitch of
+the quads. The figures below come from the earlier runs of the block
+alone with four kit nfets of 20 fingers of 5 um on each phase, at a
+buffer pitch of 13.85 um.
+
 ``clock_gen`` makes the four 25% phases of the gyrator from a
 complementary input clock at f_in = 1 GHz. A static master-slave
 divide-by-2 is clocked by CKP and CKN. The master is transparent while

@@ -57,10 +57,10 @@ figures of the fixes name their runs in section 4.
        expects the loss row to fail and stays listed while it misses.
        Fault builds never re-run a search.
      - The fault entries of ``signoff/megquad_sky130.toml``. On the
-       extracted block ``iq_swap`` takes the isolation down to 3.2 dB at
-       ff_cold and ``half_fingers`` to 13.2 dB at ss_hot, so both are
-       caught. ``half_fingers_il`` leaves the loss at 2.975 dB at ss_hot,
-       under its 3.0 dB limit, so it misses and stays in
+       extracted gyrator_core ``iq_swap`` takes the isolation down to
+       2.95 dB at ff_cold and ``half_fingers`` to 13.29 dB at ss_hot, so
+       both are caught. ``half_fingers_il`` leaves the loss at 2.934 dB
+       at ss_hot, under its 3.0 dB limit, so it misses and stays in
        ``signoff/pending``.
    * - 4
      - high
@@ -82,8 +82,9 @@ figures of the fixes name their runs in section 4.
      - The row ``model_r`` of ``signoff/megquad_sky130.toml`` and the
        fault ``double_ron``, which doubles r_on in the model and must
        fail that row. ``tests/test_model.py`` holds both senses on the
-       extracted tt figure: the nominal model reads 21.65 ohm against
-       25.19 ohm (0.86), and a doubled r_on reads 36.93 ohm (1.47).
+       extracted tt figure of gyrator_core: the nominal model reads
+       22.31 ohm against 24.65 ohm (0.91), and a doubled r_on reads
+       37.54 ohm (1.52).
    * - 6
      - high
      - A power formula with gate capacitance alone read 24% to 31% low
@@ -94,12 +95,14 @@ figures of the fixes name their runs in section 4.
        resistors, all calibrated per corner from one chain run
        (``python3 -m megquad sim chain``). On SKY130 at tt gate
        capacitance alone gives 4.63 mW of the model's 5.74 mW, 19% low.
+       The model has no wiring and reads 0.82 to 0.83 of the extracted
+       gyrator_core, 5.70 mW against 6.91 mW at tt.
      - ``tests/test_chain.py`` checks each term by hand, and
        ``tests/test_clock.py`` measures a kit inverter switching 1 pF
        against C VDD^2 f (0.9% high) and holds the model within 10% of
        the clock bench on the schematic at tt. The clock post script
        prints the model beside the bench at every corner, and the row
-       ``power`` judges the extracted clock_gen.
+       ``power`` judges the extracted gyrator_core.
    * - 7
      - high
      - On SG13G2 at the slow corner a fan-out-of-4 edge is longer than
@@ -112,9 +115,14 @@ figures of the fixes name their runs in section 4.
        The 500 ps pulse leaves the buffer at 517 ps at ss_hot.
      - ``tests/test_chain.py`` repeats the ss_hot run, compares it with
        ``sizing/chain.toml`` and holds the edge and the pulse width. The
-       clock bench prints the edges of every phase and the duty rows
-       judge the extracted clock_gen at every corner. SG13G2 comes with
-       its study.
+       clock bench prints the edges of every phase at the switch gates,
+       and the duty rows judge the extracted gyrator_core at every
+       corner. There the worst edge is 192 ps at ss_hot against 200 ps,
+       after the phase routes were drawn 1.6 um wide with via arrays.
+       A first route of 0.8 um with one or two cuts at each via, tried
+       with the generator's one-end gate contacts, put about 15 ohm
+       between plate and trunk and read 207 ps. SG13G2 comes with its
+       study.
    * - 8
      - medium
      - The first CI budget left out the second drive of each
@@ -123,12 +131,13 @@ figures of the fixes name their runs in section 4.
      - Each S-parameter bench runs both phases in one deck. The
        extracted block simulates 49 times slower than the schematic, not
        the 1.2 times that the budget assumed, so the configuration sets
-       the KLU solver and the benches step at T_m/300 (section 2).
+       the KLU solver. The benches of the core step at T_m/150 (section
+       2).
        ``.ci/run`` prints its total time, and ``signoff`` prints the
        time of each check.
-     - The CI log of a clean clone (section 2). The budget of the whole
-       core, with the clock chain and SG13G2, is still to be set from
-       these times.
+     - The CI log of a clean clone (section 2), and the count-based
+       budget of the SKY130 core in ``doc/gyrator_core_sky130.rst``,
+       section 7. SG13G2 adds its own.
    * - 9
      - high
      - Five of 38 pre-study runs at ss or ff stopped with "timestep too
@@ -160,13 +169,14 @@ figures of the fixes name their runs in section 4.
        both kits' whole cores overrun CI's 60 minutes unless the layout
        and benches get cheaper.
      - The switch quads' taps are drawn with single contact cuts every
-       5 um, which makes their extracted runs 1.42 to 1.57 times faster
-       at the same figures. The clock_gen layout keeps the fewest tap
-       contacts that the latch-up rules allow and fingers of up to 5 um
-       on the nfet. CI, with the clock bench's 30 runs added, took
-       2423 s on two cores, against 3336 s before. Section 2 gives the
-       time of one run of each bench. The budget of the whole core is
-       set with gyrator_core.
+       5 um, which made their extracted runs 1.42 to 1.57 times faster
+       at the same figures. On gyrator_core each switch is 10 fingers of
+       10 um with a gate contact at both ends, the benches step at
+       T_m/150, the S-parameter transients last 8 T_m and the clock
+       bench runs 6 T_m. The SKY130 sign-off then took 33 minutes on two
+       cores, so the 25 minutes per kit are not met yet. The supply and
+       body networks of the devices hold about two thirds of each run's
+       time (``doc/gyrator_core_sky130.rst``, section 7).
      - The CI log of a clean clone (section 2).
    * - 12
      - high
@@ -181,11 +191,12 @@ figures of the fixes name their runs in section 4.
      - Without the drawn switch's series resistance the model check is
        inverted: the correct model fails and a doubled r_on passes.
      - ``megquad.model`` carries a layout term per micrometre of width,
-       from the 14 diffusion contacts of 185 ohm in each strip of the
-       drawn 5 um finger, the diffusion between gate and contact, and
-       the m2 stripe to the spine: 318.8 ohm um per switch. With it the
-       nominal model reads 0.86 of the bench at tt and the doubled r_on
-       1.47. Without it the model reads 0.61.
+       from the 29 diffusion contacts of 185 ohm in each strip of the
+       drawn 10 um finger, the diffusion between gate and contact, and
+       the m2 stripe to the spine: 354.1 ohm um per switch. With it the
+       nominal model reads 0.88 to 0.91 of the phase bench on the
+       extracted gyrator_core, and the doubled r_on 1.52 at tt. Without
+       it the model reads 0.62 at tt.
      - ``tests/test_model.py``, which also counts the contacts of the
        finger in the drawn GDS, the row ``model_r`` and the fault
        ``double_ron``.
@@ -195,14 +206,19 @@ figures of the fixes name their runs in section 4.
        reports no error, and sizes that scale together confound its
        terms.
      - Not built yet. The area model comes with the least-area search.
-     - ``megquad_sky130:spec:area`` in ``signoff/pending``.
+       The area row itself is met on the drawn gyrator_core, 4664.6 um2
+       against 20000 um2.
+     - The least-area search, still to come.
 
 2. CI time
 ==========
 
-``.ci/run`` ran on a clean clone of commit 7b7cfc2 with an empty HOME,
-held to two cores with ``taskset -c 0,1``, in 2423 s. The steps took the
-times below, as printed by pytest and ``signoff``.
+``.ci/run`` ran on a clean clone of commit 3dc277c with an empty HOME,
+held to two cores with ``taskset -c 0,1``, in 2151 s, with
+``gyrator_core`` as the only SKY130 cell. The steps took the times
+below, as printed by pytest and ``signoff``. Four other cores ran
+``make mc`` during most of the spec step, so the times hold some
+contention.
 
 .. list-table::
    :header-rows: 1
@@ -210,65 +226,53 @@ times below, as printed by pytest and ``signoff``.
 
    * - Step
      - Time
-   * - unit tests (351)
-     - 142 s
-   * - drc, lvs and pex of switch_quads and clock_gen
-     - 56 s
+   * - unit tests (497)
+     - 166 s
+   * - drc, lvs and pex of gyrator_core
+     - 40 s
    * - spec, 30 S-parameter runs, 5 phase runs and 25 clock runs, all
-       extracted
-     - 1702 s
-   * - faults, 15 S-parameter runs and 5 clock runs, extracted, and one
-       own test
-     - 541 s
+       on the extracted core
+     - 1454 s
+   * - faults, 15 S-parameter runs and 5 clock runs on the extracted
+       core, four fault builds, and one own test
+     - 499 s
 
-The commit before the clock generator, 25d19eb, took 3336 s in the same
-way (spec 2482 s, faults 717 s) without the 30 clock runs. The clock
-generator fits because the switch quads' taps were redrawn with single
-contact cuts every 5 um, the lever of the megquad architecture, section
-9. That cut the extracted VSS network from 5209 to 612 resistors and the
-runs of ``sparam_tx`` and ``phase`` by 1.57 and 1.42 times, with loss and
-isolation within 0.015 dB (``doc/switch_quads_sky130.rst``, section 6).
-
-Each bench's run at tt took the time below on the extracted cells,
-alone on one core. The count of runs is that of one CI run of the SKY130
-configuration, faults included.
+The SKY130 sign-off run took 1993 s, 33 minutes, against the 25 minutes
+per kit that the megquad architecture, section 9, sets. That budget is
+not met. Each bench's run at tt took the time below on the extracted
+core, alone on one core, with the count of runs of one CI run of the
+SKY130 configuration, faults included.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 18 16 16 28
+   :widths: 22 22 16 40
 
    * - Bench
-     - Cell
      - Simulated per run
      - Time per run
      - Runs in CI
    * - sparam_tx
-     - switch_quads
-     - 2 x 12 T_m
-     - 66 s
+     - 2 x 8 T_m
+     - 71.1 s
      - 25, and 15 in faults
    * - sparam_ant
-     - switch_quads
-     - 2 x 12 T_m
-     - 67 s
+     - 2 x 8 T_m
+     - 53.8 s
      - 5
    * - phase
-     - switch_quads
      - 13.5 T_m
-     - 43 s
+     - 59.9 s
      - 5
    * - clock
-     - clock_gen
-     - 10 T_m
-     - 22.9 s
+     - 6 T_m
+     - 20.4 s
      - 25, and 5 in faults
 
-These runs add up to about 3800 s on one core, 32 minutes on two, which
-is more than the 25 minutes per kit that the architecture's budget sets
-for the whole core. The SG13G2 configuration has no bench yet. The
-budget of both cores is to be closed with gyrator_core, where the clock
-bench runs in its short form on the core and the switch_quads benches
-move onto the core.
+The levers applied and the count-based budget are in
+``doc/gyrator_core_sky130.rst``, section 7. Before the core, commit
+7b7cfc2 took 2423 s with switch_quads and clock_gen signed off apart,
+and commit 25d19eb 3336 s with the switch quads alone, before their taps
+were redrawn.
 
 3. Cases from the second review
 ===============================
@@ -334,21 +338,26 @@ Figures quoted in this document come from the runs below.
        sky130A tt, schematic netlist of switch_quads at W = 100 um
    * - findings 5 and 13, series resistances and ratios
      - ``signoff run signoff/megquad_sky130.toml`` on the extracted
-       switch_quads (the phase bench and its post script), and
-       ``tests/test_model.py`` for the doubled r_on
-   * - finding 13, layout term of 318.8 ohm um
+       gyrator_core within ``bash .ci/run`` of commit 3dc277c (the phase
+       bench and its post script), and ``tests/test_model.py`` for the
+       doubled r_on
+   * - finding 13, layout term of 354.1 ohm um
      - ``python3 -m megquad model --kit sky130``
    * - R2, gains above 0.74 with late phases
      - ``python3 -m pytest tests/test_phase.py``, ngspice 45, sky130A tt
    * - 0 V and 60 uV rms
      - the same test, ``no_device_noise.sp``
-   * - fault figures 3.2 and 13.2 dB, and 2.975 dB in finding 3
-     - ``make signoff`` on the sources of commit c16aa06 (3.2, 13.2 and
-       2.97 dB), and ``bash .ci/run`` on a clean clone of commit
-       fb7d241 with the sparse tap contacts (3.22, 13.23 and 2.975 dB)
+   * - fault figures 2.95, 13.29 and 2.934 dB in finding 3
+     - ``bash .ci/run`` on a clean clone of commit 3dc277c, the faults of
+       ``signoff run signoff/megquad_sky130.toml`` on gyrator_core
    * - finding 6, 4.63 and 5.74 mW
      - ``python3 -m megquad model --kit sky130`` on ``sizing/chain.toml``
        from ``python3 -m megquad sim chain --kit sky130 --jobs 3``
+   * - finding 6, 5.70 and 6.91 mW, 0.82 to 0.83; finding 7, 192 ps
+     - the clock bench of the same CI run at every corner
+   * - finding 7, 207 ps with the first phase route
+     - ``signoff sim`` of the clock bench at ss_hot on a trial core with
+       0.8 um routes and one-end gate contacts
    * - finding 6, 0.9% and within 10%
      - ``python3 -m pytest tests/test_clock.py``, ngspice 45, sky130A tt
    * - finding 7, 364 ps, 116 ps and 517 ps
@@ -357,9 +366,9 @@ Figures quoted in this document come from the runs below.
    * - finding 11, 1.42 and 1.57 times, 5209 and 612 resistors
      - the layout trials of ``doc/switch_quads_sky130.rst``, section 6
    * - CI times
-     - ``bash .ci/run`` on clean clones of commits 7b7cfc2, 25d19eb and
-       dd427d3 with an empty HOME and ``taskset -c 0,1`` (cores 2 and 3
-       for the last), ngspice 45, sky130A
+     - ``bash .ci/run`` on clean clones of commits 3dc277c, 7b7cfc2,
+       25d19eb and dd427d3 with an empty HOME and ``taskset -c 0,1``
+       (cores 2 and 3 for the last), ngspice 45, sky130A
    * - run times of one bench
      - ``ngspice -b run.sp`` on the tt decks of the sign-off runs, each
        alone on one core with ``taskset``

@@ -212,10 +212,10 @@ the model's series resistance. The phase bench reads the same quantity as
 r = 100/sqrt(g) - 100 ohm, because a pulse passes the two quads in series
 with the 50 ohm line, g = (100/(100 + r))^2.
 
-The layout term of the drawn SKY130 switch is built from the parts
-below. Each source or drain strip of a 5 um finger holds 14 diffusion
-contacts of 185 ohm (the kit's extraction value), and a strip shared by
-two fingers carries both their currents.
+The layout term of the drawn SKY130 switch, 10 fingers of 10 um, is
+built from the parts below. Each source or drain strip holds 29
+diffusion contacts of 185 ohm (the kit's extraction value), and a strip
+shared by two fingers carries both their currents.
 
 .. list-table::
    :header-rows: 1
@@ -225,23 +225,91 @@ two fingers carries both their currents.
      - Per switch (ohm)
      - Rule
    * - diffusion contacts
-     - 2.577
-     - 185/14 ohm a strip, weighted by the squared current share of each
+     - 2.424
+     - 185/29 ohm a strip, weighted by the squared current share of each
        strip
    * - diffusion, gate edge to strip centre
      - 0.396
-     - 120 ohm/sq over (0.48 - 0.15)/2 um of a 5 um finger side
+     - 120 ohm/sq over (0.48 - 0.15)/2 um of a 10 um finger side
    * - m2 stripe, via column to spine
-     - 0.216
+     - 0.721
      - 0.125 ohm/sq, 0.26 um wide
    * - total
-     - 3.188
-     - 318.8 ohm um, or 132.1 ohm um per side in contacts alone
+     - 3.541
+     - 354.1 ohm um, or 127.6 ohm um per side in contacts alone
 
-The contact count of 14 is checked against the licon cuts of the drawn
-finger in the GDS. SG13G2 has no drawn finger yet. Its term, 23.7 ohm um
-from 7 contacts of 17 ohm in each strip of a 2.5 um finger, uses the
-kit's contact rules alone.
+The contact count of 29 is checked against the licon cuts of the drawn
+finger in the GDS. The 20 fingers of 5 um drawn before held 14 contacts
+a strip and gave 3.188 ohm (2.577 in contacts, 0.396 in diffusion and
+0.216 in the stripe). SG13G2 has no drawn finger yet. Its term, 23.7
+ohm um from 7 contacts of 17 ohm in each strip of a 2.5 um finger, uses
+the kit's contact rules alone.
+
+The gate of each finger is a poly line of 48.2 ohm/sq (the kit's
+extraction value, 55.8 at the high and 42.2 at the low resistor corner)
+over the finger's width and 0.15 um long, loaded by c_g of section 2.
+The kit generator interleaves the gate contacts of a device with more
+than one finger and a gate under 0.26 um, so it contacts each finger at
+one end only, alternately at the top and the bottom. The switch layout
+adds a second pad row beyond the generator's (a 0.33 um pad, 0.21 um
+further out), so every finger is contacted at both ends. The
+generator's pad adds the cut (152 ohm), the mcon (9.3 ohm) and 0.19 um
+of poly neck, and the added pad the same cut and mcon with 0.73 um of
+neck. ``megquad.model.finger_gate`` counts both pads, with their necks
+taken from the switch layout's geometry, and gives the Elmore delay
+from the pads to the latest point of the finger, which is also the lag
+of that point behind a ramp at the pads. The architecture limits it to
+5% of the last stage's edge (the megquad architecture, section 9).
+
+The figures are listed below against the worst extracted edges of the
+clock_gen block report, section 4 (137.5 ps at tt, 166.0 ps at ss_hot
+and 116.2 ps at ff_cold). Those edges come from the clock bench on the
+extracted clock_gen at commit 904fa76, with each phase loaded by four
+switches of 20 fingers of 5 um, and are not yet the edges of the gyrator
+core. The rows with one end show the generator's pads alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Finger
+     - Gate pads (ohm)
+     - Poly (ohm)
+     - Gate (fF)
+     - Delay at tt (ps)
+     - Delay over edge, tt
+     - Delay over edge, ss_hot and ff_cold
+   * - 5 um, one end
+     - 222
+     - 1607
+     - 6.36
+     - 6.53
+     - 0.0475
+     - 0.0474, 0.0457
+   * - 10 um, one end
+     - 222
+     - 3213
+     - 12.73
+     - 23.28
+     - 0.169
+     - 0.164, 0.171
+   * - 10 um, both ends (drawn)
+     - 222 and 396
+     - 3213
+     - 12.73
+     - 7.06
+     - 0.0514
+     - 0.0511, 0.0499
+
+The 10 um finger with the generator's pads alone would miss the limit by
+a factor of 3.4, where the 5 um finger met it. The drawn finger,
+contacted at both ends, reads 7.06 ps at tt. Against these edges it
+lies 2.8% over the limit at tt and 2.1% over at ss_hot, and 0.2% under
+it at ff_cold, so it misses the rule at two corners. Magic's rc
+extraction of the drawing gives each of the 160 finger gates two
+resistors, 1827.4 ohm to the generator's pad and 2000.9 ohm to the
+added pad, each within 0.1% of the model's pad and half the poly
+(1829.0 ohm and 2002.5 ohm).
 
 4. Model check
 ==============
@@ -250,7 +318,9 @@ The post script of the phase bench computes the model's series resistance
 at the run's corner and prints it beside the bench's, with and without
 the layout term. The row ``model_r`` holds the ratio of model to bench
 within 0.7 to 1.3 at every corner on the extracted block. The results
-are listed below.
+on the extracted gyrator_core, with switches of 10 fingers of 10 um
+contacted at both ends, are listed below (``signoff run
+signoff/megquad_sky130.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -262,66 +332,123 @@ are listed below.
      - Ratio
      - Without layout term (ohm)
    * - tt
-     - 25.19
-     - 21.65
-     - 0.860
-     - 15.28
+     - 24.65
+     - 22.31
+     - 0.905
+     - 15.23
    * - ss_hot
-     - 31.35
-     - 27.77
-     - 0.886
-     - 21.39
+     - 31.20
+     - 28.41
+     - 0.910
+     - 21.33
    * - ff_cold
-     - 19.51
-     - 16.01
-     - 0.821
-     - 9.63
+     - 17.50
+     - 15.39
+     - 0.880
+     - 8.31
    * - sf
-     - 24.60
-     - 21.12
-     - 0.859
-     - 14.75
+     - 23.94
+     - 21.74
+     - 0.908
+     - 14.66
    * - fs
-     - 25.83
-     - 22.23
-     - 0.861
-     - 15.86
+     - 25.18
+     - 22.93
+     - 0.911
+     - 15.85
 
-A doubled r_on reads 36.93 ohm at tt (1.47) and fails, as it must. The
-model without its layout term reads 0.61 of the bench at tt and also
-fails, which is the inverted check of finding 13. The model still lies
-about 3.5 ohm under the bench at every corner, about 1.75 ohm a switch.
-The split below places the difference. Its extracted figures come from DC
-runs of the extracted switch_quads of the first tap layout at tt with every finger's channel
-replaced by an ideal switch, ip on, and 10 mV from P1P to L1P.
+On the core a doubled r_on reads 37.54 ohm at tt (1.52) and fails, as
+it must, and the model without its layout term reads 0.62. The figures
+of the earlier switch_quads with 20 fingers of 5 um, driven by ideal
+phases, were 25.19 ohm on the bench against 21.65 ohm (0.860) at tt.
+
+There a doubled r_on read 36.93 ohm (1.47), and the model without its
+layout term read 0.61 of the bench, which is the inverted check of
+finding 13. On the schematic of the switch_quads the bench read 15.50
+ohm against 15.28 ohm from r_on alone. On a drawing
+of 10 fingers of 10 um with the generator's gate pads alone, the bench
+read 24.38 ohm at tt against 22.36 ohm from the model at the device
+table of 20 fingers of 5 um, a ratio of 0.917, and 15.28 ohm without the
+layout term. The device table of the 10 um finger gives 22.31 ohm
+(0.915) and 15.23 ohm (``python3 -m megquad model --kit sky130``).
+
+The split below places what remains. ``megquad.pathsplit`` drives
+10 mV from P1P to L1P of the extracted switch_quads with ip at VDD and
+every other gate and the body at 0 V, so one switch lies in the path.
+The channel is the path with the kit's devices less the path with the
+channel of every on device shorted. The wiring is split by extracting
+the GDS again in Magic, with the commands of the sign-off extraction,
+once as drawn and then with one class of layers after another set to
+1 milliohm per square or per cut in a copy of the kit's tech file, in
+the order of the table. Each part is the drop of the shorted-channel
+path from one extraction to the next, so the parts add up to the
+wiring, and the extraction as drawn gives the sign-off netlist's
+wiring to four digits. The table holds the drawn switch, with its gate
+pads at both ends. The gate pads carry no channel current, and every
+extracted part reads the same to the last digit as on the drawing with
+the generator's pads alone.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 46 18 18 18
 
-   * - Part of one switch path
+   * - Part of one switch path, 10 fingers of 10 um
      - Extracted (ohm)
      - Model (ohm)
-   * - contacts, diffusion and local interconnect (resistors of 5 ohm
-       and more)
-     - 3.61
-     - 2.97
-   * - metal, vias and buses (resistors under 5 ohm)
-     - 0.95
-     - 0.22
+     - Schematic (ohm)
+   * - channel
+     - 7.658
+     - 7.614
+     - 7.614
+   * - diffusion contacts
+     - 2.378
+     - 2.424
+     -
+   * - diffusion
+     - 0.396
+     - 0.396
+     -
+   * - local interconnect
+     - 0.066
+     - none
+     -
+   * - straps, metal1, metal2, mcon and via1
+     - 0.717
+     - 0.721
+     -
+   * - straps, metal3 to metal5 and via2 to via4 (port buses, line
+       tracks)
+     - 0.604
+     - none
+     -
+   * - rest, the shorted layers at 1 milliohm
+     - 0.017
+     -
+     -
    * - wiring in all
-     - 4.56
-     - 3.19
+     - 4.179
+     - 3.541
+     -
+   * - switch path
+     - 11.837
+     - 11.156
+     - 7.614
 
-Magic gives each finger side of a shared strip 34.79 ohm, which is half
-the strip's 14 contacts (26.43 ohm) and 8.36 ohm of diffusion, where the
-model takes 3.96 ohm of diffusion from the gate edge to the strip's
-middle. The metal part also holds the metal3 to metal5 port buses and
-the line tracks along each quad, which the model leaves out. On the schematic the bench reads 15.50 ohm
-against 15.28 ohm from r_on alone. Note that the plan quotes the path of
-one switch (7.67 ohm on the schematic and 12.3 ohm extracted at tt),
-whereas r holds the two switches of a differential path and reads twice
-as much.
+The model's channel, contacts, diffusion and stripe lie within 2% of the
+extracted parts. It leaves out the local interconnect and the metal3 to
+metal5 port buses and line tracks along each quad, 0.67 ohm a switch.
+On the two switches of a differential path that is 1.34 ohm of the
+2.07 ohm between the bench's 24.38 ohm and the model's 22.31 ohm, and
+the bench reads another 0.71 ohm above the DC path of the extracted
+switches (23.67 ohm). With every layer shorted the extracted channel
+reads 7.614 ohm, as the schematic does. The same script on a drawing of 20 fingers of 5 um gives
+4.564 ohm of wiring (2.732 in contacts, 0.430 in diffusion, 0.057 in
+local interconnect, 0.459 in metal1 and metal2, 0.863 in metal3 to
+metal5), where the earlier split by hand of the first tap layout gave
+4.56 ohm. Note that the megquad architecture, section 3.3, quotes the
+path of one switch (7.67 ohm on the schematic and 12.3 ohm extracted at
+tt), whereas r holds the two switches of a differential path and reads
+twice as much.
 
 5. Model beside the S-parameter benches
 =======================================
@@ -570,12 +697,26 @@ ngspice 45 and the kits under PDK_ROOT.
        bench on the extracted switch_quads with the sparse tap contacts
    * - section 4, doubled r_on and schematic bench
      - ``tests/test_model.py`` and ``tests/test_phase.py``
-   * - section 4, wiring split
-     - ngspice DC runs on ``build/extracted/switch_quads.spice`` from
-       ``signoff extract signoff/megquad_sky130.toml switch_quads``, with
-       the nfet replaced by a behavioural switch of 1 mohm when its gate
-       is high, once as extracted and once with every resistor under
-       5 ohm set to 1 uohm
+   * - section 3, finger gate, and section 4, split of the switch path
+     - run ``gate``, on the working tree after commit f864dc1 with
+       ``kits.SWITCH`` at 10 fingers of 10 um, gate pads at both ends,
+       and ``sizing/devices.toml`` measured at that finger:
+       ``python3 -m megquad layout switch_quads --kit sky130 --out
+       build/gate``, ``python3 -m megquad netlist switch_quads --kit
+       sky130 --out build/gate/netlist``, ``signoff extract
+       signoff/gate_scratch.toml switch_quads --to build/gate/extracted``
+       and, on a copy of that netlist, ``python3 -m megquad.pathsplit
+       build/gate/switch_quads_extracted.spice --schematic
+       build/gate/netlist/switch_quads.spice --layout
+       build/gate/gds/switch_quads.gds --out build/gate/split2 --jobs 2``
+       (75 s on two cores). The wiring of 20 fingers of 5 um in
+       section 4 comes from the same script on Magic's own extraction
+       of a drawing of that size
+   * - section 4, phase bench of the 10 um fingers
+     - ``signoff sim signoff/path_scratch.toml phase --corner tt
+       --samples 0 -j 1``, with the switch_quads form of the phase bench
+       of commit f864dc1, on a drawing with the generator's gate pads
+       alone
    * - section 7
      - ``python3 -m megquad sim chain --kit sky130 --jobs 3``, which
        wrote ``sizing/chain.toml``, and ``python3 -m megquad model --kit

@@ -5,6 +5,13 @@ switch_quads on SKY130: block report
 1. Design
 =========
 
+Since the whole core was built, ``switch_quads`` is signed off inside
+``gyrator_core`` (``doc/gyrator_core_sky130.rst``), whose benches drive it
+from the clock generator. Its phase trunks now span only the two columns
+of their phase and are fed at their middle, where the phase pins sit.
+The figures below come from the earlier runs of the block alone with
+ideal phase sources, and each table names its layout.
+
 ``switch_quads`` holds the two double-balanced switch quads of the
 gyrator. Each quad joins a differential port to one end of the
 quarter-wave line through two straight and two crossed pairs, and each
@@ -13,9 +20,9 @@ read from the phase map in ``megquad/kits.py`` by both the netlist and the
 layout generator. Every phase drives exactly four switch gates.
 
 Each switch is a ``sky130_fd_pr__nfet_01v8`` of L = 0.15 um and
-W = 100 um, drawn as 20 fingers of 5 um, with its body on VSS. This is the
-starting point of the plan. The least-area search of a later release
-replaces it.
+W = 100 um, drawn as 10 fingers of 10 um, with its body on VSS. The gate
+of every finger is contacted at both ends. This is the starting point of
+the plan. The least-area search of a later release replaces it.
 
 The pins of the block are listed below. Every pin is labelled on metal in
 the top cell.
@@ -52,10 +59,12 @@ the top cell.
 The layout is drawn by the package ``megquad/layout``, which writes one
 Magic script per cell (``switch_fet``, ``switch_pair``, ``switch_quad``
 and ``switch_quads``, each from its own module) and runs Magic in batch.
-Each switch comes from the kit's own nfet generator. The scripts add the
-straps that the generator leaves out: a metal1 frame that joins every
-gate contact (the generator's gate pads alone break met1.6), and a
-metal2 comb that takes sources up and drains down to their spines.
+Each switch comes from the kit's own nfet generator, which contacts each
+finger's gate at one end only, alternately at the top and the bottom.
+The scripts add what the generator leaves out: a gate pad at the other
+end of every finger, a metal1 frame that joins every gate contact (the
+generator's gate pads alone break met1.6), and a metal2 comb that takes
+sources up and drains down to their spines.
 
 The two switches of a pair are mirrored about a central line channel.
 The port buses run along the top (P+) and bottom (P-) of each quad in
@@ -72,8 +81,9 @@ side. The block holds only nfets, and Magic's latch-up rule, which a
 trial with contacts 40 um apart failed, holds with a wide margin at
 5 um.
 
-The figures of the drawn block are given below, from the sign-off run of
-section 5.
+The figures below come from the sign-off runs of section 7 on the
+earlier layout of 20 fingers of 5 um, with the generator's gate pads
+alone. They have not been rerun on the 10 um fingers.
 
 .. list-table::
    :header-rows: 1
@@ -94,10 +104,12 @@ section 5.
    * - switch path P to L at tt, DC
      - 12.3 ohm extracted, 7.67 ohm schematic
 
-The extracted switch path is 4.6 ohm above the schematic. About 3.7 ohm of
-it lies in the diffusion contacts and local interconnect of the kit's
-generator, and about 0.8 ohm in the drawn straps and buses. The split was
-read from the node names of the extracted netlist, so it is approximate.
+On that layout the extracted switch path is 4.6 ohm above the schematic.
+About 3.7 ohm of it lies in the diffusion contacts and local interconnect
+of the kit's generator, and about 0.8 ohm in the drawn straps and buses.
+The split was read from the node names of the extracted netlist, so it
+is approximate. ``doc/equations.rst``, section 4, splits the path of the
+10 um fingers by layer.
 
 3. Benches
 ==========
@@ -191,7 +203,9 @@ the ideal slot centre reads 0.387 (design review table, case R2).
 
 The extracted figures at the five corners are listed below, from the
 clean-clone CI run of commit 7b7cfc2, with the sparse tap contacts of
-section 2.
+section 2. Every figure of this section comes from the layout and the
+schematic of 20 fingers of 5 um and has not been rerun on the 10 um
+fingers.
 
 .. list-table::
    :header-rows: 1
@@ -369,7 +383,9 @@ The configuration plants three faults in the block, each a patch of
 ``megquad/kits.py`` that both the netlist and the layout follow, so LVS
 stays clean. A fourth, ``double_ron``, doubles r_on in the switch-loss
 model and runs the model check of ``tests/test_model.py`` on the phase
-bench's extracted tt figure, which must then fail.
+bench's extracted tt figure, which must then fail. The results below
+were read on the layout of 20 fingers of 5 um, where half_fingers drew
+10 fingers of 5 um.
 
 .. list-table::
    :header-rows: 1
@@ -384,7 +400,7 @@ bench's extracted tt figure, which must then fail.
      - isolation
      - caught, 3.2 dB at ff_cold
    * - half_fingers
-     - 10 fingers of 5 um, so W = 50 um
+     - 5 fingers of 10 um, so W = 50 um
      - isolation
      - caught, 13.2 dB at ss_hot
    * - half_fingers_il
@@ -403,11 +419,13 @@ shrunk to make it catch.
 6. Run time
 ===========
 
-One run of ``sparam_tx`` at tt (two transients of 12 T_m) took 1.1 s on
-the schematic and 54.5 s on the first extracted block, each alone on one
-core, on the machine of the first sign-off run. That extracted netlist was
-slow for two reasons. It held 320 finger devices where the schematic
-holds 16, and 5209 of its 7958 resistors formed a dense network on VSS, which Magic builds from the resistive pwell
+Every figure of this section was measured on layouts of 20 fingers of
+5 um. One run of ``sparam_tx`` at tt (two transients of 12 T_m) took
+1.1 s on the schematic and 54.5 s on the first extracted block, each
+alone on one core, on the machine of the first sign-off run. That
+extracted netlist was slow for two reasons. It held 320 finger devices
+where the schematic holds 16, and 5209 of its 7958 resistors formed a
+dense network on VSS, which Magic builds from the resistive pwell
 between the 160 body terminals and the tap contacts. A 6 ns trial of the
 bench spent 2.6 s in analysis with that network removed, against 7.6 s
 with it. KLU ran a 6 ns trial 3.2 times faster than the default sparse
