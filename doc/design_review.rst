@@ -173,7 +173,7 @@ figures of the fixes name their runs in section 4.
        at the same figures. On gyrator_core each switch is 10 fingers of
        10 um with a gate contact at both ends, the benches step at
        T_m/150, the S-parameter transients last 8 T_m and the clock
-       bench runs 6 T_m. The SKY130 sign-off then took 33 minutes on two
+       bench runs 6 T_m. The SKY130 sign-off then took 35 minutes on two
        cores, so the 25 minutes per kit are not met yet. The supply and
        body networks of the devices hold about two thirds of each run's
        time (``doc/gyrator_core_sky130.rst``, section 7).
@@ -213,12 +213,11 @@ figures of the fixes name their runs in section 4.
 2. CI time
 ==========
 
-``.ci/run`` ran on a clean clone of commit 3dc277c with an empty HOME,
-held to two cores with ``taskset -c 0,1``, in 2151 s, with
-``gyrator_core`` as the only SKY130 cell. The steps took the times
-below, as printed by pytest and ``signoff``. Four other cores ran
-``make mc`` during most of the spec step, so the times hold some
-contention.
+``.ci/run`` ran on a clean clone of commit a4ea281 with an empty HOME,
+held to two cores with ``taskset -c 0,1`` and nothing else running, in
+2227 s, with ``gyrator_core`` as the only SKY130 cell. The steps took
+the times below, as printed by pytest and ``signoff``. An earlier run of
+commit 3dc277c, with four other cores busy, took 2151 s.
 
 .. list-table::
    :header-rows: 1
@@ -227,17 +226,17 @@ contention.
    * - Step
      - Time
    * - unit tests (497)
-     - 166 s
+     - 142 s
    * - drc, lvs and pex of gyrator_core
-     - 40 s
+     - 36 s
    * - spec, 30 S-parameter runs, 5 phase runs and 25 clock runs, all
        on the extracted core
-     - 1454 s
+     - 1522 s
    * - faults, 15 S-parameter runs and 5 clock runs on the extracted
        core, four fault builds, and one own test
-     - 499 s
+     - 533 s
 
-The SKY130 sign-off run took 1993 s, 33 minutes, against the 25 minutes
+The SKY130 sign-off run took 2091 s, 35 minutes, against the 25 minutes
 per kit that the megquad architecture, section 9, sets. That budget is
 not met. Each bench's run at tt took the time below on the extracted
 core, alone on one core, with the count of runs of one CI run of the
@@ -366,7 +365,7 @@ Figures quoted in this document come from the runs below.
    * - finding 11, 1.42 and 1.57 times, 5209 and 612 resistors
      - the layout trials of ``doc/switch_quads_sky130.rst``, section 6
    * - CI times
-     - ``bash .ci/run`` on clean clones of commits 3dc277c, 7b7cfc2,
+     - ``bash .ci/run`` on clean clones of commits a4ea281, 3dc277c, 7b7cfc2,
        25d19eb and dd427d3 with an empty HOME and ``taskset -c 0,1``
        (cores 2 and 3 for the last), ngspice 45, sky130A
    * - run times of one bench

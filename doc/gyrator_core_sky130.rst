@@ -566,13 +566,12 @@ T_m/150.
 
 At about 3.9 s per simulated T_m on one core, these take about 3800 s,
 and each fault build adds a layout, a netlist and an extraction. The
-sign-off run of SKY130 within ``.ci/run`` on a clean clone held to two
-cores took 1993 s (33 minutes): 40 s for drc, lvs and pex, 1454 s for
-the 60 runs of spec and 499 s for the faults. This is more than the 25
-minutes that the megquad architecture, section 9, allows each kit, so
-that budget is not met yet. The whole CI took 2151 s. Four other cores
-ran ``make mc`` and the single-run timings during most of that run, so
-the figure holds some contention.
+sign-off run of SKY130 within ``.ci/run`` on a clean clone of commit
+a4ea281, held to two cores with nothing else running, took 2091 s (35
+minutes): 36 s for drc, lvs and pex, 1522 s for the 60 runs of spec and
+533 s for the faults. This is more than the 25 minutes that the megquad
+architecture, section 9, allows each kit, so that budget is not met yet.
+The whole CI took 2227 s.
 
 The levers below were applied, each without weakening the design.
 
@@ -621,8 +620,8 @@ sky130A.
    * - Figures
      - Run
    * - sections 4 and 6, every row, corner, sample and fault
-     - ``bash .ci/run`` on a clean clone of commit 3dc277c with an empty
-       HOME and ``taskset -c 0,1``, whose ``signoff run
+     - ``bash .ci/run`` on clean clones of commits 3dc277c and a4ea281
+       with an empty HOME and ``taskset -c 0,1``, whose ``signoff run
        signoff/megquad_sky130.toml`` ended SIGNOFF OPEN with only
        ``half_fingers_il`` open
    * - section 4, the 60 samples
