@@ -633,6 +633,9 @@ sky130A.
    * - section 5, gate delay and edges
      - ``megquad.model.finger_gate`` at each corner, and the worst edges
        of section 4
+   * - section 3, chain delays of 238, 318 and 181 ps after CKP
+     - ``signoff sim signoff/megquad_sky130.toml phase --schematic`` at
+       tt, ss_hot and ff_cold, the crossings of its first transient
    * - section 3, counts against figures
      - ``signoff sim ... sparam_tx --at steps=...`` and the 12 T_m run of
        the core with 20 fingers of 5 um read over other windows by
