@@ -90,6 +90,17 @@ substrate ring, so that the ground net holds no loop between the two
 cells. Magic draws every device with the kits' generators. No kit cell
 is copied.
 
+An n-well moat of 3.8 um runs across the whole core in the channel,
+between the clock generator's ground rail and the quads' ring. It is
+tied to VDD at its right end, where a metal2 strap climbs from the end
+of the supply rail to an n-tap of two contacts beside the clock
+generator. The moat keeps the substrate currents of the clock chain away
+from the switches, so that they reach them only through the ground
+metal. It also splits the substrate that Magic extracts as one sheet of
+resistors into one sheet under each cell, which the solver factors far
+more cheaply (section 7). The phase routes cross the moat on metal3 and
+metal4, and their load is the same for all four phases.
+
 The block measures 4664.6 um2 in signoff's LVS. The clock generator is
 92.0 um wide, because its buffers sit at twice the 6.925 um pair pitch.
 

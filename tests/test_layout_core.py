@@ -118,3 +118,42 @@ def test_unknown_kit_fails():
         gyrator_core.CoreGeometry("nokit")
     with pytest.raises((KeyError, NotImplementedError)):
         SwitchGeometry("nokit")
+
+
+# ----------------------------------------------------------------
+# n-well moat between the cells
+# ----------------------------------------------------------------
+
+def test_moat_spans_the_core_between_the_rail_and_the_ring(core):
+    left, low, right, high = core.moat()
+    assert (left, right) == (core.left, core.right)
+    # n-well to the p-taps of the ground rail and the ring, and its least width
+    assert low - core.clock_y >= 0.13
+    assert core.quads_y + core.switch.ring_bottom - high >= 0.13
+    assert high - low >= 0.84
+
+
+def test_moat_tap_sits_in_the_moat_right_of_the_clock_generator(core):
+    left, low, right, high = core.moat()
+    x, y = core.moat_tap()
+    half = gyrator_core.MOAT_TAP / 2
+    # n-tap enclosed by the well, strap clear of the clock generator's metal2
+    assert left + 0.18 <= x - half and x + half <= right - 0.18
+    assert low + 0.18 <= y - half and y + half <= high - 0.18
+    strap = core.moat_strap()[1]
+    assert strap[1] - core.clock.width >= 0.14
+    assert strap[4] >= y
+
+
+def test_moat_is_drawn_with_its_tap_and_strap():
+    text = layout.cell_script("gyrator_core", "sky130")
+    lines = [line.strip() for line in text.splitlines()]
+    start = lines.index("# n-well moat and its tap")
+    section = []
+    for line in lines[start + 1:]:
+        if line.startswith("# "):
+            break
+        section.append(line.split()[:2])
+    layers = [fields[1] for fields in section if fields and fields[0] == "rect"]
+    for layer in ("nwell", "nsd", "nsc", "li", "mcon", "m1", "via1", "m2"):
+        assert layer in layers, layer

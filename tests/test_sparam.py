@@ -87,8 +87,8 @@ def write_run(path, degrees, terms, levels=None, end=STOP, amplitude=AMPLITUDE):
     """One run with port phasors Y = A X + B X* at the carrier.
 
     terms maps a port to (A, B). Every port and pin carries a start-up
-    disturbance that ends before the window, so only the last 4 T_m
-    may reach the figures."""
+    disturbance that ends before the window, so only the window of the
+    deck may reach the figures."""
     levels = levels or {}
     time = numpy.linspace(0.0, end, round(end / STEP) + 1)
     settling = time < WINDOW_START - 2 * STEP
@@ -321,7 +321,7 @@ def test_known_image_term(tmp_path, bench):
 def test_known_image_term_low_level(tmp_path):
     write_folder(tmp_path, {"ant": PATH_TERMS})
     start, stop = sparam.window(T_M)
-    points = 4 * sparam.STEPS_PER_TM
+    points = sparam.WINDOW_PERIODS * sparam.STEPS_PER_TM
 
     sources, outputs = [], []
     for degrees in (0, 90):

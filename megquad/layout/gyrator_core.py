@@ -4,6 +4,7 @@
 from megquad import kits
 from megquad.layout import clock_gen, switch_quads
 from megquad.layout.geometry import ClockGeometry, SwitchGeometry, snap, um
+from megquad.layout.straps import via1
 
 # Pins of the top cell in schematic order
 PINS = ("CKP", "CKN", "P1P", "P1N", "L1P", "L1N", "L2P", "L2N", "P2P", "P2N", "VDD", "VSS")
@@ -14,6 +15,12 @@ JOG_SPACE     = 0.50
 JOG_CLEAR     = 0.40
 RING_CLEAR    = 0.40
 GROUND_TIE    = 2.00
+
+# n-well moat between the cells (um)
+MOAT_CLEAR    = 0.34
+MOAT_TAP      = 0.80
+MOAT_STRAP    = 0.80
+MOAT_OFFSET   = 0.80
 
 
 class CoreGeometry:
@@ -74,6 +81,34 @@ class CoreGeometry:
                 level += 1
             levels[phase] = level
         return levels
+
+    def moat(self):
+        """n-well strip across the whole core between the clock generator's
+        ground rail and the quads' ring, tied to VDD at its right end.
+
+        It stops the substrate between the two cells, so the clock chain's
+        substrate noise reaches the switches only through the ground metal,
+        and Magic's substrate network of each cell stays apart from the
+        other's, which halves the solver's work on the extracted core.
+        """
+        low = snap(self.clock_y + MOAT_CLEAR)
+        high = snap(self.quads_y + self.switch.ring_bottom - MOAT_CLEAR)
+        return self.left, low, self.right, high
+
+    def moat_tap(self):
+        """Centre of the moat's n-tap, right of the clock generator, where
+        the VDD strap climbs from the end of the supply rail."""
+        _, low, _, high = self.moat()
+        return snap(self.clock.width + MOAT_OFFSET + MOAT_STRAP / 2), snap((low + high) / 2)
+
+    def moat_strap(self):
+        """Metal2 from the end of the VDD rail up to the moat's tap."""
+        rail = self.clock_box(("metal2", 0, self.clock.vdd_bottom, self.clock.width,
+                               self.clock.vdd_top))
+        x, y = self.moat_tap()
+        half = MOAT_STRAP / 2
+        return [("m2", rail[3] - half, rail[2], x + half, rail[4]),
+                ("m2", x - half, rail[2], x + half, y + half)]
 
     def clock_box(self, box):
         """A box of the clock generator in core coordinates."""
@@ -164,6 +199,20 @@ def draw(core, script):
             script.rect(*box)
         for layer, x0, y0, x1, y1 in vias:
             script.via(layer, x0, y0, x1, y1)
+
+    script.comment("n-well moat and its tap")
+    script.rect("nwell", *core.moat())
+    x, y = core.moat_tap()
+    half = MOAT_TAP / 2
+    script.rect("nsd", x - half, y - half, x + half, y + half)
+    script.rect("li", x - 0.2, y - half + 0.1, x + 0.2, y + half - 0.1)
+    for dy in (-0.18, 0.18):
+        script.rect("nsc", x - 0.085, y + dy - 0.085, x + 0.085, y + dy + 0.085)
+        script.rect("mcon", x - 0.085, y + dy - 0.085, x + 0.085, y + dy + 0.085)
+    script.rect("m1", x - 0.2, y - half + 0.1, x + 0.2, y + half - 0.1)
+    via1(script, x, y)
+    for box in core.moat_strap():
+        script.rect(*box)
 
     script.comment("ground tie")
     script.rect("m1", *core.ground_tie())
