@@ -172,11 +172,13 @@ figures of the fixes name their runs in section 4.
        5 um, which made their extracted runs 1.42 to 1.57 times faster
        at the same figures. On gyrator_core each switch is 10 fingers of
        10 um with a gate contact at both ends, the benches step at
-       T_m/150, the S-parameter transients last 8 T_m and the clock
-       bench runs 6 T_m. The SKY130 sign-off then took 35 minutes on two
-       cores, so the 25 minutes per kit are not met yet. The supply and
-       body networks of the devices hold about two thirds of each run's
-       time (``doc/gyrator_core_sky130.rst``, section 7).
+       T_m/150 and the clock bench runs 6 T_m. An n-well moat tied to
+       VDD splits the substrate between the clock generator and the
+       quads, and the clock generator's n-well is drawn as islands, one
+       contact each, which made the extracted runs 1.24 to 1.40 times
+       faster. The S-parameter transients last 6 T_m. The figures of the
+       SKY130 sign-off time are in section 2 and in
+       ``doc/gyrator_core_sky130.rst``, section 7.
      - The CI log of a clean clone (section 2).
    * - 12
      - high

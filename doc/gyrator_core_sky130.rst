@@ -126,8 +126,8 @@ script reads, and the time step is T_m/150 everywhere.
        4 T_m
      - duty, overlap, power, edges, phase order
    * - sparam_tx
-     - two transients of 8 T_m, sine at 0 and 90 degrees to CKP, FFT over
-       the last 4 T_m
+     - two transients of 6 T_m, sine at 0 and 90 degrees to CKP, FFT over
+       the last 2 T_m
      - il_tx_ant_db, iso_tx_rx_db, DC levels of the RF pins
    * - sparam_ant
      - the same with ANT driven
@@ -145,14 +145,21 @@ The S-parameter transients were cut from 12 to 8 T_m and the step from
 T_m/300 to T_m/150 after both were measured on extracted cores at tt.
 Read over T_m 4 to 8 in place of 8 to 12 of one 12 T_m run of the core
 with switches of 20 fingers of 5 um, the loss moved by 0.0005 dB and the
-isolation by 0.004 dB. The DC level of the RF pins still decays over the
-run and read 5.5 mV in place of 4.1 mV, so it is read conservatively;
-its row keeps 3.55 mV of margin at the worst corner. A window over T_m
-2 to 6 would have read 8.5 mV, which is why 8 T_m are kept. Halving the
-step from T_m/300 moved the loss and the isolation of the core by 0.004
-dB, and the duties of the extracted clock_gen by 0.01 points. A step of
-T_m/100 moved the isolation by a further 0.012 dB for a run only 1.2
-times shorter and was not taken.
+isolation by 0.004 dB. Halving the step from T_m/300 moved the loss and
+the isolation of the core by 0.004 dB, and the duties of the extracted
+clock_gen by 0.01 points. A step of T_m/100 moved the isolation by a
+further 0.012 dB for a run only 1.2 times shorter and was not taken.
+
+The transients were then cut from 8 to 6 T_m, with the window of T_m 4
+to 6 in place of 4 to 8. Both windows were read from the same runs of
+the moated core at all five corners (section 8). The loss moved by at
+most 0.001 dB and the isolation by at most 0.007 dB (0.010 dB on the
+leak path of sparam_ant), up at four corners and down at ff_cold. The
+DC level of the RF pins still
+decays over the run, so the shorter window reads it 0.7 to 1.1 mV
+higher, which makes its row stricter. Earlier windows were not taken.
+Over T_m 2 to 6 the isolation moved by up to 0.025 dB and over 3 to 5 by
+up to 0.020 dB.
 
 4. Results
 ==========

@@ -223,10 +223,10 @@ def test_deck_runs_what_measure_reads():
 
 
 def test_short_form_of_the_deck():
-    """The divider set by .ic, 2 T_m of settling and the last 4 T_m
+    """The divider set by .ic, 1 T_m of settling and the last 2 T_m
     read, at a step of T_m/150."""
-    assert COUNTS == {"periods": 6, "window": 4, "steps": 150}
-    assert clock.window(T_M, COUNTS) == pytest.approx((4e-9, 12e-9), abs=1e-18)
+    assert COUNTS == {"periods": 3, "window": 2, "steps": 150}
+    assert clock.window(T_M, COUNTS) == pytest.approx((2e-9, 6e-9), abs=1e-18)
 
 
 def test_window_follows_the_deck(tmp_path):
@@ -332,8 +332,9 @@ def test_post_prints_every_figure(tmp_path):
 
 
 def test_overlap_is_the_mean_over_the_window(tmp_path):
-    """qp rises 30 ps late in one of the four periods of the window, so
-    the mean gap is 7.5 ps. A later rise before the window is not read."""
+    """qp rises 30 ps late in one period of the window, so the mean gap
+    is 30 ps over the window's periods. A later rise before the window is
+    not read."""
     phases = standard()
     phases["qp"][FIRST + 1][0] += 30e-12
     phases["qp"][BEFORE][0] += 100e-12
@@ -344,15 +345,17 @@ def test_overlap_is_the_mean_over_the_window(tmp_path):
 
 @pytest.mark.parametrize("late, passes", [(0.24, True), (0.26, False)])
 def test_overlap_pairs_edges_within_a_slot(late, passes):
-    time = numpy.arange(0.0, STOP + STEP / 2, STEP)
-    earlier = train(time, [[START + T_M, START + 2 * T_M, RISE, FALL]])
-    later = train(time, [[START + 2 * T_M + late * T_M, START + 3 * T_M, RISE, FALL]])
+    # a record of 6 T_m read over its last 4, longer than the deck's
+    start, stop = 2 * T_M, 6 * T_M
+    time = numpy.arange(0.0, stop + STEP / 2, STEP)
+    earlier = train(time, [[start + T_M, start + 2 * T_M, RISE, FALL]])
+    later = train(time, [[start + 2 * T_M + late * T_M, start + 3 * T_M, RISE, FALL]])
     if passes:
-        overlap = clock.overlap_ps(time, earlier, later, VDD / 2, START, STOP, T_M)
+        overlap = clock.overlap_ps(time, earlier, later, VDD / 2, start, stop, T_M)
         assert overlap == pytest.approx(-1e12 * late * T_M, abs=0.1)
     else:
         with pytest.raises(clock.MeasureError, match="no rise within a slot"):
-            clock.overlap_ps(time, earlier, later, VDD / 2, START, STOP, T_M)
+            clock.overlap_ps(time, earlier, later, VDD / 2, start, stop, T_M)
 
 
 @pytest.mark.parametrize("margin, skipped", [(0.26, False), (0.24, True)])
@@ -360,17 +363,19 @@ def test_fall_near_the_end_of_the_record(margin, skipped):
     """A fall less than a slot before the last sample may have its later
     rise past the record, so that handover is left out. One more than a
     slot before the end is read, and a rise missing there fails."""
-    time = numpy.arange(0.0, STOP + STEP / 2, STEP)
+    # a record of 6 T_m read over its last 4, longer than the deck's
+    start, stop = 2 * T_M, 6 * T_M
+    time = numpy.arange(0.0, stop + STEP / 2, STEP)
     end = time[-1]
-    earlier = train(time, [[START + T_M, START + 2 * T_M, RISE, FALL],
+    earlier = train(time, [[start + T_M, start + 2 * T_M, RISE, FALL],
                            [end - T_M, end - margin * T_M, RISE, FALL]])
-    later = train(time, [[START + 2 * T_M, START + 2.25 * T_M, RISE, FALL]])
+    later = train(time, [[start + 2 * T_M, start + 2.25 * T_M, RISE, FALL]])
     if skipped:
-        overlap = clock.overlap_ps(time, earlier, later, VDD / 2, START, STOP, T_M)
+        overlap = clock.overlap_ps(time, earlier, later, VDD / 2, start, stop, T_M)
         assert overlap == pytest.approx(0, abs=0.1)
     else:
         with pytest.raises(clock.MeasureError, match="no rise within a slot"):
-            clock.overlap_ps(time, earlier, later, VDD / 2, START, STOP, T_M)
+            clock.overlap_ps(time, earlier, later, VDD / 2, start, stop, T_M)
 
 
 def test_no_whole_handover_fails():
