@@ -58,8 +58,8 @@ figures of the fixes name their runs in section 4.
        Fault builds never re-run a search.
      - The fault entries of ``signoff/megquad_sky130.toml``. On the
        extracted gyrator_core ``iq_swap`` takes the isolation down to
-       2.95 dB at ff_cold and ``half_fingers`` to 13.29 dB at ss_hot, so
-       both are caught. ``half_fingers_il`` leaves the loss at 2.934 dB
+       2.95 dB at ff_cold and ``half_fingers`` to 13.28 dB at ss_hot, so
+       both are caught. ``half_fingers_il`` leaves the loss at 2.936 dB
        at ss_hot, under its 3.0 dB limit, so it misses and stays in
        ``signoff/pending``.
    * - 4
@@ -95,8 +95,8 @@ figures of the fixes name their runs in section 4.
        resistors, all calibrated per corner from one chain run
        (``python3 -m megquad sim chain``). On SKY130 at tt gate
        capacitance alone gives 4.63 mW of the model's 5.74 mW, 19% low.
-       The model has no wiring and reads 0.82 to 0.83 of the extracted
-       gyrator_core, 5.70 mW against 6.91 mW at tt.
+       The model has no wiring and reads 0.815 to 0.833 of the
+       extracted gyrator_core, 5.72 mW against 6.92 mW at tt.
      - ``tests/test_chain.py`` checks each term by hand, and
        ``tests/test_clock.py`` measures a kit inverter switching 1 pF
        against C VDD^2 f (0.9% high) and holds the model within 10% of
@@ -117,7 +117,7 @@ figures of the fixes name their runs in section 4.
        ``sizing/chain.toml`` and holds the edge and the pulse width. The
        clock bench prints the edges of every phase at the switch gates,
        and the duty rows judge the extracted gyrator_core at every
-       corner. There the worst edge is 192 ps at ss_hot against 200 ps,
+       corner. There the worst edge is 193 ps at ss_hot against 200 ps,
        after the phase routes were drawn 1.6 um wide with via arrays.
        A first route of 0.8 um with one or two cuts at each via, tried
        with the generator's one-end gate contacts, put about 15 ohm
@@ -215,11 +215,11 @@ figures of the fixes name their runs in section 4.
 2. CI time
 ==========
 
-``.ci/run`` ran on a clean clone of commit a4ea281 with an empty HOME,
+``.ci/run`` ran on a clean clone of commit da77845 with an empty HOME,
 held to two cores with ``taskset -c 0,1`` and nothing else running, in
-2227 s, with ``gyrator_core`` as the only SKY130 cell. The steps took
-the times below, as printed by pytest and ``signoff``. An earlier run of
-commit 3dc277c, with four other cores busy, took 2151 s.
+1788 s, with ``gyrator_core`` as the only SKY130 cell. The steps took
+the times below, as printed by pytest and ``signoff``. The spec step is
+timed from the start of the run, with drc, lvs and pex inside it.
 
 .. list-table::
    :header-rows: 1
@@ -227,22 +227,25 @@ commit 3dc277c, with four other cores busy, took 2151 s.
 
    * - Step
      - Time
-   * - unit tests (497)
-     - 142 s
+   * - unit tests (508)
+     - 232 s
    * - drc, lvs and pex of gyrator_core
-     - 36 s
+     - 28 s, within spec
    * - spec, 30 S-parameter runs, 5 phase runs and 25 clock runs, all
        on the extracted core
-     - 1522 s
+     - 1152 s
    * - faults, 15 S-parameter runs and 5 clock runs on the extracted
        core, four fault builds, and one own test
-     - 533 s
+     - 382 s
 
-The SKY130 sign-off run took 2091 s, 35 minutes, against the 25 minutes
-per kit that the megquad architecture, section 9, sets. That budget is
-not met. Each bench's run at tt took the time below on the extracted
-core, alone on one core, with the count of runs of one CI run of the
-SKY130 configuration, faults included.
+The SKY130 sign-off run took 1534 s, 25.6 minutes. The run of commit
+5baf7d4, with the same simulations, took 1474 s (24.6 minutes) and its
+whole CI 1653 s, with the unit tests in 147 s, so the machine was
+slower during the later run. The 25 minutes per kit that the megquad
+architecture, section 9, sets are therefore met in one run and missed
+in the other, and the budget is not met with any margin. Each bench's
+run at tt took the time below on the extracted core, with the count of
+runs of one CI run of the SKY130 configuration, faults included.
 
 .. list-table::
    :header-rows: 1
@@ -253,26 +256,27 @@ SKY130 configuration, faults included.
      - Time per run
      - Runs in CI
    * - sparam_tx
-     - 2 x 8 T_m
-     - 71.1 s
+     - 2 x 6 T_m
+     - 52.0 s
      - 25, and 15 in faults
    * - sparam_ant
-     - 2 x 8 T_m
-     - 53.8 s
+     - 2 x 6 T_m
+     - 49.1 s
      - 5
    * - phase
      - 13.5 T_m
-     - 59.9 s
+     - 65.0 s
      - 5
    * - clock
-     - 6 T_m
-     - 20.4 s
+     - 3 T_m
+     - 15.5 s
      - 25, and 5 in faults
 
-The levers applied and the count-based budget are in
-``doc/gyrator_core_sky130.rst``, section 7. Before the core, commit
-7b7cfc2 took 2423 s with switch_quads and clock_gen signed off apart,
-and commit 25d19eb 3336 s with the switch quads alone, before their taps
+The levers applied, the attempts and the count-based budget are in
+``doc/gyrator_core_sky130.rst``, section 7. Before this core, commit
+a4ea281 took 2227 s in all and 2055 s for the sign-off, commit 7b7cfc2
+took 2423 s with switch_quads and clock_gen signed off apart, and
+commit 25d19eb 3336 s with the switch quads alone, before their taps
 were redrawn.
 
 3. Cases from the second review
@@ -348,13 +352,13 @@ Figures quoted in this document come from the runs below.
      - ``python3 -m pytest tests/test_phase.py``, ngspice 45, sky130A tt
    * - 0 V and 60 uV rms
      - the same test, ``no_device_noise.sp``
-   * - fault figures 2.95, 13.29 and 2.934 dB in finding 3
-     - ``bash .ci/run`` on a clean clone of commit 3dc277c, the faults of
+   * - fault figures 2.95, 13.28 and 2.936 dB in finding 3
+     - ``bash .ci/run`` on a clean clone of commit da77845, the faults of
        ``signoff run signoff/megquad_sky130.toml`` on gyrator_core
    * - finding 6, 4.63 and 5.74 mW
      - ``python3 -m megquad model --kit sky130`` on ``sizing/chain.toml``
        from ``python3 -m megquad sim chain --kit sky130 --jobs 3``
-   * - finding 6, 5.70 and 6.91 mW, 0.82 to 0.83; finding 7, 192 ps
+   * - finding 6, 5.72 and 6.92 mW, 0.815 to 0.833; finding 7, 193 ps
      - the clock bench of the same CI run at every corner
    * - finding 7, 207 ps with the first phase route
      - ``signoff sim`` of the clock bench at ss_hot on a trial core with
@@ -367,9 +371,11 @@ Figures quoted in this document come from the runs below.
    * - finding 11, 1.42 and 1.57 times, 5209 and 612 resistors
      - the layout trials of ``doc/switch_quads_sky130.rst``, section 6
    * - CI times
-     - ``bash .ci/run`` on clean clones of commits a4ea281, 3dc277c, 7b7cfc2,
-       25d19eb and dd427d3 with an empty HOME and ``taskset -c 0,1``
-       (cores 2 and 3 for the last), ngspice 45, sky130A
+     - ``bash .ci/run`` on clean clones of commits da77845, 5baf7d4,
+       a4ea281, 3dc277c, 7b7cfc2, 25d19eb and dd427d3 with an empty HOME
+       and ``taskset -c 0,1`` (cores 2 and 3 for the last), ngspice 45,
+       sky130A
    * - run times of one bench
-     - ``ngspice -b run.sp`` on the tt decks of the sign-off runs, each
-       alone on one core with ``taskset``
+     - ``ngspice -b run.sp`` on the tt decks of ``signoff sim`` on
+       commit da77845, each held to one core with ``taskset``, four at a
+       time

@@ -99,10 +99,13 @@ from the switches, so that they reach them only through the ground
 metal. It also splits the substrate that Magic extracts as one sheet of
 resistors into one sheet under each cell, which the solver factors far
 more cheaply (section 7). The phase routes cross the moat on metal3 and
-metal4, and their load is the same for all four phases.
+metal4, and their load is the same for all four phases. Inside the
+clock generator the n-well is drawn as nine islands between the gaps of
+the feedback resistors, each tied by a well contact of its own
+(``doc/clock_gen_sky130.rst``, section 2).
 
 The block measures 4664.6 um2 in signoff's LVS. The clock generator is
-92.0 um wide, because its buffers sit at twice the 6.925 um pair pitch.
+66.7 um wide, with its buffers at twice the 6.925 um pair pitch.
 
 3. Benches
 ==========
@@ -122,8 +125,8 @@ script reads, and the time step is T_m/150 everywhere.
      - Run
      - Figures
    * - clock
-     - 6 T_m, duty and overlap read at the switch gates over the last
-       4 T_m
+     - 3 T_m, duty and overlap read at the switch gates over the last
+       2 T_m
      - duty, overlap, power, edges, phase order
    * - sparam_tx
      - two transients of 6 T_m, sine at 0 and 90 degrees to CKP, FFT over
@@ -155,11 +158,17 @@ to 6 in place of 4 to 8. Both windows were read from the same runs of
 the moated core at all five corners (section 8). The loss moved by at
 most 0.001 dB and the isolation by at most 0.007 dB (0.010 dB on the
 leak path of sparam_ant), up at four corners and down at ff_cold. The
-DC level of the RF pins still
-decays over the run, so the shorter window reads it 0.7 to 1.1 mV
-higher, which makes its row stricter. Earlier windows were not taken.
+DC level of the RF pins still decays over the run, so the shorter
+window reads it 0.7 to 1.1 mV higher, which makes its row stricter.
+Earlier windows were not taken.
 Over T_m 2 to 6 the isolation moved by up to 0.025 dB and over 3 to 5 by
 up to 0.020 dB.
+
+The clock bench was cut from 6 to 3 T_m, read over T_m 1 to 3 in place
+of 2 to 6. The chain settles within the first period, because the
+divider starts in its state. Over the five corners and the 20 samples
+the duties moved by at most 0.003 points, the power by 0.001 mW and the
+overlaps by 0.06 ps.
 
 4. Results
 ==========
@@ -183,44 +192,44 @@ distance to the nearer limit.
      - Worst edge (ps)
      - Phase order
    * - tt
-     - 25.06
-     - 24.78
-     - 24.85
-     - 24.97
-     - 6.91
-     - 162.1
+     - 24.96
+     - 24.88
+     - 24.90
+     - 24.81
+     - 6.92
+     - 162.8
      - 1
    * - ss_hot
-     - 24.87
-     - 24.34
-     - 24.53
-     - 24.70
-     - 5.43
-     - 192.2
+     - 24.68
+     - 24.56
+     - 24.67
+     - 24.46
+     - 5.44
+     - 193.1
      - 1
    * - ff_cold
-     - 25.05
-     - 24.90
+     - 25.00
      - 24.93
-     - 24.98
-     - 8.65
-     - 139.6
+     - 24.93
+     - 24.86
+     - 8.66
+     - 140.2
      - 1
    * - sf
-     - 24.57
-     - 24.25
-     - 24.34
-     - 24.48
-     - 6.89
-     - 173.6
+     - 24.49
+     - 24.32
+     - 24.37
+     - 24.30
+     - 6.90
+     - 174.5
      - 1
    * - fs
-     - 25.51
-     - 25.26
-     - 25.32
-     - 25.43
-     - 6.93
-     - 153.2
+     - 25.40
+     - 25.39
+     - 25.40
+     - 25.27
+     - 6.94
+     - 153.8
      - 1
    * - limit
      - 22.5 to 27.5
@@ -231,12 +240,13 @@ distance to the nearer limit.
      - below 200 at ss_hot
      - at least 1
 
-The least duty margin is 1.75 points (qp at sf) and the power margin
-1.35 mW at ff_cold. The edge rule of the megquad architecture, section
-2.1, holds at ss_hot with 7.8 ps to spare. The overlap of adjacent
-phases runs from -14.2 ps (a gap, at sf) to +8.4 ps (at fs). The chain
-model of ``sizing/chain.toml`` reads 0.82 to 0.83 of the measured power
-at every corner, because it holds no wiring and no gate resistance.
+The least duty margin is 1.80 points (qn at sf) and the power margin
+1.34 mW at ff_cold. The edge rule of the megquad architecture, section
+2.1, holds at ss_hot with 6.9 ps to spare. The overlap of adjacent
+phases runs from -15.1 ps (a gap, at sf) to +11.0 ps (at fs). The chain
+model of ``sizing/chain.toml`` reads 0.815 to 0.833 of the measured
+power at every corner, because it holds no wiring and no gate
+resistance.
 
 Over the 20 mismatch samples at tt the duties stay within the ranges
 below, and the phase order reads 1 in every sample.
@@ -249,17 +259,17 @@ below, and the phase order reads 1 in every sample.
      - Least (%)
      - Greatest (%)
    * - duty_ip_mismatch
-     - 24.70
-     - 25.44
+     - 24.60
+     - 25.35
    * - duty_qp_mismatch
-     - 24.35
-     - 25.15
-   * - duty_in_mismatch
-     - 24.44
-     - 25.16
-   * - duty_qn_mismatch
-     - 24.65
+     - 24.46
      - 25.26
+   * - duty_in_mismatch
+     - 24.49
+     - 25.22
+   * - duty_qn_mismatch
+     - 24.49
+     - 25.09
 
 ``make mc KIT=sky130 SAMPLES=60 SEED=7`` ran the same rows over 60
 other samples. Their worst samples are listed below.
@@ -308,40 +318,40 @@ pin after start-up for each driven port.
      - DC, ANT (mV)
      - model_r
    * - tt
-     - 2.321
+     - 2.322
      - 2.316
      - 18.28
-     - 5.67
-     - 5.36
-     - 0.905
+     - 6.59
+     - 6.28
+     - 0.907
    * - ss_hot
-     - 2.675
-     - 2.678
-     - 17.54
-     - 6.16
-     - 6.45
-     - 0.910
+     - 2.677
+     - 2.681
+     - 17.53
+     - 7.29
+     - 7.59
+     - 0.912
    * - ff_cold
-     - 1.940
-     - 1.930
+     - 1.939
+     - 1.928
      - 19.00
-     - 4.62
-     - 5.13
-     - 0.880
+     - 5.39
+     - 5.91
+     - 0.876
    * - sf
-     - 2.240
-     - 2.236
+     - 2.241
+     - 2.235
      - 18.22
-     - 5.62
-     - 5.24
-     - 0.908
+     - 6.65
+     - 6.29
+     - 0.903
    * - fs
-     - 2.413
-     - 2.408
+     - 2.415
+     - 2.409
      - 18.30
-     - 5.54
-     - 5.26
-     - 0.911
+     - 6.30
+     - 6.02
+     - 0.910
    * - limit
      - at most 3.0
      - at most 3.0
@@ -350,9 +360,10 @@ pin after start-up for each driven port.
      - at most 10
      - 0.7 to 1.3
 
-The worst corner is ss_hot for both losses (0.322 dB of margin) and for
-the isolation (2.54 dB of margin). Over the 20 mismatch samples at tt
-the isolation lies between 18.24 and 18.33 dB. The chain's duty
+The worst corner is ss_hot for both losses (0.319 dB of margin), for
+the isolation (2.53 dB of margin) and for the DC level (2.41 mV of
+margin). Over the 20 mismatch samples at tt the isolation lies between
+18.24 and 18.33 dB. The chain's duty
 mismatch now reaches the switches, so the isolation moves under
 mismatch, where the quads with ideal phases had moved by 0.01 dB.
 
@@ -373,30 +384,30 @@ section 2.1, hold in every slot.
    * - tt
      - 0.640
      - 0.648
-     - 0.643
+     - 0.644
      - 0.644
    * - ss_hot
-     - 0.577
+     - 0.578
      - 0.585
-     - 0.580
      - 0.581
+     - 0.582
    * - ff_cold
      - 0.718
-     - 0.731
-     - 0.723
-     - 0.726
+     - 0.730
+     - 0.721
+     - 0.725
    * - sf
-     - 0.646
-     - 0.656
+     - 0.645
+     - 0.654
+     - 0.649
      - 0.650
-     - 0.652
    * - fs
      - 0.634
      - 0.642
-     - 0.638
-     - 0.638
+     - 0.637
+     - 0.639
 
-The least gain is 0.577 at ss_hot (slot 3 forward), 0.077 above the
+The least gain is 0.578 at ss_hot (slot 3 forward), 0.078 above the
 limit. The area is 4664.6 um2 against 20000 um2.
 
 5. Switch path resistance
@@ -460,7 +471,7 @@ corner, inside the 30% of the row ``model_r``.
 The finger's gate delay (Elmore delay from the pads to the latest point
 of the finger) is 7.06 ps at tt with both ends contacted, against 23.3 ps
 with the generator's one end alone. Against the worst edge of the core
-at each corner it is 4.4% at tt, 4.4% at ss_hot and 4.2% at ff_cold,
+at each corner it is 4.3% at tt, 4.4% at ss_hot and 4.1% at ff_cold,
 under the 5% limit of the fewer, longer fingers of the megquad
 architecture, section 9.
 
@@ -487,11 +498,11 @@ below are from the fault runs of ``signoff run`` on gyrator_core.
    * - half_fingers
      - 5 fingers of 10 um in place of 10
      - isolation
-     - caught, 13.29 dB at ss_hot
+     - caught, 13.28 dB at ss_hot
    * - half_fingers_il
      - the same patch
      - il_tx_ant
-     - missed, 2.934 dB at ss_hot, listed in ``signoff/pending``
+     - missed, 2.936 dB at ss_hot, listed in ``signoff/pending``
    * - phase_swap
      - swaps the gating of qp and qn
      - phase_order
@@ -510,11 +521,11 @@ to make it catch.
 
 The extracted gyrator_core holds 304 device instances (160 switch
 fingers, 68 nfets and 68 pfets of the clock generator, and 8 feedback
-resistors), 3990 resistors and 1141 capacitors. One run of each bench
-at tt took the times below with ``ngspice -b`` on one core held by
-``taskset``, while a clean-clone CI held two other cores and
-``make mc`` four more, so the times carry about 20% of spread between
-runs of the same length.
+resistors), 3920 resistors and 1149 capacitors. Of the resistors, 753
+lie on VSS and 402 on VDD, against 746 and 479 before the moat and the
+well islands. One run of each bench at tt took the times below with
+``ngspice -b`` on one core held by ``taskset``, with the other runs of
+the table on other cores of an otherwise idle machine.
 
 .. list-table::
    :header-rows: 1
@@ -526,25 +537,31 @@ runs of the same length.
      - Schematic (s)
      - Ratio
    * - sparam_tx
-     - 2 x 8 T_m
-     - 71.1
-     - 4.53
-     - 16
+     - 2 x 6 T_m
+     - 52.0
+     - 6.0
+     - 8.7
    * - sparam_ant
-     - 2 x 8 T_m
-     - 53.8
-     - 4.01
-     - 13
+     - 2 x 6 T_m
+     - 49.1
+     - 6.4
+     - 7.7
    * - phase
      - 13.5 T_m
-     - 59.9
-     - 5.41
-     - 11
+     - 65.0
+     - 8.8
+     - 7.4
    * - clock
-     - 6 T_m
-     - 20.4
-     - 1.80
-     - 11
+     - 3 T_m
+     - 15.5
+     - 2.1
+     - 7.3
+
+The extracted runs took 11 to 16 times as long as the schematic before
+the moat and the well islands. The machine's speed drifts during the day
+(the same unit tests took 147 s and 232 s in two CI runs of the same
+afternoon), so absolute times here carry that spread, and the levers
+below are judged by runs made side by side.
 
 The budget of one sign-off run of SKY130 is counted below, at a step of
 T_m/150.
@@ -559,20 +576,20 @@ T_m/150.
      - T_m in all
    * - clock
      - 5 corners, 20 samples, 5 of phase_swap
-     - 6
-     - 180
+     - 3
+     - 90
    * - sparam_tx
      - 5 corners, 20 samples
-     - 16
-     - 400
+     - 2 x 6
+     - 300
    * - sparam_tx in faults
      - 5 corners each of iq_swap, half_fingers, half_fingers_il
-     - 16
-     - 240
+     - 2 x 6
+     - 180
    * - sparam_ant
      - 5 corners
-     - 16
-     - 80
+     - 2 x 6
+     - 60
    * - phase
      - 5 corners
      - 13.5
@@ -580,50 +597,89 @@ T_m/150.
    * - in all
      - 75 runs
      -
-     - 967.5
+     - 697.5
 
-At about 3.9 s per simulated T_m on one core, these take about 3800 s,
-and each fault build adds a layout, a netlist and an extraction. The
-sign-off run of SKY130 within ``.ci/run`` on a clean clone of commit
-a4ea281, held to two cores with nothing else running, took 2091 s (35
-minutes): 36 s for drc, lvs and pex, 1522 s for the 60 runs of spec and
-533 s for the faults. This is more than the 25 minutes that the megquad
-architecture, section 9, allows each kit, so that budget is not met yet.
-The whole CI took 2227 s.
-
-The levers below were applied, each without weakening the design.
+At the last core's rate of about 3.9 s of one core per simulated T_m
+the old counts took about 3800 s, and the moat and the well islands
+alone made each run 1.24 to 1.40 times faster. The SKY130 sign-off run
+within ``.ci/run`` on a clean clone, held to two cores with
+``taskset -c 0,1`` and nothing else running, took the times below, as
+printed by ``signoff``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 60
+   :widths: 22 30 16 16 16
 
-   * - Lever
-     - Effect measured
-   * - 10 fingers of 10 um in place of 20 of 5 um, with a second row of
-       gate pads so every finger is contacted at both ends
-     - one sparam_tx run at tt from 143 s to 94 s at the same load, 304
-       in place of 464 device instances; isolation 0.2 dB better, loss
-       0.04 dB lower, gate delay 7.1 ps against 6.5 ps before
-   * - sparam transients of 8 T_m in place of 12
-     - loss within 0.0005 dB and isolation within 0.004 dB, the DC
-       level read 1.4 mV higher
-   * - step of T_m/150 in place of T_m/300, every bench
-     - 2070 in place of 3893 time points for 12 T_m; loss and isolation
-       within 0.004 dB, duties within 0.01 points
-   * - clock bench in its short form, 6 T_m
-     - 40% fewer simulated periods than the 10 T_m of the block alone
+   * - Commit
+     - Difference
+     - spec (s)
+     - faults (s)
+     - Sign-off (s)
+   * - a4ea281
+     - the first core
+     - 1522
+     - 533
+     - 2055
+   * - df89706
+     - moat, well islands, sparam of 6 T_m
+     - 1119
+     - 420
+     - 1539
+   * - 5baf7d4
+     - and the clock bench of 3 T_m
+     - 1015
+     - 459
+     - 1474
+   * - da77845
+     - and one Magic run per block
+     - 1152
+     - 382
+     - 1534
 
-Collapsing the resistors of the VDD and VSS nets in one extracted
-transient of sparam_tx cut its time from 23.7 s to 8.3 s, and collapsing
-only those of 5 ohm and more, which join the bodies of neighbouring
-devices through Magic's substrate and well model, cut it to 9.8 s. The
-supply and body networks of the 304 devices therefore hold about two
-thirds of the run time. Redrawing the substrate taps of the channel row
-and the clock generator as islands at their contacts, in place of
-continuous strips, did not help (26.6 s), because the body resistors join
-device to device. The next attempt is fewer device instances in the
-clock generator, whose buffer fingers are still of 5 um (nfet) and
-10 um (pfet) with one contact each, by the same second row of gate pads.
+The spec step is timed from the start of the run, with drc, lvs and pex
+inside it, so the sign-off time is the sum of the last two columns. The
+last two commits run the same simulations, and the unit tests took 147 s
+in the first of them and 232 s in the second, so the machine was slower
+during the second. The SKY130 sign-off therefore took 24.6 minutes in
+one run and 25.6 minutes in the other. The 25 minutes that the megquad
+architecture, section 9, allows each kit are met in one run and missed
+in the other, with no margin, so the budget is still not met.
+
+The attempts on the 25 minutes are listed below with the sign-off time
+that each reached on two cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 30
+
+   * - No.
+     - Attempt
+     - Sign-off time
+   * - 1
+     - substrate taps of the switch quads redrawn with single cuts every
+       5 um, on the quads alone
+     - runs 1.42 to 1.57 times faster
+   * - 2
+     - 10 fingers of 10 um per switch, S-parameter transients of 8 T_m,
+       a step of T_m/150, the clock bench of 6 T_m
+     - 2055 s, 34.3 min (a4ea281)
+   * - 3
+     - n-well moat, well islands, S-parameter transients of 6 T_m
+     - 1539 s, 25.7 min (df89706)
+   * - 4
+     - clock bench of 3 T_m and one Magic run per block
+     - 1474 s and 1534 s, 24.6 and 25.6 min (5baf7d4, da77845)
+
+The next lever is the gate networks. Each phase net holds 278 resistors
+among 77 nodes, most of them in the gate frames and poly fingers of its
+four switches, and the stage-3 output of each buffer, which drives the
+eight fingers of stage 4, holds 115. Collapsing the phase nets in a copy
+of the extracted netlist cut the operation count of an LU factor of the
+matrix by 37%, and collapsing the buffers' inner nets by 42%. Fewer,
+longer fingers in the buffers would need gate contacts at both ends, as
+in the switches, to keep the gate delay of a finger within 5% of the
+edge.
+
 
 8. Runs
 =======
@@ -638,13 +694,12 @@ sky130A.
    * - Figures
      - Run
    * - sections 4 and 6, every row, corner, sample and fault
-     - ``bash .ci/run`` on clean clones of commits 3dc277c and a4ea281
-       with an empty HOME and ``taskset -c 0,1``, whose ``signoff run
+     - ``bash .ci/run`` on a clean clone of commit da77845 with an empty
+       HOME and ``taskset -c 0,1``, whose ``signoff run
        signoff/megquad_sky130.toml`` ended SIGNOFF OPEN with only
        ``half_fingers_il`` open
    * - section 4, the 60 samples
-     - ``make mc KIT=sky130 SAMPLES=60 SEED=7 JOBS=4`` (24.7 minutes on
-       four cores)
+     - ``make mc KIT=sky130 SAMPLES=60 SEED=11 JOBS=8`` on commit da77845
    * - section 5, the split
      - ``python3 -m megquad.pathsplit`` on ``signoff extract`` of
        switch_quads, run ``gate`` of ``doc/equations.rst``, section 8
@@ -657,11 +712,27 @@ sky130A.
    * - section 3, counts against figures
      - ``signoff sim ... sparam_tx --at steps=...`` and the 12 T_m run of
        the core with 20 fingers of 5 um read over other windows by
-       ``megquad.sparam``
+       ``megquad.sparam``; for the windows of 6 T_m, the 8 T_m runs of
+       ``signoff run`` on the tree of commit df89706 with the decks at
+       8 T_m, read over T_m 4 to 6, 2 to 6 and 3 to 5 by
+       ``megquad.sparam``, and the clock runs of 6 T_m of the CI run of
+       commit df89706 read over T_m 1 to 3 by ``megquad.clock``
    * - section 7, one run of each bench
      - ``ngspice -b run.sp`` in the tt run folders of ``signoff sim
        signoff/megquad_sky130.toml BENCH --corner tt --samples 0 -j 1``
-       and of the same with ``--schematic``, each held to one core
-   * - section 7, collapsed supply nets
-     - ``ngspice -b`` of the tt sparam_tx deck at 8 T_m with the
-       resistors of VDD and VSS merged in a copy of the extracted netlist
+       and of the same with ``--schematic``, on commit da77845, each
+       held to one core, four at a time
+   * - section 7, sign-off times
+     - ``bash .ci/run`` on clean clones of commits a4ea281, df89706,
+       5baf7d4 and da77845 with an empty HOME and ``taskset -c 0,1``,
+       the times printed by ``signoff``
+   * - section 7, moat and well islands
+     - ``ngspice -b run.sp`` in tt run folders of ``signoff sim`` on the
+       trial layouts, the core before the moat beside each, and the
+       first transient of sparam_tx alone with ``rusage all`` for the
+       factor times
+   * - section 7, collapsed nets and operation counts
+     - ``ngspice -b`` of the tt sparam_tx deck with the resistors of a
+       net class merged or opened in a copy of the extracted netlist, and
+       an LU factor of its matrix pattern in SciPy's SuperLU with a
+       minimum-degree order
