@@ -111,15 +111,9 @@ the left. Each NOR gate sits directly left of its own buffer, so the
 four phase slices are identical and evenly spaced. The route from each
 gate to its buffer and from each buffer to its pin is the same piece of
 metal in every slice. Each feedback resistor sits in a gap cut in the
-n-well, so its body is on VSS. The gaps run the whole height of the
-cell, so the n-well is nine islands, each holding the stages between
-two gaps and tied by one well contact of its own in its middle. The
-substrate tap is a continuous strip with 3 contacts, the fewest that the
-kit's latch-up rule LU.2 allows.
-
-The well was one piece with a contact over each gap until the n-well
-islands of the core (``doc/gyrator_core_sky130.rst``, section 7). The
-figures below were taken with that earlier well.
+n-well, so its body is on VSS. The taps are continuous strips with 3
+substrate and 5 well contacts, the fewest that the kit's latch-up rules
+LU.2 and LU.3 allow.
 
 The drawn cell measures 66.7 um by 18.1 um, 1208.4 um2 (signoff's
 clock_gen.area_um2). drc, lvs and pex pass. The extracted netlist holds

@@ -172,13 +172,12 @@ figures of the fixes name their runs in section 4.
        5 um, which made their extracted runs 1.42 to 1.57 times faster
        at the same figures. On gyrator_core each switch is 10 fingers of
        10 um with a gate contact at both ends, the benches step at
-       T_m/150 and the clock bench runs 6 T_m. An n-well moat tied to
-       VDD splits the substrate between the clock generator and the
-       quads, and the clock generator's n-well is drawn as islands, one
-       contact each, which made the extracted runs 1.24 to 1.40 times
-       faster. The S-parameter transients last 6 T_m. The figures of the
-       SKY130 sign-off time are in section 2 and in
-       ``doc/gyrator_core_sky130.rst``, section 7.
+       T_m/150. An n-well moat tied to VDD splits the substrate between
+       the clock generator and the quads, which made the extracted runs
+       1.30 to 1.40 times faster. The S-parameter transients last 6 T_m
+       and the clock bench 3 T_m. The figures of the SKY130 sign-off time
+       are in section 2 and in ``doc/gyrator_core_sky130.rst``,
+       section 7.
      - The CI log of a clean clone (section 2).
    * - 12
      - high
@@ -241,9 +240,11 @@ timed from the start of the run, with drc, lvs and pex inside it.
 The SKY130 sign-off run took 1534 s, 25.6 minutes. The run of commit
 5baf7d4, with the same simulations, took 1474 s (24.6 minutes) and its
 whole CI 1653 s, with the unit tests in 147 s, so the machine was
-slower during the later run. The 25 minutes per kit that the megquad
-architecture, section 9, sets are therefore met in one run and missed
-in the other, and the budget is not met with any margin. Each bench's
+slower during the later run. Both commits hold n-well islands in the
+clock generator that were taken out afterwards, because one mismatch
+sample stalled ngspice with them, and without them each extracted run
+is about 8% slower. The 25 minutes per kit that the megquad
+architecture, section 9, sets are therefore not met. Each bench's
 run at tt took the time below on the extracted core, with the count of
 runs of one CI run of the SKY130 configuration, faults included.
 

@@ -99,10 +99,7 @@ from the switches, so that they reach them only through the ground
 metal. It also splits the substrate that Magic extracts as one sheet of
 resistors into one sheet under each cell, which the solver factors far
 more cheaply (section 7). The phase routes cross the moat on metal3 and
-metal4, and their load is the same for all four phases. Inside the
-clock generator the n-well is drawn as nine islands between the gaps of
-the feedback resistors, each tied by a well contact of its own
-(``doc/clock_gen_sky130.rst``, section 2).
+metal4, and their load is the same for all four phases.
 
 The block measures 4664.6 um2 in signoff's LVS. The clock generator is
 66.7 um wide, with its buffers at twice the 6.925 um pair pitch.
@@ -272,7 +269,12 @@ below, and the phase order reads 1 in every sample.
      - 25.09
 
 ``make mc KIT=sky130 SAMPLES=60 SEED=7`` ran the same rows over 60
-other samples. Their worst samples are listed below.
+other samples on the core before the moat. Their worst samples are
+listed below. With SEED=11 on the core with the well islands, sample
+110045 stalled ngspice in its first period, which is why the islands
+were taken out (section 7). Its other 59 clock samples and all 60
+S-parameter samples met every row, the least isolation being 18.24 dB
+(sample 110055).
 
 .. list-table::
    :header-rows: 1
@@ -521,11 +523,13 @@ to make it catch.
 
 The extracted gyrator_core holds 304 device instances (160 switch
 fingers, 68 nfets and 68 pfets of the clock generator, and 8 feedback
-resistors), 3920 resistors and 1149 capacitors. Of the resistors, 753
-lie on VSS and 402 on VDD, against 746 and 479 before the moat and the
-well islands. One run of each bench at tt took the times below with
-``ngspice -b`` on one core held by ``taskset``, with the other runs of
-the table on other cores of an otherwise idle machine.
+resistors), 4014 resistors and 1149 capacitors. Of the resistors, 753
+lie on VSS and 496 on VDD, against 746 and 479 before the moat. One run
+of each bench at tt took the times below with ``ngspice -b`` on one
+core held by ``taskset``, with the other runs of the table on other
+cores of an otherwise idle machine. These runs were made on the core
+with the well islands of the attempts below, which were then taken
+out.
 
 .. list-table::
    :header-rows: 1
@@ -638,12 +642,78 @@ printed by ``signoff``.
 
 The spec step is timed from the start of the run, with drc, lvs and pex
 inside it, so the sign-off time is the sum of the last two columns. The
-last two commits run the same simulations, and the unit tests took 147 s
+last three commits hold the well islands, which were taken out after
+them, so the core as committed now runs each extracted transient about
+8% slower than in those runs, and its sign-off on two cores was not
+timed again. The last two commits run the same simulations, and the unit tests took 147 s
 in the first of them and 232 s in the second, so the machine was slower
 during the second. The SKY130 sign-off therefore took 24.6 minutes in
-one run and 25.6 minutes in the other. The 25 minutes that the megquad
-architecture, section 9, allows each kit are met in one run and missed
-in the other, with no margin, so the budget is still not met.
+one run and 25.6 minutes in the other with the well islands, and the
+core without them is slower still. The 25 minutes that the megquad
+architecture, section 9, allows each kit are therefore not met.
+
+The levers below were applied, each without weakening the design. The
+first four come from the first core, the rest from this one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Lever
+     - Effect measured
+   * - 10 fingers of 10 um in place of 20 of 5 um, with a second row of
+       gate pads so every finger is contacted at both ends
+     - one sparam_tx run at tt from 143 s to 94 s at the same load, 304
+       in place of 464 device instances; isolation 0.2 dB better, loss
+       0.04 dB lower, gate delay 7.1 ps against 6.5 ps before
+   * - sparam transients of 8 T_m in place of 12
+     - loss within 0.0005 dB and isolation within 0.004 dB, the DC
+       level read 1.4 mV higher
+   * - step of T_m/150 in place of T_m/300, every bench
+     - 2070 in place of 3893 time points for 12 T_m; loss and isolation
+       within 0.004 dB, duties within 0.01 points
+   * - clock bench in its short form, 6 T_m
+     - 40% fewer simulated periods than the 10 T_m of the block alone
+   * - n-well moat between the clock generator and the quads, tied to
+       VDD (section 2)
+     - one run of each bench at tt against the core before it, eight
+       runs side by side on eight cores: sparam_tx 66.6 s against
+       88.1 s, sparam_ant 62.4 s against 87.2 s, phase 70.6 s against
+       98.2 s, clock 25.7 s against 33.5 s; every figure at tt within
+       0.01 dB, 0.01 points and 0.01 mW
+   * - the clock generator's n-well as nine islands between the resistor
+       gaps, one contact each, tried and taken out
+     - one transient of sparam_tx at tt, two pairs on idle cores: 18.9
+       and 20.1 s against 20.8 and 22.6 s, the matrix factor time 7.8
+       and 8.1 s against 8.8 and 9.6 s; but mismatch sample 110045 of
+       ``make mc ... SEED=11`` stalled ngspice in its first period with
+       the islands and ran through without them
+   * - sparam transients of 6 T_m in place of 8, read over T_m 4 to 6
+     - loss within 0.001 dB and isolation within 0.007 dB at every
+       corner, the DC level read 0.7 to 1.1 mV higher (section 3)
+   * - clock bench of 3 T_m in place of 6, read over T_m 1 to 3
+     - duties within 0.003 points, power within 0.001 mW and overlaps
+       within 0.06 ps of T_m 2 to 6, at every corner and in all 20
+       samples
+   * - every cell of the block drawn in one Magic run
+     - the layout of gyrator_core in 2.5 s in place of 30 s, which each
+       of the four fault builds repeats
+
+The moat came from a study of the matrix that the solver factors. In
+one extracted transient of sparam_tx the matrix factor took 16.4 s of
+28.4 s, against 8.8 s for the device models. Collapsing the resistors
+of 5 ohm and more on VDD and VSS, which join the device bodies through
+Magic's substrate and well model, cut the factor to 3.5 s, so the
+supply and body networks set most of it. Magic extracts the substrate
+as one sheet under the whole core, and 196 of its resistors joined the
+bodies under the quads to those under the clock generator, which ties
+the two cells into one block of the matrix. Opening only those 196 in a
+copy of the netlist cut the operation count of an LU factor of the
+matrix from 1.47 to 0.68 million, and the drawn moat, which no
+substrate resistor crosses, to 0.66 million. The taps redrawn as
+islands at their contacts (26.6 s against 23.7 s) and a substrate
+contact every 8 um of the clock generator's rail in place of every
+24 um (7% slower) did not help, because they leave the sheet whole.
 
 The attempts on the 25 minutes are listed below with the sign-off time
 that each reached on two cores.
@@ -669,6 +739,10 @@ that each reached on two cores.
    * - 4
      - clock bench of 3 T_m and one Magic run per block
      - 1474 s and 1534 s, 24.6 and 25.6 min (5baf7d4, da77845)
+   * - 5
+     - the well islands taken out, because one mismatch sample stalled
+       ngspice with them
+     - not timed on two cores, about 8% slower per run than attempt 4
 
 The next lever is the gate networks. Each phase net holds 278 resistors
 among 77 nodes, most of them in the gate frames and poly fingers of its
@@ -697,9 +771,11 @@ sky130A.
      - ``bash .ci/run`` on a clean clone of commit da77845 with an empty
        HOME and ``taskset -c 0,1``, whose ``signoff run
        signoff/megquad_sky130.toml`` ended SIGNOFF OPEN with only
-       ``half_fingers_il`` open
+       ``half_fingers_il`` open; that core still held the well islands
+       of section 7, which were taken out after it
    * - section 4, the 60 samples
-     - ``make mc KIT=sky130 SAMPLES=60 SEED=11 JOBS=8`` on commit da77845
+     - ``make mc KIT=sky130 SAMPLES=60 SEED=7 JOBS=4`` on the core before
+       the moat (24.7 minutes on four cores)
    * - section 5, the split
      - ``python3 -m megquad.pathsplit`` on ``signoff extract`` of
        switch_quads, run ``gate`` of ``doc/equations.rst``, section 8

@@ -6,8 +6,7 @@ import re
 import pytest
 
 from megquad import kits, layout, netlist
-from megquad.layout import buffer, clock_gen, straps
-from megquad.layout.geometry import ClockGeometry
+from megquad.layout import buffer, clock_gen
 
 CELLS = layout.BLOCKS["clock_gen"]
 
@@ -32,10 +31,6 @@ def sections(cell):
             fields = line.split()
             found[current].append((fields[1], *(float(value) for value in fields[2:])))
     return found
-
-
-def clock_gen_geometry():
-    return ClockGeometry("sky130")
 
 
 def schematic_devices():
@@ -161,36 +156,3 @@ def test_buffers_are_placed_alike():
     xs = [float(fields[2]) for fields in buffers]
     assert len({round(right - left, 3) for left, right in zip(xs, xs[1:])}) == 1
 
-
-# ----------------------------------------------------------------
-# Wells
-# ----------------------------------------------------------------
-
-def test_well_islands_stop_at_every_resistor_gap():
-    geo = clock_gen_geometry()
-    islands = straps.well_islands(geo)
-    wells = [box for box in sections("clock_gen")["n-well islands between the resistor gaps"]
-             if box[0] == "nwell"]
-    assert len(wells) == len(islands) == 4 * len(geo.slot_stages()) + 1
-    for (_, x0, y0, x1, y1), (left, right) in zip(wells, islands):
-        assert (x0, x1) == pytest.approx((left, right))
-        assert (y0, y1) == pytest.approx((geo.well_bottom, geo.height))
-    for (_, right), (left, _) in zip(islands, islands[1:]):
-        assert left - right >= geo.rules["nwell_space"] - 1e-9
-
-
-def test_every_well_island_holds_a_contact():
-    geo = clock_gen_geometry()
-    contacts = [box for box in sections("clock_gen")["well and substrate taps"] if box[0] == "nsc"]
-    for left, right in straps.well_islands(geo):
-        inside = [box for box in contacts if left + 0.18 <= box[1] and box[3] <= right - 0.18]
-        assert len(inside) == 1, (left, right)
-        # the kit's 15 um reach of a well contact (LU.3)
-        middle = (inside[0][1] + inside[0][3]) / 2
-        assert max(middle - left, right - middle) < 15.0
-
-
-def test_a_well_across_a_gap_is_seen(monkeypatch):
-    geo = clock_gen_geometry()
-    monkeypatch.setattr(geo, "slot_stages", lambda: [4])
-    assert len(straps.well_islands(geo)) == 5

@@ -156,41 +156,37 @@ def tap_positions(geo):
     return [snap((index + 0.5) * step) for index in range(count)]
 
 
-def well_islands(geo):
-    """Left and right x of each n-well island. The resistor gaps run the
-    whole height of the cell, so the stages between two gaps share a well
-    of their own, tied by its own contact. One well across the row joined
-    every pfet body to every other through the well's resistance, which
-    Magic extracts as one mesh that the solver must factor at every step."""
-    gaps = []
-    for buffer in geo.buffer_x:
-        for number in geo.slot_stages():
-            left, right = geo.slot_edges(number)
-            gaps.append((snap(buffer + left), snap(buffer + right)))
-    lefts = [0.0] + [right for _, right in gaps]
-    rights = [left for left, _ in gaps] + [geo.width]
-    return list(zip(lefts, rights))
-
-
 def well_tap_positions(geo):
-    """Well contacts, one in the middle of each island, which keeps every
-    pfet within the kit's 15 um reach of a contact (LU.3)."""
-    return [snap((left + right) / 2) for left, right in well_islands(geo)]
+    """Well contacts, one over the divider and one over the last well gap
+    of each buffer. The gaps are walls that the well's reach must climb
+    round (LU.3), and a contact right above a gap reaches both sides."""
+    first = geo.slot_edges(geo.slot_stages()[0])[0]
+    positions = [snap((geo.buffer_x[0] + first) / 2)]
+    last = geo.slot_stages()[-1]
+    for buffer in geo.buffer_x:
+        left, right = geo.slot_edges(last)
+        positions.append(snap(buffer + (left + right) / 2))
+    return positions
 
 
 def draw_wells(geo, script):
-    script.comment("n-well islands between the resistor gaps")
-    islands = well_islands(geo)
-    for left, right in islands:
-        script.rect("nwell", left, geo.well_bottom, right, geo.height)
+    script.comment("n-well, with a gap round each feedback resistor")
+    edges = []
+    for buffer in geo.buffer_x:
+        for number in geo.slot_stages():
+            left, right = geo.slot_edges(number)
+            edges.append((snap(buffer + left), snap(buffer + right)))
+    x = 0.0
+    for left, right in edges:
+        script.rect("nwell", x, geo.well_bottom, left, geo.slot_top)
+        x = right
+    script.rect("nwell", x, geo.well_bottom, geo.width, geo.slot_top)
+    script.rect("nwell", 0, geo.slot_top, geo.width, geo.height)
 
     script.comment("well and substrate taps")
     inset = 0.3
-    enclosure = geo.rules["nwell_over"]
     top_low, top_high = geo.vdd_bottom + TAP_INSET, geo.vdd_top - TAP_INSET
-    for left, right in islands:
-        script.rect("nsd", max(left + enclosure, inset), top_low,
-                    min(right - enclosure, geo.width - inset), top_high)
+    script.rect("nsd", inset, top_low, geo.width - inset, top_high)
     script.rect("psd", inset, TAP_INSET, geo.width - inset, geo.vss_top - TAP_INSET)
     strips = (((top_low + top_high) / 2, "nsc", well_tap_positions(geo)),
               (geo.vss_top / 2, "psc", tap_positions(geo)))
