@@ -5,7 +5,7 @@
 
 .param fin=1e9 tin={1/fin} tm={2*tin} tedge={tin/10}
 .param z0=50
-.param periods=3 window=2 steps=150
+.param periods=2 window=1 steps=150
 
 * ----------------------------------------------------------------
 * Device under test
@@ -54,9 +54,11 @@ Rp2n p2n 0 {z0/2}
 
 * The post script reads the last window periods of the run from this
 * deck's .param line. The divider starts in its state, so the periods
-* before the window need only settle the chain. On the extracted core
-* T_m 1 to 3 read every duty within 0.003 points and the power within
-* 0.001 mW of T_m 2 to 6, at every corner and in every sample.
+* before the window need only settle the chain. Read again from the
+* runs of the sign-off of commit d9e5b72 (extracted core, every corner
+* and sample), T_m 1 to 2 gave every duty within 0.003 points, every
+* overlap within 0.06 ps, every edge within 0.02 ps and the power within
+* 0.001 mW of T_m 1 to 3.
 .tran {tm/steps} {periods*tm} 0 {tm/steps}
 
 .control

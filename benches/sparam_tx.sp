@@ -5,7 +5,7 @@
 
 .param fin=1e9 tin={1/fin} tm={2*tin} tedge={tin/10}
 .param fc=1.5e9 amp=0.1 z0=50 rdc=10k phase=0
-.param periods=6 window=2 steps=150
+.param periods=5 window=1 steps=150
 
 * ----------------------------------------------------------------
 * Device under test
@@ -80,10 +80,12 @@ Rrxn rxn 0 {z0/2}
 * ----------------------------------------------------------------
 
 * benches/sparam.py solves the direct and image terms from the two
-* runs, over the last window periods. On the extracted gyrator_core
-* the window of T_m 4 to 6 read the loss within 0.001 dB and the
-* isolation within 0.010 dB of T_m 4 to 8 at every corner, and the DC
-* level of the RF pins 0.7 to 1.1 mV higher.
+* runs, over the last window periods. Read again from the runs of the
+* sign-off of commit d9e5b72 (extracted gyrator_core, five corners and
+* 20 mismatch samples), the window of T_m 4 to 5 gave the loss within
+* 0.001 dB and the isolation within 0.006 dB of T_m 4 to 6, the
+* isolation higher by at most 0.0052 dB at ss_hot, and the DC level of
+* the RF pins 0.5 to 0.8 mV higher.
 .tran {tm/steps} {periods*tm} 0 {tm/steps}
 
 .control

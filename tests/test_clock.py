@@ -223,16 +223,27 @@ def test_deck_runs_what_measure_reads():
 
 
 def test_short_form_of_the_deck():
-    """The divider set by .ic, 1 T_m of settling and the last 2 T_m
+    """The divider set by .ic, 1 T_m of settling and the last 1 T_m
     read, at a step of T_m/150."""
-    assert COUNTS == {"periods": 3, "window": 2, "steps": 150}
-    assert clock.window(T_M, COUNTS) == pytest.approx((2e-9, 6e-9), abs=1e-18)
+    assert COUNTS == {"periods": 2, "window": 1, "steps": 150}
+    assert clock.window(T_M, COUNTS) == pytest.approx((2e-9, 4e-9), abs=1e-18)
+
+
+def counted_deck(folder, periods, window):
+    """A copy of the deck with counts of its own, for cases that need a
+    window of more periods than the deck's."""
+    deck = pathlib.Path(folder) / "counted.sp"
+    text = DECK.read_text()
+    line = f"periods={PERIODS} window={WINDOW} "
+    assert line in text
+    deck.write_text(text.replace(line, f"periods={periods} window={window} "))
+    return deck
 
 
 def test_window_follows_the_deck(tmp_path):
     """A late qp rise in the last settling period is not read, the same
     rise in the first period of the window is, and a deck with a
-    shorter window moves the start."""
+    longer window moves the start back over it."""
     phases = standard()
     phases["qp"][BEFORE][0] += 40e-12
     figures = clock.measure(write_run(tmp_path, phases))
@@ -243,12 +254,11 @@ def test_window_follows_the_deck(tmp_path):
     figures = clock.measure(write_run(tmp_path, phases))
     assert figures["overlap_ip_qp_ps"] == pytest.approx(-40 / WINDOW, abs=0.1)
 
-    deck = tmp_path / "short.sp"
-    deck.write_text(DECK.read_text().replace(f"window={WINDOW}", "window=1"))
+    deck = counted_deck(tmp_path, PERIODS, WINDOW + 1)
     phases = standard()
-    phases["qp"][LAST][0] += 40e-12
+    phases["qp"][BEFORE][0] += 40e-12
     figures = clock.measure(write_run(tmp_path, phases), deck=deck)
-    assert figures["overlap_ip_qp_ps"] == pytest.approx(-40, abs=0.1)
+    assert figures["overlap_ip_qp_ps"] == pytest.approx(-40 / (WINDOW + 1), abs=0.1)
 
 
 @pytest.mark.parametrize("window, passes", [(PERIODS, True), (PERIODS + 1, False)])
@@ -335,11 +345,13 @@ def test_overlap_is_the_mean_over_the_window(tmp_path):
     """qp rises 30 ps late in one period of the window, so the mean gap
     is 30 ps over the window's periods. A later rise before the window is
     not read."""
-    phases = standard()
-    phases["qp"][FIRST + 1][0] += 30e-12
-    phases["qp"][BEFORE][0] += 100e-12
-    figures = clock.measure(write_run(tmp_path, phases))
-    assert figures["overlap_ip_qp_ps"] == pytest.approx(-30 / WINDOW, abs=0.1)
+    # a deck of 3 T_m read over its last 2, longer than the bench's
+    deck = counted_deck(tmp_path, 3, 2)
+    phases = {name: regular(slot, periods=range(4)) for slot, name in enumerate(kits.PHASES)}
+    phases["qp"][2][0] += 30e-12
+    phases["qp"][0][0] += 100e-12
+    figures = clock.measure(write_run(tmp_path, phases, end=3 * T_M), deck=deck)
+    assert figures["overlap_ip_qp_ps"] == pytest.approx(-30 / 2, abs=0.1)
     assert figures["overlap_qn_ip_ps"] == pytest.approx(0, abs=0.1)
 
 
@@ -470,8 +482,12 @@ def test_swapped_phases_fail():
 def test_edge_cut_by_the_end_of_the_run_is_left_out(tmp_path):
     """A chain delay of 1.49 ns puts the last fall of qn 10 ps before
     the end of the run, so its 10% level is never reached."""
-    phases = {name: regular(slot, delay=1.49e-9) for slot, name in enumerate(kits.PHASES)}
-    figures = clock.measure(write_run(tmp_path, phases))
+    # a deck of 3 T_m read over its last 2, so that qn has a whole fall
+    # in the window besides the cut one
+    deck = counted_deck(tmp_path, 3, 2)
+    phases = {name: regular(slot, periods=range(4), delay=1.49e-9)
+              for slot, name in enumerate(kits.PHASES)}
+    figures = clock.measure(write_run(tmp_path, phases, end=3 * T_M), deck=deck)
     assert figures["fall_qn_ps"] == pytest.approx(60, abs=0.5)
     assert figures["phase_order_ok"] == 1
 
@@ -541,7 +557,7 @@ def stuck_phase(folder):
 
 def runt_pulse(folder):
     phases = standard()
-    phases["ip"][LAST - 1].append(0.8 * VDD)
+    phases["ip"][FIRST].append(0.8 * VDD)
     write_run(folder, phases)
 
 
@@ -552,7 +568,7 @@ BROKEN = {
     "missing_file":   (lambda folder: (folder / WAVEFORM).unlink(), "no waveform file"),
     "missing_column": (lambda folder: edit_lines(folder / WAVEFORM, drop_column("v(xdut.qn)")), "missing column"),
     "missing_supply": (lambda folder: edit_lines(folder / WAVEFORM, drop_column("i(vvdd)")), "missing column"),
-    "ends_early":     (lambda folder: edit_lines(folder / WAVEFORM, lambda lines: lines[:-400]), "before the stop time"),
+    "ends_early":     (lambda folder: edit_lines(folder / WAVEFORM, lambda lines: lines[:-100]), "before the stop time"),
     "garbled_line":   (lambda folder: edit_lines(folder / WAVEFORM, replace_field(ROW, 3, "1.2e-0x")), "unparsed line"),
     "not_a_number":   (lambda folder: edit_lines(folder / WAVEFORM, replace_field(ROW, 4, "nan")), "not finite"),
     "stuck_phase":    (stuck_phase, "too few crossings"),
