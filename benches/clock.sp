@@ -52,14 +52,17 @@ Rp2n p2n 0 {z0/2}
 * Run, settling and then the measured window
 * ----------------------------------------------------------------
 
-* The post script reads the last window periods of the run from this
-* deck's .param line. The divider starts in its state, so the periods
-* before the window need only settle the chain. Read again from the
-* runs of the sign-off of commit d9e5b72 (extracted core, every corner
-* and sample), T_m 1 to 2 gave every duty within 0.003 points, every
-* overlap within 0.06 ps, every edge within 0.02 ps and the power within
-* 0.001 mW of T_m 1 to 3.
-.tran {tm/steps} {periods*tm} 0 {tm/steps}
+* The post script reads the window periods that end at periods*T_m,
+* from this deck's .param line. The divider starts in its state, so
+* the periods before the window need only settle the chain. The run
+* goes on a quarter of T_m past the window, so that an edge whose VDD/2
+* crossing lies at the window's end still reaches its far level; the
+* post requires the run to reach that tail. Read again from the runs
+* of the sign-off of commit d9e5b72 (extracted core, every corner and
+* sample), T_m 1 to 2 gave every duty within 0.003 points, every
+* overlap within 0.06 ps, every edge within 0.02 ps and the power
+* within 0.001 mW of T_m 1 to 3.
+.tran {tm/steps} {(periods+0.25)*tm} 0 {tm/steps}
 
 .control
 set num_threads=1

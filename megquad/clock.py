@@ -13,8 +13,11 @@ from megquad.sparam import MeasureError, read_waveform
 REPO = pathlib.Path(__file__).resolve().parent.parent
 DECK = REPO / "benches" / "clock.sp"
 
-# Counts of the deck's .param lines that set the run and its window:
-# run length and measured window in T_m, steps per T_m
+# Counts of the deck's .param lines that set the window: the periods
+# up to its end and its length in T_m, and the steps per T_m. The run
+# goes on RUN_TAIL periods past the window, so that an edge crossing
+# VDD/2 at the window's end still reaches its far level.
+RUN_TAIL = 0.25
 
 # Columns that the bench writes and the post script reads
 WAVEFORM = "clock.txt"
@@ -43,9 +46,16 @@ def deck_counts(path=DECK):
 
 
 def window(t_m, counts):
-    """Start and end of the measured window, the last periods of the run."""
+    """Start and end of the measured window, the window periods that end
+    at periods T_m."""
     t_stop = counts["periods"] * t_m
     return t_stop - counts["window"] * t_m, t_stop
+
+
+def run_end(t_m, counts):
+    """End of the run, RUN_TAIL periods past the window, as the deck's
+    .tran line sets it."""
+    return (counts["periods"] + RUN_TAIL) * t_m
 
 
 # ----------------------------------------------------------------
@@ -235,8 +245,9 @@ def measure(folder, kit_name="sky130", deck=DECK):
         t_m = kits.operating_point(kit_name)["t_m"]
     except KeyError as error:
         raise MeasureError(str(error).strip("\"'")) from None
-    start, stop = window(t_m, deck_counts(deck))
-    waves = read_waveform(pathlib.Path(folder) / WAVEFORM, COLUMNS, stop)
+    counts = deck_counts(deck)
+    start, stop = window(t_m, counts)
+    waves = read_waveform(pathlib.Path(folder) / WAVEFORM, COLUMNS, run_end(t_m, counts))
     time = waves["time"]
 
     vdd = mean(time, waves[SUPPLY], start, stop)

@@ -31,6 +31,7 @@ WINDOW  = COUNTS["window"]
 VDD   = 1.8
 T_M   = 2e-9
 STOP  = PERIODS * T_M
+RUN_END = clock.run_end(T_M, COUNTS)
 STEP  = T_M / COUNTS["steps"]
 START = STOP - WINDOW * T_M
 
@@ -101,8 +102,8 @@ def input_clock():
 
 
 def time_axis(pulses, end):
-    """The bench's step with every pulse corner added."""
-    grid = numpy.arange(0.0, end + STEP / 2, STEP)
+    """The bench's step with every pulse corner added, ending at end."""
+    grid = numpy.append(numpy.arange(0.0, end - STEP / 2, STEP), end)
     extra = [moment for pulse in pulses for moment in corners(pulse) if 0 < moment < end]
     time = numpy.unique(numpy.concatenate((grid, extra)))
     keep = numpy.concatenate(([True], numpy.diff(time) > 1e-16))
@@ -116,7 +117,7 @@ def write_wrdata(path, columns):
     numpy.savetxt(path, data, fmt="% .15e", delimiter="  ", header=header, comments="")
 
 
-def write_run(folder, phases=None, end=STOP, current=CURRENT, supply=VDD):
+def write_run(folder, phases=None, end=RUN_END, current=CURRENT, supply=VDD):
     """A clock bench run with the phases given as pulse lists."""
     phases = phases or standard()
     edges = input_clock() + [pulse for pulses in phases.values() for pulse in pulses]
@@ -130,7 +131,7 @@ def write_run(folder, phases=None, end=STOP, current=CURRENT, supply=VDD):
     return folder
 
 
-def order_of(phases, end=STOP):
+def order_of(phases, end=RUN_END):
     """phase_order_ok on arrays, without a file."""
     edges = input_clock() + [pulse for pulses in phases.values() for pulse in pulses]
     time = time_axis(edges, end)
@@ -179,7 +180,7 @@ def ideal_pulses(folder, duties, rise=RISE, fall=FALL, load_ohm=3240):
             "width": f"{duty / 100 * T_M - (ramp_up + ramp_down) / 2:.9g}",
         })
     spice(folder, "pulses.sp", render("pulses.sp.j2", vdd=VDD, t_m=T_M, load_ohm=load_ohm,
-                                      phases=phases, step=f"{STEP:.9g}", stop=f"{STOP:.9g}",
+                                      phases=phases, step=f"{STEP:.9g}", stop=f"{RUN_END:.9g}",
                                       columns=" ".join([WAVEFORM] + COLUMNS)))
     return folder
 
@@ -218,15 +219,17 @@ def test_deck_runs_what_measure_reads():
     assert params["tm"] == "{2*tin}"
 
     text = DECK.read_text()
-    assert ".tran {tm/steps} {periods*tm} 0 {tm/steps}" in text
+    assert ".tran {tm/steps} {(periods+0.25)*tm} 0 {tm/steps}" in text
     assert "set num_threads=1" in text
 
 
 def test_short_form_of_the_deck():
-    """The divider set by .ic, 1 T_m of settling and the last 1 T_m
-    read, at a step of T_m/150."""
+    """The divider set by .ic, 1 T_m of settling, 1 T_m read and a
+    quarter of T_m past it, at a step of T_m/150."""
     assert COUNTS == {"periods": 2, "window": 1, "steps": 150}
     assert clock.window(T_M, COUNTS) == pytest.approx((2e-9, 4e-9), abs=1e-18)
+    assert clock.RUN_TAIL == 0.25
+    assert clock.run_end(T_M, COUNTS) == pytest.approx(4.5e-9, abs=1e-18)
 
 
 def counted_deck(folder, periods, window):
@@ -350,7 +353,7 @@ def test_overlap_is_the_mean_over_the_window(tmp_path):
     phases = {name: regular(slot, periods=range(4)) for slot, name in enumerate(kits.PHASES)}
     phases["qp"][2][0] += 30e-12
     phases["qp"][0][0] += 100e-12
-    figures = clock.measure(write_run(tmp_path, phases, end=3 * T_M), deck=deck)
+    figures = clock.measure(write_run(tmp_path, phases, end=3.25 * T_M), deck=deck)
     assert figures["overlap_ip_qp_ps"] == pytest.approx(-30 / 2, abs=0.1)
     assert figures["overlap_qn_ip_ps"] == pytest.approx(0, abs=0.1)
 
@@ -479,17 +482,34 @@ def test_swapped_phases_fail():
     assert order_of(phases) == 0
 
 
-def test_edge_cut_by_the_end_of_the_run_is_left_out(tmp_path):
+def test_edge_cut_by_the_end_of_the_run_is_left_out():
     """A chain delay of 1.49 ns puts the last fall of qn 10 ps before
-    the end of the run, so its 10% level is never reached."""
-    # a deck of 3 T_m read over its last 2, so that qn has a whole fall
-    # in the window besides the cut one
-    deck = counted_deck(tmp_path, 3, 2)
+    the end of a record of 3 T_m read over its last 2, so its 10% level
+    is never reached. The bench's tail keeps this off its own runs; the
+    edge code still leaves such an edge out."""
+    end = 3 * T_M
     phases = {name: regular(slot, periods=range(4), delay=1.49e-9)
               for slot, name in enumerate(kits.PHASES)}
-    figures = clock.measure(write_run(tmp_path, phases, end=3 * T_M), deck=deck)
-    assert figures["fall_qn_ps"] == pytest.approx(60, abs=0.5)
+    edges = input_clock() + [pulse for pulses in phases.values() for pulse in pulses]
+    time = time_axis(edges, end)
+    wave = train(time, phases["qn"])
+    rises, falls = clock.edge_times(time, wave, VDD, T_M, end, "qn")
+    assert len(falls) == 1
+    assert 1e12 * falls.max() == pytest.approx(60, abs=0.5)
+    assert order_of(phases, end=end) == 1
+
+
+def test_edge_at_the_end_of_the_window_reads_whole(tmp_path):
+    """A chain delay of 0.48 ns puts the rise of in 20 ps before the
+    window's end. The run's tail carries it to its 90% level, so it is
+    read whole, where a run ending with the window would have cut it."""
+    phases = {name: regular(slot, delay=0.48e-9) for slot, name in enumerate(kits.PHASES)}
+    figures = clock.measure(write_run(tmp_path, phases))
+    assert figures["rise_in_ps"] == pytest.approx(90, abs=0.5)
     assert figures["phase_order_ok"] == 1
+    write_run(tmp_path, phases, end=STOP)
+    with pytest.raises(clock.MeasureError, match="before the stop time"):
+        clock.measure(tmp_path)
 
 
 def test_runt_before_the_end_of_the_run_fails(tmp_path):
@@ -592,7 +612,7 @@ def test_broken_run_fails(tmp_path, case):
     assert result.stdout == ""
 
 
-@pytest.mark.parametrize("end, passes", [(STOP - STEP, False), (STOP, True)])
+@pytest.mark.parametrize("end, passes", [(RUN_END - STEP, False), (RUN_END, True)])
 def test_stop_time_limit(tmp_path, end, passes):
     write_run(tmp_path, end=end)
     if passes:
