@@ -174,10 +174,11 @@ figures of the fixes name their runs in section 4.
        10 um with a gate contact at both ends, the benches step at
        T_m/150. An n-well moat tied to VDD splits the substrate between
        the clock generator and the quads, which made the extracted runs
-       1.30 to 1.40 times faster. The S-parameter transients last 6 T_m
-       and the clock bench 3 T_m. The figures of the SKY130 sign-off time
-       are in section 2 and in ``doc/gyrator_core_sky130.rst``,
-       section 7.
+       1.30 to 1.40 times faster. The S-parameter transients last 5 T_m,
+       read over T_m 4 to 5, and the clock bench 2.25 T_m, read over
+       T_m 1 to 2. The SKY130 sign-off took 22.3 minutes on two cores,
+       within its 25; the figures are in section 2 and in
+       ``doc/gyrator_core_sky130.rst``, section 7.
      - The CI log of a clean clone (section 2).
    * - 12
      - high
@@ -214,9 +215,9 @@ figures of the fixes name their runs in section 4.
 2. CI time
 ==========
 
-``.ci/run`` ran on a clean clone of commit da77845 with an empty HOME,
+``.ci/run`` ran on a clean clone of commit 77371e4 with an empty HOME,
 held to two cores with ``taskset -c 0,1`` and nothing else running, in
-1788 s, with ``gyrator_core`` as the only SKY130 cell. The steps took
+1534 s, with ``gyrator_core`` as the only SKY130 cell. The steps took
 the times below, as printed by pytest and ``signoff``. The spec step is
 timed from the start of the run, with drc, lvs and pex inside it.
 
@@ -226,27 +227,24 @@ timed from the start of the run, with drc, lvs and pex inside it.
 
    * - Step
      - Time
-   * - unit tests (508)
-     - 232 s
+   * - unit tests (506)
+     - 180 s
    * - drc, lvs and pex of gyrator_core
-     - 28 s, within spec
+     - 46 s, within spec
    * - spec, 30 S-parameter runs, 5 phase runs and 25 clock runs, all
        on the extracted core
-     - 1152 s
+     - 976 s
    * - faults, 15 S-parameter runs and 5 clock runs on the extracted
        core, four fault builds, and one own test
-     - 382 s
+     - 361 s
 
-The SKY130 sign-off run took 1534 s, 25.6 minutes. The run of commit
-5baf7d4, with the same simulations, took 1474 s (24.6 minutes) and its
-whole CI 1653 s, with the unit tests in 147 s, so the machine was
-slower during the later run. Both commits hold n-well islands in the
-clock generator that were taken out afterwards, because one mismatch
-sample stalled ngspice with them, and without them each extracted run
-is about 8% slower. The 25 minutes per kit that the megquad
-architecture, section 9, sets are therefore not met. Each bench's
-run at tt took the time below on the extracted core, with the count of
-runs of one CI run of the SKY130 configuration, faults included.
+The SKY130 sign-off run took 1337 s, 22.3 minutes, within the 25
+minutes per kit that the megquad architecture, section 9, sets. The
+margin of 2.7 minutes is about the size of the machine's drift during
+a day, which moved the same unit tests between 147 s and 232 s. Each
+bench's run at tt took the time below on the extracted core (the median
+of three, on one core), with the count of runs of one CI run of the
+SKY130 configuration, faults included.
 
 .. list-table::
    :header-rows: 1
@@ -257,28 +255,29 @@ runs of one CI run of the SKY130 configuration, faults included.
      - Time per run
      - Runs in CI
    * - sparam_tx
-     - 2 x 6 T_m
-     - 52.0 s
+     - 2 x 5 T_m
+     - 32.3 s
      - 25, and 15 in faults
    * - sparam_ant
-     - 2 x 6 T_m
-     - 49.1 s
+     - 2 x 5 T_m
+     - 35.6 s
      - 5
    * - phase
      - 13.5 T_m
-     - 65.0 s
+     - 44.4 s
      - 5
    * - clock
-     - 3 T_m
-     - 15.5 s
+     - 2.25 T_m
+     - 9.3 s
      - 25, and 5 in faults
 
 The levers applied, the attempts and the count-based budget are in
-``doc/gyrator_core_sky130.rst``, section 7. Before this core, commit
-a4ea281 took 2227 s in all and 2055 s for the sign-off, commit 7b7cfc2
-took 2423 s with switch_quads and clock_gen signed off apart, and
-commit 25d19eb 3336 s with the switch quads alone, before their taps
-were redrawn.
+``doc/gyrator_core_sky130.rst``, section 7. Before this core was
+signed off in its budget, commit d9e5b72 took 1579 s for the sign-off,
+commit da77845 1534 s and its whole CI 1788 s, commit a4ea281 2055 s
+and 2227 s, commit 7b7cfc2 took 2423 s in all with switch_quads and
+clock_gen signed off apart, and commit 25d19eb 3336 s with the switch
+quads alone, before their taps were redrawn.
 
 3. Cases from the second review
 ===============================

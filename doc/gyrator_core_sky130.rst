@@ -122,12 +122,12 @@ script reads, and the time step is T_m/150 everywhere.
      - Run
      - Figures
    * - clock
-     - 3 T_m, duty and overlap read at the switch gates over the last
-       2 T_m
+     - 2.25 T_m, duty and overlap read at the switch gates over T_m 1
+       to 2, the last quarter left for the edges at the window's end
      - duty, overlap, power, edges, phase order
    * - sparam_tx
-     - two transients of 6 T_m, sine at 0 and 90 degrees to CKP, FFT over
-       the last 2 T_m
+     - two transients of 5 T_m, sine at 0 and 90 degrees to CKP, FFT over
+       the last 1 T_m
      - il_tx_ant_db, iso_tx_rx_db, DC levels of the RF pins
    * - sparam_ant
      - the same with ANT driven
@@ -167,14 +167,44 @@ divider starts in its state. Over the five corners and the 20 samples
 the duties moved by at most 0.003 points, the power by 0.001 mW and the
 overlaps by 0.06 ps.
 
+The S-parameter transients were then cut once more, to 5 T_m read over
+T_m 4 to 5. The window still starts where it did, so the settling is
+the same, and a window of one T_m holds whole periods of f_c and of
+every product of the modulation, since f_c is 3 f_m. Both windows were
+read from the same runs, those of the sign-off of commit d9e5b72, at
+the five corners and in the 20 samples. The loss moved by at most
+0.0006 dB and the isolation by at most 0.0052 dB. The isolation reads
+higher in the shorter window, by 0.0052 dB at ss_hot, against 2.5 dB of
+margin, because it still falls by about 0.01 dB per T_m at ss_hot. The
+DC level reads 0.5 to 0.8 mV higher, which makes its row stricter.
+
+The clock bench was cut to 1 T_m of settling and a window of 1 T_m,
+T_m 1 to 2, in two steps:
+
+- A run of 2 T_m, ending with the window, failed at sf in the CI run of
+  commit 4c50a19. The rise of in came 105 ps before the end of the run
+  and its 90% level after it, so the post left the cut edge out, and
+  with no other rise of in in the window it failed the run as too few
+  crossings. It did not pass.
+- The run now goes on a quarter of T_m past the window (2.25 T_m), so an
+  edge that crosses VDD/2 at the window's end completes, and the post
+  requires the run to reach that tail.
+
+Read from the 3 T_m runs of commit d9e5b72, which went on past the new
+window, T_m 1 to 2 gave every duty within 0.003 points, every overlap
+within 0.06 ps, every edge within 0.02 ps and the power within
+0.001 mW of T_m 1 to 3, at the five corners and in the 20 samples. The
+runs of 2.25 T_m at the five corners read every duty within 0.005
+points and the power within 0.0004 mW of runs of 3 T_m of the same core.
+
 4. Results
 ==========
 
 Every figure below is from the extracted gyrator_core ("rc"
-parasitics), judged by ``signoff run signoff/megquad_sky130.toml``.
-The clock rows at each corner are listed first, with the limits of the
-specification in the last row. The margin of each duty row is its
-distance to the nearer limit.
+parasitics), judged by ``signoff run signoff/megquad_sky130.toml`` in
+the CI run of commit 77371e4 (section 8). The clock rows at each corner
+are listed first, with the limits of the specification in the last row.
+The margin of each duty row is its distance to the nearer limit.
 
 .. list-table::
    :header-rows: 1
@@ -189,44 +219,44 @@ distance to the nearer limit.
      - Worst edge (ps)
      - Phase order
    * - tt
-     - 24.96
-     - 24.88
-     - 24.90
-     - 24.81
+     - 24.95
+     - 24.87
+     - 24.89
+     - 24.85
      - 6.92
-     - 162.8
+     - 163.8
      - 1
    * - ss_hot
-     - 24.68
-     - 24.56
-     - 24.67
-     - 24.46
+     - 24.69
+     - 24.60
+     - 24.70
+     - 24.54
      - 5.44
-     - 193.1
+     - 194.4
      - 1
    * - ff_cold
-     - 25.00
-     - 24.93
-     - 24.93
-     - 24.86
-     - 8.66
-     - 140.2
+     - 24.98
+     - 24.92
+     - 24.91
+     - 24.89
+     - 8.67
+     - 140.9
      - 1
    * - sf
-     - 24.49
-     - 24.32
+     - 24.48
+     - 24.33
      - 24.37
-     - 24.30
+     - 24.35
      - 6.90
-     - 174.5
+     - 175.4
      - 1
    * - fs
-     - 25.40
      - 25.39
-     - 25.40
-     - 25.27
+     - 25.37
+     - 25.38
+     - 25.30
      - 6.94
-     - 153.8
+     - 154.6
      - 1
    * - limit
      - 22.5 to 27.5
@@ -237,10 +267,10 @@ distance to the nearer limit.
      - below 200 at ss_hot
      - at least 1
 
-The least duty margin is 1.80 points (qn at sf) and the power margin
-1.34 mW at ff_cold. The edge rule of the megquad architecture, section
-2.1, holds at ss_hot with 6.9 ps to spare. The overlap of adjacent
-phases runs from -15.1 ps (a gap, at sf) to +11.0 ps (at fs). The chain
+The least duty margin is 1.83 points (qp at sf) and the power margin
+1.33 mW at ff_cold. The edge rule of the megquad architecture, section
+2.1, holds at ss_hot with 5.6 ps to spare. The overlap of adjacent
+phases runs from -15.2 ps (a gap, at sf) to +10.7 ps (at fs). The chain
 model of ``sizing/chain.toml`` reads 0.815 to 0.833 of the measured
 power at every corner, because it holds no wiring and no gate
 resistance.
@@ -256,25 +286,27 @@ below, and the phase order reads 1 in every sample.
      - Least (%)
      - Greatest (%)
    * - duty_ip_mismatch
-     - 24.60
-     - 25.35
+     - 24.59
+     - 25.33
    * - duty_qp_mismatch
-     - 24.46
-     - 25.26
+     - 24.45
+     - 25.25
    * - duty_in_mismatch
-     - 24.49
-     - 25.22
+     - 24.48
+     - 25.20
    * - duty_qn_mismatch
-     - 24.49
-     - 25.09
+     - 24.53
+     - 25.14
 
-``make mc KIT=sky130 SAMPLES=60 SEED=7`` ran the same rows over 60
-other samples on the core before the moat. Their worst samples are
-listed below. With SEED=11 on the core with the well islands, sample
-110045 stalled ngspice in its first period, which is why the islands
-were taken out (section 7). Its other 59 clock samples and all 60
-S-parameter samples met every row, the least isolation being 18.24 dB
-(sample 110055).
+``make mc KIT=sky130 SAMPLES=60 SEED=7 JOBS=6`` ran the same rows over
+60 other samples at tt on the tree of commit 4c50a19 (10.7 minutes on
+six cores). Its core and S-parameter benches are those of this report,
+and its clock bench read the same window, T_m 1 to 2, from a run that
+ended with it; at tt every edge in that window lay whole within the
+run. Every sample met every row. The worst sample of each row is listed
+below. With SEED=11 on the core with the
+well islands, sample 110045 stalled ngspice in its first period, which
+is why the islands were taken out (section 7).
 
 .. list-table::
    :header-rows: 1
@@ -285,21 +317,21 @@ S-parameter samples met every row, the least isolation being 18.24 dB
      - Sample
      - Margin
    * - duty_ip_mismatch
-     - 24.59 %
+     - 24.48 %
      - 70052
-     - 2.09 points
+     - 1.98 points
    * - duty_qp_mismatch
-     - 24.41 %
-     - 70056
-     - 1.91 points
-   * - duty_in_mismatch
      - 24.50 %
-     - 70048
+     - 70056
      - 2.00 points
+   * - duty_in_mismatch
+     - 24.54 %
+     - 70048
+     - 2.04 points
    * - duty_qn_mismatch
-     - 24.52 %
+     - 24.40 %
      - 70046
-     - 2.02 points
+     - 1.90 points
    * - isolation_mismatch
      - 18.24 dB
      - 70048
@@ -320,39 +352,39 @@ pin after start-up for each driven port.
      - DC, ANT (mV)
      - model_r
    * - tt
-     - 2.322
-     - 2.316
+     - 2.323
+     - 2.317
      - 18.28
-     - 6.59
-     - 6.28
-     - 0.907
+     - 7.25
+     - 6.94
+     - 0.906
    * - ss_hot
      - 2.677
      - 2.681
-     - 17.53
-     - 7.29
-     - 7.59
+     - 17.55
+     - 8.02
+     - 8.31
      - 0.912
    * - ff_cold
-     - 1.939
+     - 1.940
      - 1.928
      - 19.00
-     - 5.39
-     - 5.91
+     - 6.00
+     - 6.51
      - 0.876
    * - sf
-     - 2.241
-     - 2.235
+     - 2.242
+     - 2.236
      - 18.22
-     - 6.65
-     - 6.29
-     - 0.903
+     - 7.43
+     - 7.06
+     - 0.904
    * - fs
      - 2.415
      - 2.409
      - 18.30
-     - 6.30
-     - 6.02
+     - 6.83
+     - 6.55
      - 0.910
    * - limit
      - at most 3.0
@@ -363,11 +395,12 @@ pin after start-up for each driven port.
      - 0.7 to 1.3
 
 The worst corner is ss_hot for both losses (0.319 dB of margin), for
-the isolation (2.53 dB of margin) and for the DC level (2.41 mV of
-margin). Over the 20 mismatch samples at tt the isolation lies between
-18.24 and 18.33 dB. The chain's duty
-mismatch now reaches the switches, so the isolation moves under
-mismatch, where the quads with ideal phases had moved by 0.01 dB.
+the isolation (2.55 dB of margin) and for the DC level (1.69 mV of
+margin). The DC levels read 0.5 to 0.8 mV higher than in the window of
+T_m 4 to 6 (section 3). Over the 20 mismatch samples at tt the isolation
+lies between 18.24 and 18.33 dB. The chain's duty mismatch reaches the
+switches, so the isolation moves under mismatch, where the quads with
+ideal phases had moved by 0.01 dB.
 
 The pulse gains of the phase bench are listed below. Every forward gain
 and every inverted reverse gain is positive and above the 0.5 limit, so
@@ -407,7 +440,7 @@ section 2.1, hold in every slot.
      - 0.634
      - 0.642
      - 0.637
-     - 0.639
+     - 0.638
 
 The least gain is 0.578 at ss_hot (slot 3 forward), 0.078 above the
 limit. The area is 4664.6 um2 against 20000 um2.
@@ -482,7 +515,8 @@ architecture, section 9.
 
 Each fault patches ``megquad/kits.py``, which both the netlist and the
 layout read, so LVS stays clean and only the figure moves. The figures
-below are from the fault runs of ``signoff run`` on gyrator_core.
+below are from the fault runs of ``signoff run`` on gyrator_core in the
+CI run of commit 77371e4.
 
 .. list-table::
    :header-rows: 1
@@ -500,7 +534,7 @@ below are from the fault runs of ``signoff run`` on gyrator_core.
    * - half_fingers
      - 5 fingers of 10 um in place of 10
      - isolation
-     - caught, 13.28 dB at ss_hot
+     - caught, 13.29 dB at ss_hot
    * - half_fingers_il
      - the same patch
      - il_tx_ant
@@ -525,11 +559,10 @@ The extracted gyrator_core holds 304 device instances (160 switch
 fingers, 68 nfets and 68 pfets of the clock generator, and 8 feedback
 resistors), 4014 resistors and 1149 capacitors. Of the resistors, 753
 lie on VSS and 496 on VDD, against 746 and 479 before the moat. One run
-of each bench at tt took the times below with ``ngspice -b`` on one
-core held by ``taskset``, with the other runs of the table on other
-cores of an otherwise idle machine. These runs were made on the core
-with the well islands of the attempts below, which were then taken
-out.
+of each bench at tt, extracted against schematic, took the times below:
+``ngspice -b run.sp`` in the tt run folders of ``signoff sim``, each
+pair run in turn three times on one core, the four pairs on four cores
+of an otherwise idle machine. The medians are given.
 
 .. list-table::
    :header-rows: 1
@@ -541,31 +574,25 @@ out.
      - Schematic (s)
      - Ratio
    * - sparam_tx
-     - 2 x 6 T_m
-     - 52.0
-     - 6.0
-     - 8.7
+     - 2 x 5 T_m
+     - 32.3
+     - 2.69
+     - 11.4
    * - sparam_ant
-     - 2 x 6 T_m
-     - 49.1
-     - 6.4
-     - 7.7
+     - 2 x 5 T_m
+     - 35.6
+     - 3.11
+     - 12.2
    * - phase
-     - 13.5 T_m
-     - 65.0
-     - 8.8
-     - 7.4
+     - 2.5 + 2 x 5.5 T_m
+     - 44.4
+     - 4.03
+     - 10.9
    * - clock
-     - 3 T_m
-     - 15.5
-     - 2.1
-     - 7.3
-
-The extracted runs took 11 to 16 times as long as the schematic before
-the moat and the well islands. The machine's speed drifts during the day
-(the same unit tests took 147 s and 232 s in two CI runs of the same
-afternoon), so absolute times here carry that spread, and the levers
-below are judged by runs made side by side.
+     - 2.25 T_m
+     - 9.3
+     - 0.96
+     - 9.8
 
 The budget of one sign-off run of SKY130 is counted below, at a step of
 T_m/150.
@@ -580,39 +607,38 @@ T_m/150.
      - T_m in all
    * - clock
      - 5 corners, 20 samples, 5 of phase_swap
-     - 3
-     - 90
+     - 2.25
+     - 67.5
    * - sparam_tx
      - 5 corners, 20 samples
-     - 2 x 6
-     - 300
+     - 2 x 5
+     - 250
    * - sparam_tx in faults
      - 5 corners each of iq_swap, half_fingers, half_fingers_il
-     - 2 x 6
-     - 180
+     - 2 x 5
+     - 150
    * - sparam_ant
      - 5 corners
-     - 2 x 6
-     - 60
+     - 2 x 5
+     - 50
    * - phase
      - 5 corners
      - 13.5
      - 67.5
    * - in all
      - 75 runs
-     -
-     - 697.5
+     - 
+     - 585
 
-At the last core's rate of about 3.9 s of one core per simulated T_m
-the old counts took about 3800 s, and the moat and the well islands
-alone made each run 1.24 to 1.40 times faster. The SKY130 sign-off run
-within ``.ci/run`` on a clean clone, held to two cores with
-``taskset -c 0,1`` and nothing else running, took the times below, as
-printed by ``signoff``.
+The SKY130 sign-off run within ``.ci/run`` on a clean clone, held to
+two cores with ``taskset -c 0,1``, took the times below, as printed by
+``signoff``. The spec step is timed from the start of the run, with
+drc, lvs and pex inside it, so the sign-off time is the sum of the last
+two columns.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 30 16 16 16
+   :widths: 14 38 16 16 16
 
    * - Commit
      - Difference
@@ -639,21 +665,33 @@ printed by ``signoff``.
      - 1152
      - 382
      - 1534
+   * - d9e5b72
+     - the well islands taken out; other runs on the six other cores
+     - 1154
+     - 425
+     - 1579
+   * - 4c50a19
+     - sparam of 5 T_m, clock bench of 2 T_m; failed at sf
+     - 950
+     - 400
+     - 1350, failed
+   * - 77371e4
+     - clock bench of 2.25 T_m
+     - 976
+     - 361
+     - 1337
 
-The spec step is timed from the start of the run, with drc, lvs and pex
-inside it, so the sign-off time is the sum of the last two columns. The
-last three commits hold the well islands, which were taken out after
-them, so the core as committed now runs each extracted transient about
-8% slower than in those runs, and its sign-off on two cores was not
-timed again. The last two commits run the same simulations, and the unit tests took 147 s
-in the first of them and 232 s in the second, so the machine was slower
-during the second. The SKY130 sign-off therefore took 24.6 minutes in
-one run and 25.6 minutes in the other with the well islands, and the
-core without them is slower still. The 25 minutes that the megquad
-architecture, section 9, allows each kit are therefore not met.
+The SKY130 sign-off of commit 77371e4 took 1337 s, 22.3 minutes,
+within the 25 minutes that the megquad architecture, section 9, allows
+each kit, and the whole CI run 1534 s with the unit tests in 180 s. The
+machine's speed drifts during the day (the same unit tests took 147 s
+and 232 s in two CI runs of one afternoon), so the margin of 2.7
+minutes is about the size of that drift. The run of commit d9e5b72
+shared the machine with a mismatch run on six other cores for part of
+its time.
 
-The levers below were applied, each without weakening the design. The
-first four come from the first core, the rest from this one.
+The levers below were applied, or tried, each judged on whether it
+weakens the design or moves a figure.
 
 .. list-table::
    :header-rows: 1
@@ -667,8 +705,8 @@ first four come from the first core, the rest from this one.
        in place of 464 device instances; isolation 0.2 dB better, loss
        0.04 dB lower, gate delay 7.1 ps against 6.5 ps before
    * - sparam transients of 8 T_m in place of 12
-     - loss within 0.0005 dB and isolation within 0.004 dB, the DC
-       level read 1.4 mV higher
+     - loss within 0.0005 dB and isolation within 0.004 dB, the DC level
+       read 1.4 mV higher
    * - step of T_m/150 in place of T_m/300, every bench
      - 2070 in place of 3893 time points for 12 T_m; loss and isolation
        within 0.004 dB, duties within 0.01 points
@@ -677,15 +715,14 @@ first four come from the first core, the rest from this one.
    * - n-well moat between the clock generator and the quads, tied to
        VDD (section 2)
      - one run of each bench at tt against the core before it, eight
-       runs side by side on eight cores: sparam_tx 66.6 s against
-       88.1 s, sparam_ant 62.4 s against 87.2 s, phase 70.6 s against
-       98.2 s, clock 25.7 s against 33.5 s; every figure at tt within
-       0.01 dB, 0.01 points and 0.01 mW
+       runs side by side on eight cores: sparam_tx 66.6 s against 88.1
+       s, sparam_ant 62.4 s against 87.2 s, phase 70.6 s against 98.2 s,
+       clock 25.7 s against 33.5 s; every figure at tt within 0.01 dB,
+       0.01 points and 0.01 mW
    * - the clock generator's n-well as nine islands between the resistor
        gaps, one contact each, tried and taken out
      - one transient of sparam_tx at tt, two pairs on idle cores: 18.9
-       and 20.1 s against 20.8 and 22.6 s, the matrix factor time 7.8
-       and 8.1 s against 8.8 and 9.6 s; but mismatch sample 110045 of
+       and 20.1 s against 20.8 and 22.6 s; but mismatch sample 110045 of
        ``make mc ... SEED=11`` stalled ngspice in its first period with
        the islands and ran through without them
    * - sparam transients of 6 T_m in place of 8, read over T_m 4 to 6
@@ -693,27 +730,97 @@ first four come from the first core, the rest from this one.
        corner, the DC level read 0.7 to 1.1 mV higher (section 3)
    * - clock bench of 3 T_m in place of 6, read over T_m 1 to 3
      - duties within 0.003 points, power within 0.001 mW and overlaps
-       within 0.06 ps of T_m 2 to 6, at every corner and in all 20
-       samples
+       within 0.06 ps of T_m 2 to 6
    * - every cell of the block drawn in one Magic run
      - the layout of gyrator_core in 2.5 s in place of 30 s, which each
        of the four fault builds repeats
+   * - sparam transients of 5 T_m in place of 6, read over T_m 4 to 5
+     - loss within 0.0006 dB, isolation within 0.0052 dB (higher), the
+       DC level read 0.5 to 0.8 mV higher (section 3); 90 of 697.5 T_m
+   * - clock bench of 2.25 T_m in place of 3, read over T_m 1 to 2
+     - duties within 0.005 points and power within 0.0004 mW of the 3
+       T_m runs at five corners (section 3); 22.5 T_m
+   * - device bypass in ngspice (``bypass=1``), tried and not taken
+     - the four benches at five corners in 8% to 11% less time, but the
+       DC level at ss_hot read 1.0 mV (TX) and 1.3 mV (ANT) higher, 9.6
+       mV against the 10 mV limit, so it moves a figure
 
 The moat came from a study of the matrix that the solver factors. In
 one extracted transient of sparam_tx the matrix factor took 16.4 s of
-28.4 s, against 8.8 s for the device models. Collapsing the resistors
-of 5 ohm and more on VDD and VSS, which join the device bodies through
-Magic's substrate and well model, cut the factor to 3.5 s, so the
-supply and body networks set most of it. Magic extracts the substrate
-as one sheet under the whole core, and 196 of its resistors joined the
-bodies under the quads to those under the clock generator, which ties
-the two cells into one block of the matrix. Opening only those 196 in a
-copy of the netlist cut the operation count of an LU factor of the
-matrix from 1.47 to 0.68 million, and the drawn moat, which no
-substrate resistor crosses, to 0.66 million. The taps redrawn as
-islands at their contacts (26.6 s against 23.7 s) and a substrate
+28.4 s, against 8.8 s for the device models. Magic extracts the
+substrate as one sheet under the whole core, and 196 of its resistors
+joined the bodies under the quads to those under the clock generator,
+which tied the two cells into one block of the matrix. Opening only
+those 196 in a copy of the netlist cut the operation count of an LU
+factor of the matrix from 1.47 to 0.68 million, and the drawn moat,
+which no substrate resistor crosses, to 0.66 million. The taps redrawn
+as islands at their contacts (26.6 s against 23.7 s) and a substrate
 contact every 8 um of the clock generator's rail in place of every
 24 um (7% slower) did not help, because they leave the sheet whole.
+
+The cost that is left was measured on the core of commit d9e5b72. The
+first transient of sparam_tx at tt, cut to 3 T_m, was run with
+``rusage all`` on copies of the extracted netlist in which the
+resistors of one class of nets were merged into one node per net, each
+run on one core, six or four at a time beside a sign-off run on two
+other cores. The analysis times and the fill-in entries of the factor
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 22 22
+
+   * - Nets merged
+     - Resistors removed
+     - Analysis (s)
+     - Fill-in entries
+   * - none
+     - 0
+     - 13.1 and 13.4
+     - 42844
+   * - VSS
+     - 753
+     - 10.7
+     - 23165
+   * - the eight RF pins
+     - 844
+     - 11.2
+     - 30544
+   * - ip, qp, in, qn
+     - 1112
+     - 11.5
+     - 29734
+   * - VDD
+     - 496
+     - 12.7
+     - 31895
+   * - stage-3 outputs of the four buffers
+     - 460
+     - 12.6
+     - 37458
+   * - VSS, the RF pins and the phases
+     - 2709
+     - 7.9
+     - 11433
+   * - every net
+     - 4014
+     - 6.1
+     - 1430
+   * - none, the 445 resistors over 1 Mohm opened
+     - 0
+     - 13.2
+     - 42412
+
+With every net merged the run still took 6.1 s, of which the device
+models' load was 4.5 s; the resistors and the factor make the other
+half of an extracted run. No class alone holds most of it: the
+substrate sheet (VSS), the RF pins and the phase nets each cost 13% to
+19%, and together 41%, more than any one of them. Each of the 160
+switch fingers joins a gate, a drain, a source and a body node, so the
+three classes meet at every finger. Opening the resistors of over 1 Mohm changed nothing,
+as they lie beside paths of far lower resistance. Fewer switch fingers
+would shrink the grid, but the 10 um finger already holds a gate delay
+of 4.3% of the edge at tt against the 5% limit (section 5).
 
 The attempts on the 25 minutes are listed below with the sign-off time
 that each reached on two cores.
@@ -742,18 +849,13 @@ that each reached on two cores.
    * - 5
      - the well islands taken out, because one mismatch sample stalled
        ngspice with them
-     - not timed on two cores, about 8% slower per run than attempt 4
-
-The next lever is the gate networks. Each phase net holds 278 resistors
-among 77 nodes, most of them in the gate frames and poly fingers of its
-four switches, and the stage-3 output of each buffer, which drives the
-eight fingers of stage 4, holds 115. Collapsing the phase nets in a copy
-of the extracted netlist cut the operation count of an LU factor of the
-matrix by 37%, and collapsing the buffers' inner nets by 42%. Fewer,
-longer fingers in the buffers would need gate contacts at both ends, as
-in the switches, to keep the gate delay of a finger within 5% of the
-edge.
-
+     - 1579 s, 26.3 min (d9e5b72), with other runs on the other cores
+   * - 6
+     - S-parameter transients of 5 T_m and the clock bench of 2 T_m
+     - failed: the clock run at sf cut an edge (4c50a19, section 3)
+   * - 7
+     - the clock bench of 2.25 T_m
+     - 1337 s, 22.3 min (77371e4), met
 
 8. Runs
 =======
@@ -768,47 +870,58 @@ sky130A.
    * - Figures
      - Run
    * - sections 4 and 6, every row, corner, sample and fault
-     - ``bash .ci/run`` on a clean clone of commit da77845 with an empty
+     - ``bash .ci/run`` on a clean clone of commit 77371e4 with an empty
        HOME and ``taskset -c 0,1``, whose ``signoff run
        signoff/megquad_sky130.toml`` ended SIGNOFF OPEN with only
-       ``half_fingers_il`` open; that core still held the well islands
-       of section 7, which were taken out after it
+       ``half_fingers_il`` open
    * - section 4, the 60 samples
-     - ``make mc KIT=sky130 SAMPLES=60 SEED=7 JOBS=4`` on the core before
-       the moat (24.7 minutes on four cores)
+     - ``make mc KIT=sky130 SAMPLES=60 SEED=7 JOBS=6`` on the tree of
+       commit 4c50a19, held to six cores
    * - section 5, the split
      - ``python3 -m megquad.pathsplit`` on ``signoff extract`` of
        switch_quads, run ``gate`` of ``doc/equations.rst``, section 8
    * - section 5, gate delay and edges
-     - ``megquad.model.finger_gate`` at each corner, and the worst edges
-       of section 4
+     - ``megquad.model.finger_gate`` at each corner (7.06, 8.48 and
+       5.80 ps at tt, ss_hot and ff_cold), against the worst edges of
+       section 4
    * - section 3, chain delays of 238, 318 and 181 ps after CKP
      - ``signoff sim signoff/megquad_sky130.toml phase --schematic`` at
        tt, ss_hot and ff_cold, the crossings of its first transient
    * - section 3, counts against figures
-     - ``signoff sim ... sparam_tx --at steps=...`` and the 12 T_m run of
-       the core with 20 fingers of 5 um read over other windows by
-       ``megquad.sparam``; for the windows of 6 T_m, the 8 T_m runs of
-       ``signoff run`` on the tree of commit df89706 with the decks at
-       8 T_m, read over T_m 4 to 6, 2 to 6 and 3 to 5 by
-       ``megquad.sparam``, and the clock runs of 6 T_m of the CI run of
-       commit df89706 read over T_m 1 to 3 by ``megquad.clock``
+     - ``signoff sim ... sparam_tx --at steps=...`` and the 12 T_m run
+       of the core with 20 fingers of 5 um read over other windows by
+       ``megquad.sparam``; the 8 T_m runs of ``signoff run`` on the tree
+       of commit df89706 read over T_m 4 to 6, 2 to 6 and 3 to 5; the
+       runs of the sign-off of commit d9e5b72 (6 T_m and 3 T_m) read
+       over T_m 4 to 5 and 1 to 2 by ``megquad.sparam`` and
+       ``megquad.clock``; ``signoff sim signoff/megquad_sky130.toml
+       clock --corner tt,ss_hot,ff_cold,sf,fs --samples 0`` with the
+       decks of 3 T_m and of 2.25 T_m; the failed clock run at sf of the
+       CI run of commit 4c50a19
    * - section 7, one run of each bench
      - ``ngspice -b run.sp`` in the tt run folders of ``signoff sim
-       signoff/megquad_sky130.toml BENCH --corner tt --samples 0 -j 1``
-       and of the same with ``--schematic``, on commit da77845, each
-       held to one core, four at a time
+       signoff/megquad_sky130.toml BENCH --corner tt --samples 0`` and
+       of the same with ``--schematic``, on commit 77371e4, extracted
+       and schematic in turn three times on one core, four benches on
+       four cores
    * - section 7, sign-off times
      - ``bash .ci/run`` on clean clones of commits a4ea281, df89706,
-       5baf7d4 and da77845 with an empty HOME and ``taskset -c 0,1``,
-       the times printed by ``signoff``
+       5baf7d4, da77845, 4c50a19 and 77371e4 with an empty HOME and
+       ``taskset -c 0,1``, and ``signoff run
+       signoff/megquad_sky130.toml`` on a clean clone of d9e5b72 with
+       ``taskset -c 0,1``, the times printed by ``signoff``
    * - section 7, moat and well islands
      - ``ngspice -b run.sp`` in tt run folders of ``signoff sim`` on the
        trial layouts, the core before the moat beside each, and the
        first transient of sparam_tx alone with ``rusage all`` for the
        factor times
-   * - section 7, collapsed nets and operation counts
-     - ``ngspice -b`` of the tt sparam_tx deck with the resistors of a
-       net class merged or opened in a copy of the extracted netlist, and
-       an LU factor of its matrix pattern in SciPy's SuperLU with a
-       minimum-degree order
+   * - section 7, merged nets
+     - ``ngspice -b`` of the first transient of the tt sparam_tx deck,
+       cut to 3 T_m, with ``rusage all``, on copies of the extracted
+       netlist of commit d9e5b72 with the resistors of a class of nets
+       merged or opened
+   * - section 7, device bypass
+     - ``signoff sim`` of the four benches at the five corners with
+       ``--samples 0``, with a copy of the configuration whose
+       ``[spice]`` options add ``bypass=1``, beside the same without it,
+       on the tree of commit 4c50a19 with the clock bench of 3 T_m
