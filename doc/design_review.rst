@@ -58,7 +58,7 @@ figures of the fixes name their runs in section 4.
        Fault builds never re-run a search.
      - The fault entries of ``signoff/megquad_sky130.toml``. On the
        extracted gyrator_core ``iq_swap`` takes the isolation down to
-       2.95 dB at ff_cold and ``half_fingers`` to 13.28 dB at ss_hot, so
+       2.95 dB at ff_cold and ``half_fingers`` to 13.29 dB at ss_hot, so
        both are caught. ``half_fingers_il`` leaves the loss at 2.936 dB
        at ss_hot, under its 3.0 dB limit, so it misses and stays in
        ``signoff/pending``.
@@ -117,7 +117,7 @@ figures of the fixes name their runs in section 4.
        ``sizing/chain.toml`` and holds the edge and the pulse width. The
        clock bench prints the edges of every phase at the switch gates,
        and the duty rows judge the extracted gyrator_core at every
-       corner. There the worst edge is 193 ps at ss_hot against 200 ps,
+       corner. There the worst edge is 194 ps at ss_hot against 200 ps,
        after the phase routes were drawn 1.6 um wide with via arrays.
        A first route of 0.8 um with one or two cuts at each via, tried
        with the generator's one-end gate contacts, put about 15 ohm
@@ -352,13 +352,13 @@ Figures quoted in this document come from the runs below.
      - ``python3 -m pytest tests/test_phase.py``, ngspice 45, sky130A tt
    * - 0 V and 60 uV rms
      - the same test, ``no_device_noise.sp``
-   * - fault figures 2.95, 13.28 and 2.936 dB in finding 3
-     - ``bash .ci/run`` on a clean clone of commit da77845, the faults of
+   * - fault figures 2.95, 13.29 and 2.936 dB in finding 3
+     - ``bash .ci/run`` on a clean clone of commit 77371e4, the faults of
        ``signoff run signoff/megquad_sky130.toml`` on gyrator_core
    * - finding 6, 4.63 and 5.74 mW
      - ``python3 -m megquad model --kit sky130`` on ``sizing/chain.toml``
        from ``python3 -m megquad sim chain --kit sky130 --jobs 3``
-   * - finding 6, 5.72 and 6.92 mW, 0.815 to 0.833; finding 7, 193 ps
+   * - finding 6, 5.72 and 6.92 mW, 0.815 to 0.833; finding 7, 194 ps
      - the clock bench of the same CI run at every corner
    * - finding 7, 207 ps with the first phase route
      - ``signoff sim`` of the clock bench at ss_hot on a trial core with
@@ -370,12 +370,15 @@ Figures quoted in this document come from the runs below.
        ``sizing/chain.toml``, repeated by ``tests/test_chain.py``
    * - finding 11, 1.42 and 1.57 times, 5209 and 612 resistors
      - the layout trials of ``doc/switch_quads_sky130.rst``, section 6
-   * - CI times
-     - ``bash .ci/run`` on clean clones of commits da77845, 5baf7d4,
-       a4ea281, 3dc277c, 7b7cfc2, 25d19eb and dd427d3 with an empty HOME
-       and ``taskset -c 0,1`` (cores 2 and 3 for the last), ngspice 45,
-       sky130A
+   * - finding 11, 1.30 to 1.40 times
+     - the moat runs of ``doc/gyrator_core_sky130.rst``, section 7
+   * - CI times, finding 11 and section 2
+     - ``bash .ci/run`` on clean clones of commits 77371e4, da77845,
+       5baf7d4, a4ea281, 3dc277c, 7b7cfc2, 25d19eb and dd427d3 with an
+       empty HOME and ``taskset -c 0,1`` (cores 2 and 3 for the last),
+       and ``signoff run signoff/megquad_sky130.toml`` on a clean clone
+       of d9e5b72 with ``taskset -c 0,1``, ngspice 45, sky130A
    * - run times of one bench
      - ``ngspice -b run.sp`` on the tt decks of ``signoff sim`` on
-       commit da77845, each held to one core with ``taskset``, four at a
-       time
+       commit 77371e4, extracted and schematic in turn three times on
+       one core, four benches on four cores, the medians

@@ -101,8 +101,9 @@ resistors into one sheet under each cell, which the solver factors far
 more cheaply (section 7). The phase routes cross the moat on metal3 and
 metal4, and their load is the same for all four phases.
 
-The block measures 4664.6 um2 in signoff's LVS. The clock generator is
-66.7 um wide, with its buffers at twice the 6.925 um pair pitch.
+The block measures 4664.6 um2 in signoff's LVS (the CI run of commit
+77371e4, section 8). The clock generator is 66.7 um wide, with its
+buffers at twice the 6.925 um pair pitch.
 
 3. Benches
 ==========

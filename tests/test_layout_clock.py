@@ -155,4 +155,3 @@ def test_buffers_are_placed_alike():
     assert all(len(fields) == 4 for fields in buffers)
     xs = [float(fields[2]) for fields in buffers]
     assert len({round(right - left, 3) for left, right in zip(xs, xs[1:])}) == 1
-
