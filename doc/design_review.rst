@@ -5,11 +5,13 @@ megquad design review: project table
 1. Findings of the design review
 ================================
 
-The design review of the plan lists fourteen findings, ten from its
-first reading and four from its review after the first block. The table
-below gives,
-for each, the failing case, its severity, the fix in megquad or the
-reason for none, and the test or run that covers it. Where nothing covers
+The design review of the plan lists nineteen findings, ten from its
+first reading, four from its review after the first block and five from
+its review after the first core. The table below gives findings 1 to 14
+and 16, each with the failing case, its severity, the fix in megquad or
+the reason for none, and the test or run that covers it. Findings 15 and
+17 to 19 belong to the least-area search and the stretch benches, and
+join the table with them. Where nothing covers
 a finding yet, the last column names the part that is still to come and
 the row of ``signoff/pending`` that holds it open. The figures of the
 failing cases are those of the design review's runs, section 1, and the
@@ -67,9 +69,17 @@ figures of the fixes name their runs in section 4.
      - On SG13G2 the best worst-corner isolation is about 17.6 dB and
        the loss about 2.5 dB with ideal edges, and real edges at a slow
        corner pushed the loss past 2.8 dB.
-     - Not built yet. The SG13G2 study and the search come with the
-       SG13G2 core.
-     - ``megquad_sg13g2:*`` in ``signoff/pending``.
+     - The SG13G2 schematic study ran the whole core at seven widths
+       with the chain's own edges (gyrator_core on SG13G2: schematic
+       study, sections 3, 5 and 8). The loss at ss_hot is least near 40
+       to 45 um, 3.125 dB at 45 um with 46.1 ps edges, and meets 3.0 dB
+       only with edges of about 30 ps and a duty of 26 to 27%, which the
+       power row does not allow. Isolation is 16.08 dB at ss_hot there.
+       The rows stay open, and the study is the first of their three
+       attempts.
+     - ``sizing/sg13g2_study.toml`` and ``tests/test_study.py``, and
+       ``megquad_sg13g2:spec:*`` in ``signoff/pending``, whose reason
+       names the misses.
    * - 5
      - medium
      - A model checked against the circulator's S21 cannot tell r_on
@@ -121,8 +131,13 @@ figures of the fixes name their runs in section 4.
        after the phase routes were drawn 1.6 um wide with via arrays.
        A first route of 0.8 um with one or two cuts at each via, tried
        with the generator's one-end gate contacts, put about 15 ohm
-       between plate and trunk and read 207 ps. SG13G2 comes with its
-       study.
+       between plate and trunk and read 207 ps. On SG13G2 the study
+       sized the chain from simulated pulses at ss_hot and ff_cold: four
+       stages of taper 2.14 from a unit inverter of 5 um give 46.1 ps
+       and a pulse of 128.6 ps at ss_hot when ideal phases drive them.
+       There the divider, not the chain, narrows the phases (least duty
+       22.45% at tt and 20.08% at fs) and does not run at 4 GHz at
+       ss_hot, up to 2.5 GHz at most.
    * - 8
      - medium
      - The first CI budget left out the second drive of each
@@ -185,9 +200,17 @@ figures of the fixes name their runs in section 4.
      - An SG13G2 width chosen from loss and isolation with ideal phases
        passes on the quads and fails on the core, because the chain that
        holds the 125 ps pulse costs too much power.
-     - Not built yet. The device table and the switch-loss model now
-       cover SG13G2 at all five corners, as input to its study.
-     - ``megquad_sg13g2:spec:*`` in ``signoff/pending``.
+     - The SG13G2 study chose the width from every row together, with
+       the chain resized and the divider sized for each width. It chose
+       45 um, which misses the fewest rows with the largest margins of
+       those that miss as few: the duty rows (the divider),
+       the loss by 0.125 dB at ss_hot, and the power by 1.02 mW (16.02 mW
+       at ff_cold, 14.43 mW with the smallest divider, which then runs
+       at ff_cold alone). Narrower switches miss the phase gains (40 um)
+       and the isolation (30 um) as well. The point is in the kit table.
+     - ``tests/test_study.py`` holds the choice in both orders of two
+       points and the kit table at the chosen point;
+       ``megquad_sg13g2:spec:*`` in ``signoff/pending``.
    * - 13
      - high
      - Without the drawn switch's series resistance the model check is
@@ -211,6 +234,21 @@ figures of the fixes name their runs in section 4.
        The area row itself is met on the drawn gyrator_core, 4664.6 um2
        against 20000 um2.
      - The least-area search, still to come.
+   * - 16
+     - high
+     - Two kits at the first SKY130 cost overran CI, and the SG13G2
+       settling in absolute time (about 8 T_m there) was not counted.
+     - The SKY130 sign-off measures 22.3 minutes on two cores (section
+       2). On SG13G2 the RF pins settle with a time constant of 1.35 ns,
+       2.7 T_m, at 45 um, so its S-parameter benches run 18 T_m and read
+       T_m 17 to 18, and its clock bench keeps 2.25 T_m. One schematic
+       run of sparam_tx, sparam_ant, phase and clock at tt took 16.14,
+       17.55, 10.56 and 1.25 s on one core, against 4.50, 4.25, 4.33 and
+       1.66 s on SKY130. Scaled by the SKY130 cost of extraction, an
+       SG13G2 sign-off would take 64 to 69 minutes on two cores, so its
+       budget is not met yet.
+     - The study's settling and timing runs and ``benches/sg13g2``; the
+       two-core CI time of each SG13G2 core, still to come.
 
 2. CI time
 ==========
@@ -382,3 +420,8 @@ Figures quoted in this document come from the runs below.
      - ``ngspice -b run.sp`` on the tt decks of ``signoff sim`` on
        commit 77371e4, extracted and schematic in turn three times on
        one core, four benches on four cores, the medians
+   * - SG13G2 figures of findings 4, 7, 12 and 16
+     - ``python3 -m megquad study --jobs 8``, ngspice 45, written to
+       ``sizing/sg13g2_study.toml``; its timing runs each bench's
+       ``ngspice -b run.sp`` three times on one core, SG13G2 and SKY130
+       schematics, the medians

@@ -51,9 +51,10 @@ forward and +1 reverse, and a swap at the left quad changes nothing.
 
 ``megquad.sim`` measures the devices of both kits at the five corners of
 the locked specification, each corner in one ngspice run with a single
-model load. The switch is the kit's nfet at the drawn switch size, 20
-fingers of 5 um at L = 0.15 um on SKY130 and 20 fingers of 2.5 um at
-L = 0.13 um on SG13G2, with its body and source at 0 V. The figures are
+model load. The switch is the kit's nfet at the switch size of the kit
+table, 10 fingers of 10 um at L = 0.15 um on SKY130 and 18 fingers of
+2.5 um at L = 0.13 um on SG13G2 (the point that the SG13G2 study
+chose), with its body and source at 0 V. The figures are
 defined below.
 
 .. list-table::
@@ -142,40 +143,40 @@ edge, which the switch-loss model follows.
      - 0.185
    * - sg13g2 tt
      - 655
-     - 0.640
-     - 1.305
+     - 0.642
+     - 1.307
      - 17.40
      - 0.523
      - 78.7
      - 0.139
    * - sg13g2 ss_hot
      - 915
-     - 0.650
-     - 1.200
+     - 0.651
+     - 1.202
      - 26.77
      - 0.571
      - 122.4
      - 0.076
    * - sg13g2 ff_cold
      - 523
-     - 0.636
-     - 1.420
+     - 0.638
+     - 1.423
      - 11.86
      - 0.485
      - 53.2
      - 0.214
    * - sg13g2 sf
      - 669
-     - 0.642
-     - 1.270
+     - 0.643
+     - 1.272
      - 17.34
      - 0.519
      - 78.4
      - 0.112
    * - sg13g2 fs
      - 651
-     - 0.639
-     - 1.342
+     - 0.640
+     - 1.345
      - 17.56
      - 0.524
      - 79.5
@@ -241,9 +242,9 @@ shared by two fingers carries both their currents.
 The contact count of 29 is checked against the licon cuts of the drawn
 finger in the GDS. The 20 fingers of 5 um drawn before held 14 contacts
 a strip and gave 3.188 ohm (2.577 in contacts, 0.396 in diffusion and
-0.216 in the stripe). SG13G2 has no drawn finger yet. Its term, 23.7
-ohm um from 7 contacts of 17 ohm in each strip of a 2.5 um finger, uses
-the kit's contact rules alone.
+0.216 in the stripe). SG13G2 has no drawn finger yet. Its term, 23.6
+ohm um at 18 fingers from 7 contacts of 17 ohm in each strip of a
+2.5 um finger, uses the kit's contact rules alone.
 
 The gate of each finger is a poly line of 48.2 ohm/sq (the kit's
 extraction value, 55.8 at the high and 42.2 at the low resistor corner)

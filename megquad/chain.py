@@ -105,9 +105,14 @@ def render_deck(kit_name, corner):
         return sim.device_line(entry, name, ("0", gate, "0", "0"), entry["switch"],
                                size["width_um"], size["fingers"])
 
+    resistors = []
+    if entry["resistor_models"]:
+        resistors = [f".lib {entry['resistor_models']} "
+                     + entry["resistor_section"].format(res=corner.get("res", "typ"))]
     lines = [
         f"* chain: {kit_name} {corner['name']}, {corner['process']}, {vdd:g} V, {corner['temp']:g} C",
         f".lib {entry['models']} {section}",
+        *resistors,
         f".temp {corner['temp']:g}",
         ".option seed=1",
         *cells,
@@ -128,7 +133,7 @@ def render_deck(kit_name, corner):
         "",
         "* feedback resistor across VDD",
         f"Vr r 0 {vdd:g}",
-        f"XR r 0 0 {clock['feedback']['device']} L={clock['feedback']['length_um']:g} mult=1",
+        netlist.resistor_card(entry, "XR", "r 0 0", clock["feedback"]),
         "",
         "* last-stage devices, off, drains at VDD/2",
         f"Vdn dn 0 dc {vdd / 2:g} ac 1",
@@ -278,9 +283,19 @@ def format_table(table, version):
 
 
 def write_table(table, path=TABLE):
+    """Write the table. Kits that were not measured keep their entries
+    from the table already at path."""
     path = pathlib.Path(path)
+    merged = {}
+    if path.is_file() and set(table) != set(kits.CLOCK):
+        data = sim.read_toml(path, ChainError, "no chain table")
+        merged = {kit_name: {corner: {key: value for key, value in entry.items()
+                                      if key in FIGURES + sim.RECORD}
+                             for corner, entry in entries.items()}
+                  for kit_name, entries in data.items() if kit_name not in table}
+    merged.update(table)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(format_table(table, sim.ngspice_version()))
+    path.write_text(format_table(merged, sim.ngspice_version()))
     return path
 
 

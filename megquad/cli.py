@@ -36,6 +36,11 @@ def main(argv=None):
 
     mc.add_commands(commands.add_parser("mc", help="worst mismatch sample of each sampled row"))
 
+    stu = commands.add_parser("study", help="SG13G2 schematic study of the whole core")
+    stu.add_argument("--jobs", type=int, default=8)
+    stu.add_argument("--summary-only", action="store_true",
+                     help="write the summary from the saved runs")
+
     args = parser.parse_args(argv)
 
     if args.command == "netlist":
@@ -52,6 +57,9 @@ def main(argv=None):
         return show_model(args)
     elif args.command == "mc":
         return mc.run(args)
+    elif args.command == "study":
+        from megquad import study
+        return study.main(["--jobs", str(args.jobs)] + (["--summary-only"] if args.summary_only else []))
     return 0
 
 

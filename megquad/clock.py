@@ -238,14 +238,14 @@ def phase_order_ok(time, phases, clock, level, t_m):
 # Bench figures
 # ----------------------------------------------------------------
 
-def measure(folder, kit_name="sky130", deck=DECK):
+def measure(folder, kit_name="sky130", deck=DECK, counts=None):
     """Figures of one clock bench run from the waveform in its folder,
-    over the window that the deck's counts set."""
+    over the window that the deck's counts, or the given ones, set."""
     try:
         t_m = kits.operating_point(kit_name)["t_m"]
     except KeyError as error:
         raise MeasureError(str(error).strip("\"'")) from None
-    counts = deck_counts(deck)
+    counts = counts or deck_counts(deck)
     start, stop = window(t_m, counts)
     waves = read_waveform(pathlib.Path(folder) / WAVEFORM, COLUMNS, run_end(t_m, counts))
     time = waves["time"]

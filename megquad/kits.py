@@ -18,6 +18,9 @@ KITS = {
         "f_m":          0.5e9,
         "f_c":          1.5e9,
         "models":       "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice",
+        # the combined library holds the resistors too
+        "resistor_models": "",
+        "resistor_section": "",
         "magicrc":      "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc",
         # device cards
         "pfet":             "sky130_fd_pr__pfet_01v8",
@@ -26,6 +29,8 @@ KITS = {
         "lib_section":      "{process}",
         "osdi":             [],
         "inverter":         {"wn_um": 1.0, "wp_um": 2.0},
+        # the feedback resistor's width is part of its device name
+        "resistor_width":   False,
         # one ndc,nsc contact in the extraction rules of sky130A.tech (185000 milliohm)
         "diff_contact_ohm": 185.0,
     },
@@ -38,14 +43,19 @@ KITS = {
         "f_m":          2.0e9,
         "f_c":          6.0e9,
         "models":       "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",
+        "resistor_models": "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib",
+        "resistor_section": "res_{res}",
         "magicrc":      "$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc",
         # device cards
         "pfet":             "sg13_lv_pmos",
         "fingers_key":      "ng",
         "size_suffix":      "u",
         "lib_section":      "mos_{process}",
-        "osdi":             ["$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"],
+        # the poly resistors are r3_cmc models
+        "osdi":             ["$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi",
+                             "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi"],
         "inverter":         {"wn_um": 1.0, "wp_um": 2.0},
+        "resistor_width":   True,
         # one alldiffcont contact in the extraction rules of ihp-sg13g2-extract.tech (17000 milliohm)
         "diff_contact_ohm": 17.0,
     },
@@ -58,7 +68,7 @@ KITS = {
 # Width of one switch is fingers times finger width.
 SWITCH = {
     "sky130":     {"fingers": 10, "finger_um": 10.0},
-    "ihp-sg13g2": {"fingers": 20, "finger_um": 2.5},
+    "ihp-sg13g2": {"fingers": 18, "finger_um": 2.5},
 }
 
 # ----------------------------------------------------------------
@@ -78,6 +88,18 @@ CLOCK = {
         "nor":            {"wn_um": 1.0, "wp_um": 4.0},
         "feedback":       {"device": "sky130_fd_pr__res_xhigh_po_0p35",
                            "width_um": 0.35, "length_um": 8.7},
+    },
+    # The point that the SG13G2 schematic study chose, before the
+    # least-area search. Its unit inverter and latch are wider than the
+    # kit's unit, because a phase is only 125 ps wide.
+    "ihp-sg13g2": {
+        "stages":         4,
+        "taper":          2.14,
+        "finger_max_um":  5.0,
+        "inverter":       {"wn_um": 5.0, "wp_um": 10.0},
+        "latch":          {"wn_um": 8.0, "wp_um": 16.0},
+        "nor":            {"wn_um": 2.0, "wp_um": 8.0},
+        "feedback":       {"device": "rhigh", "width_um": 0.5, "length_um": 10.0},
     },
 }
 
@@ -138,17 +160,18 @@ def kit(name):
             path = path.replace("$PDK_ROOT", root)
         return path
 
-    for key in ("models", "magicrc"):
+    for key in ("models", "magicrc", "resistor_models"):
         entry[key] = expand(entry[key])
     entry["osdi"] = [expand(path) for path in entry["osdi"]]
     return entry
 
 
-def switch_size(name):
-    """Fingers, finger width and total width of one switch."""
+def switch_size(name, table=None):
+    """Fingers, finger width and total width of one switch, from the
+    kit's SWITCH entry or from table in its place."""
     if name not in SWITCH:
         raise KeyError(f"unknown kit '{name}', known: {', '.join(sorted(SWITCH))}")
-    size = dict(SWITCH[name])
+    size = dict(table or SWITCH[name])
     size["width_um"] = size["fingers"] * size["finger_um"]
     return size
 
@@ -160,12 +183,13 @@ def quad_pairs(side):
            [("crossed", phase) for phase in sides["crossed"]]
 
 
-def clock_size(name):
-    """Clock generator table of a kit, with the buffer stages worked out."""
+def clock_size(name, table=None):
+    """Clock generator table of a kit, or table in its place, with the
+    buffer stages worked out. A table may carry its own unit inverter."""
     if name not in CLOCK:
         raise KeyError(f"no clock generator for kit '{name}'")
-    size = dict(CLOCK[name])
-    unit = KITS[name]["inverter"]
+    size = dict(table or CLOCK[name])
+    unit = size.get("inverter", KITS[name]["inverter"])
     ratio = unit["wp_um"] / unit["wn_um"]
     stages = []
     for number in range(1, size["stages"] + 1):

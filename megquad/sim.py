@@ -101,7 +101,10 @@ def corners(kit_name):
         missing = [key for key in CORNER_KEYS if key not in corner]
         if missing:
             raise SimError(f"{kit_name}: corner {number} of {path.name} has no {', '.join(missing)}")
-        found.append({key: corner[key] for key in CORNER_KEYS})
+        entry = {key: corner[key] for key in CORNER_KEYS}
+        # resistor corner of a kit that names one, typical where not
+        entry["res"] = corner.get("res", "typ")
+        found.append(entry)
     if not found:
         raise SimError(f"{kit_name}: {path.name} lists no corner")
     return found

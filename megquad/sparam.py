@@ -140,10 +140,12 @@ STEPS_PER_TM   = _COUNTS["steps"]
 # Phasors and the image solve
 # ----------------------------------------------------------------
 
-def window(t_m):
-    """Start and end of the measured window, the last periods of the run."""
-    t_stop = RUN_PERIODS * t_m
-    return t_stop - WINDOW_PERIODS * t_m, t_stop
+def window(t_m, counts=None):
+    """Start and end of the measured window, the window periods that
+    end at periods T_m, from the given counts or the sparam_tx deck's."""
+    counts = counts or _COUNTS
+    t_stop = counts["periods"] * t_m
+    return t_stop - counts["window"] * t_m, t_stop
 
 
 def resample(time, wave, start, stop, points):
@@ -195,8 +197,10 @@ def to_db(magnitude):
 # Bench figures
 # ----------------------------------------------------------------
 
-def measure(bench, folder, kit_name="sky130"):
-    """Figures of one S-parameter bench from the files in a run folder."""
+def measure(bench, folder, kit_name="sky130", counts=None):
+    """Figures of one S-parameter bench from the files in a run folder,
+    over the window of the given counts or of the sparam_tx deck. A run
+    may go on past the window."""
     if bench not in BENCHES:
         raise MeasureError(f"unknown bench '{bench}'")
     try:
@@ -204,8 +208,9 @@ def measure(bench, folder, kit_name="sky130"):
     except KeyError as error:
         raise MeasureError(str(error).strip("\"'")) from None
     f_c, t_m = entry["f_c"], entry["t_m"]
-    start, stop = window(t_m)
-    points = WINDOW_PERIODS * STEPS_PER_TM
+    counts = counts or _COUNTS
+    start, stop = window(t_m, counts)
+    points = counts["window"] * counts["steps"]
     setup = BENCHES[bench]
     pins = [f"v({pin})" for pin in RF_PINS]
     columns = [SOURCE] + [PORTS[port] for port in setup["paths"].values()] + pins

@@ -3,8 +3,8 @@
 * ----------------------------------------------------------------
 {%- for stage in clock.buffer if stage.feedback %}
 .subckt fb_inverter_{{ stage.number }} A Y VDD VSS
-XMN Y A VSS VSS {{ kit.switch }} L={{ kit.length_um }} W={{ "%g" % stage.wn_um }} nf={{ stage.fingers }}
-XMP Y A VDD VDD {{ kit.pfet }} L={{ kit.length_um }} W={{ "%g" % stage.wp_um }} nf={{ stage.fingers }}
-XRF Y A VSS {{ clock.feedback.device }} L={{ "%g" % clock.feedback.length_um }} mult=1
+{{ mos("XMN", "Y A VSS VSS", kit.switch, stage.wn_um, stage.fingers) }}
+{{ mos("XMP", "Y A VDD VDD", kit.pfet, stage.wp_um, stage.fingers) }}
+{{ resistor("XRF", "Y A VSS", clock.feedback) }}
 .ends fb_inverter_{{ stage.number }}
 {%- endfor %}

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------
 {%- for stage in clock.buffer if not stage.feedback %}
 .subckt inverter_{{ stage.number }} A Y VDD VSS
-XMN Y A VSS VSS {{ kit.switch }} L={{ kit.length_um }} W={{ "%g" % stage.wn_um }} nf={{ stage.fingers }}
-XMP Y A VDD VDD {{ kit.pfet }} L={{ kit.length_um }} W={{ "%g" % stage.wp_um }} nf={{ stage.fingers }}
+{{ mos("XMN", "Y A VSS VSS", kit.switch, stage.wn_um, stage.fingers) }}
+{{ mos("XMP", "Y A VDD VDD", kit.pfet, stage.wp_um, stage.fingers) }}
 .ends inverter_{{ stage.number }}
 {%- endfor %}

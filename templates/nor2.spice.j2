@@ -3,9 +3,9 @@
 * ----------------------------------------------------------------
 {%- set gate = clock.nor %}
 .subckt nor2 A B Y VDD VSS
-XMNA Y A VSS VSS {{ kit.switch }} L={{ kit.length_um }} W={{ "%g" % gate.wn_um }} nf=1
-XMNB Y B VSS VSS {{ kit.switch }} L={{ kit.length_um }} W={{ "%g" % gate.wn_um }} nf=1
+{{ mos("XMNA", "Y A VSS VSS", kit.switch, gate.wn_um, 1) }}
+{{ mos("XMNB", "Y B VSS VSS", kit.switch, gate.wn_um, 1) }}
 * clock pfet next to the output
-XMPA mid A VDD VDD {{ kit.pfet }} L={{ kit.length_um }} W={{ "%g" % gate.wp_um }} nf=1
-XMPB Y B mid VDD {{ kit.pfet }} L={{ kit.length_um }} W={{ "%g" % gate.wp_um }} nf=1
+{{ mos("XMPA", "mid A VDD VDD", kit.pfet, gate.wp_um, 1) }}
+{{ mos("XMPB", "Y B mid VDD", kit.pfet, gate.wp_um, 1) }}
 .ends nor2

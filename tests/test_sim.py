@@ -232,7 +232,9 @@ def test_corners_from_the_limits(kit_name):
 def test_kit_table_without_pdk_root(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     entry = kits.operating_point("ihp-sg13g2")
-    assert entry["osdi"] == ["$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"]
+    assert entry["osdi"] == ["$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi",
+                             "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi"]
+    assert entry["resistor_models"].startswith("$PDK_ROOT")
     with pytest.raises(RuntimeError, match="PDK_ROOT"):
         kits.kit("ihp-sg13g2")
 
@@ -241,9 +243,12 @@ def test_osdi_paths_expand():
     root = os.environ["PDK_ROOT"]
     assert kits.kit("sky130")["osdi"] == []
     paths = kits.kit("ihp-sg13g2")["osdi"]
-    assert paths == [f"{root}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"]
+    assert paths == [f"{root}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi",
+                     f"{root}/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi"]
     assert all(pathlib.Path(path).is_file() for path in paths)
-    assert kits.KITS["ihp-sg13g2"]["osdi"][0].startswith("$PDK_ROOT")
+    assert all(path.startswith("$PDK_ROOT") for path in kits.KITS["ihp-sg13g2"]["osdi"])
+    assert pathlib.Path(kits.kit("ihp-sg13g2")["resistor_models"]).is_file()
+    assert kits.kit("sky130")["resistor_models"] == ""
 
 
 # First contact line of the default extraction style, in milliohm

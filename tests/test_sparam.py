@@ -486,3 +486,24 @@ def test_dc_worst_of_two_runs(tmp_path, first, second, worst):
     assert figures["dc_l2n_mv"] == pytest.approx(worst, abs=1e-4)
     assert figures["dc_p2n_mv"] == pytest.approx(-3.0, abs=1e-4)
     assert figures["dc_worst_mv"] == pytest.approx(7.0, abs=1e-4)
+
+
+# ----------------------------------------------------------------
+# Counts given in place of the deck's
+# ----------------------------------------------------------------
+
+def test_given_counts_read_an_earlier_window_of_a_longer_run(tmp_path):
+    # The start-up disturbance ends before the deck's window, so the
+    # same window read from a run three periods longer gives the same
+    # figures, and a window past the end of the run fails.
+    folder = write_folder(tmp_path, bench_terms("tx", PATH_TERMS, LEAK_TERMS), end=STOP + 3 * T_M)
+    counts = {"periods": sparam.RUN_PERIODS, "window": sparam.WINDOW_PERIODS,
+              "steps": sparam.STEPS_PER_TM}
+    figures = sparam.measure("tx", folder, counts=counts)
+    assert figures["il_tx_ant_db"] == pytest.approx(3.098, abs=0.01)
+    assert figures["iso_tx_rx_db"] == pytest.approx(23.098, abs=0.01)
+    assert sparam.window(T_M, counts) == pytest.approx((WINDOW_START, STOP))
+
+    late = dict(counts, periods=sparam.RUN_PERIODS + 4)
+    with pytest.raises(sparam.MeasureError, match="before the stop time"):
+        sparam.measure("tx", folder, counts=late)
