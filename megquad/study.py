@@ -11,14 +11,20 @@ own folder under build/study/sg13g2 with its netlist and a configuration
 that includes the locked SG13G2 limits, so that its runs see the kit's
 corner libraries as the sign-off does.
 """
+import argparse
+import concurrent.futures
 import dataclasses
 import json
 import math
 import pathlib
+import shutil
+import statistics
 import subprocess
+import sys
+import time
 import tomllib
 
-from megquad import clock, kits, model, netlist, sparam
+from megquad import clock, kits, model, netlist, sim, sparam
 
 KIT   = "ihp-sg13g2"
 REPO  = pathlib.Path(__file__).resolve().parent.parent
@@ -349,7 +355,6 @@ FACTORS = {4: (1.0, 1.15, 1.3), 2: (1.0, 1.3)}
 
 
 def chain_candidates(width_um, devices=None):
-    from megquad import sim
     device = (devices or sim.device)(KIT, SLOW_CORNER)
     unit = kits.KITS[KIT]["inverter"]
     share = (unit["wn_um"] + unit["wp_um"]) / unit["wn_um"]
@@ -485,14 +490,15 @@ def divider_margin(found, rows):
     """(corners in order, margin of the tightest clock row over the
     corners in order) of one divider size; found is {corner: core_clock}."""
     running = [corner for corner, values in found.items() if values["phase_order_ok"] == 1]
-    margins = []
+    least = None
     for corner in running:
         for row in rows:
             if row.bench != "clock":
                 continue
             value = found[corner][row.figure]
-            margins.append(row.margin(value if value is not None else 0.0))
-    return len(running), (min(margins) if margins else None)
+            margin = row.margin(value if value is not None else 0.0)
+            least = margin if least is None else min(least, margin)
+    return len(running), least
 
 
 def pick_divider(candidates):
@@ -513,7 +519,6 @@ CORNERS = ("tt", "ss_hot", "ff_cold", "sf", "fs")
 
 
 def parallel(function, items, workers):
-    import concurrent.futures
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(function, items))
 
@@ -666,9 +671,6 @@ def settling(point, workers):
 def time_runs(out, benches, corner="tt", repeats=3, core=None):
     """Median seconds of ngspice on each bench's run deck of a signoff
     sim folder, one thread, on one core when core is given."""
-    import shutil
-    import statistics
-    import time
     times = {}
     for bench in benches:
         folder = run_folder(out, bench, corner)
@@ -891,8 +893,6 @@ def write_summary(data, path=SUMMARY):
 
 
 def main(argv=None):
-    import argparse
-    import sys
     parser = argparse.ArgumentParser(prog="megquad study",
                                      description="SG13G2 schematic study of the whole core")
     parser.add_argument("--jobs", type=int, default=8)
