@@ -195,8 +195,36 @@ the divider narrow. At 45 um the whole core's least duty is 22.45% at
 tt and 20.08% at fs, where the same chain driven by ideal phases gives
 26.80% and 27.09%.
 
-The table below gives, for the chosen point, the whole core at ss_hot
-over the input clock.
+The pulse widths of the chosen point at VDD/2, phase by phase, are given
+below: the chain driven by ideal phases, and the whole core with its
+divider.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Corner
+     - Chain from ideal phases, ip, qp, in, qn (ps)
+     - Whole core, ip, qp, in, qn (ps)
+   * - ss_hot
+     - 128.6, 128.6, 128.6, 128.6
+     - none, the divider does not run in order
+   * - tt
+     - 134.0, 134.0, 134.0, 134.0
+     - 119.8, 113.4, 112.2, 117.8
+   * - ff_cold
+     - 130.4, 130.4, 130.4, 130.4
+     - 127.9, 125.2, 124.2, 126.5
+   * - sf
+     - 131.7, 131.7, 131.7, 131.7
+     - 129.4, 123.9, 123.2, 127.9
+   * - fs
+     - 135.4, 135.4, 135.4, 135.4
+     - 110.5, 102.3, 100.4, 108.1
+
+The duty limits of 22.5% and 27.5% are 112.5 ps and 137.5 ps. The table
+below gives, for the chosen point, the whole core at ss_hot over the
+input clock.
 
 .. list-table::
    :header-rows: 1
