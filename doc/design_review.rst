@@ -192,7 +192,8 @@ figures of the fixes name their runs in section 4.
        1.30 to 1.40 times faster. The S-parameter transients last 5 T_m,
        read over T_m 4 to 5, and the clock bench 2.25 T_m, read over
        T_m 1 to 2. The SKY130 sign-off took 22.3 minutes on two cores,
-       within its 25; the figures are in section 2 and in
+       within its 25, and 25.0 and 25.8 minutes in two later runs on
+       the machine running slower; the figures are in section 2 and in
        ``doc/gyrator_core_sky130.rst``, section 7.
      - The CI log of a clean clone (section 2).
    * - 12
@@ -279,7 +280,15 @@ timed from the start of the run, with drc, lvs and pex inside it.
 The SKY130 sign-off run took 1337 s, 22.3 minutes, within the 25
 minutes per kit that the megquad architecture, section 9, sets. The
 margin of 2.7 minutes is about the size of the machine's drift during
-a day, which moved the same unit tests between 147 s and 232 s. Each
+a day, which moved the same unit tests between 147 s and 232 s. A
+later pair of clean-clone runs on two cores, one after the other, shows
+the drift taking up the margin. Commit 1123adc, whose SKY130 core is that
+of 77371e4, took 1106 s of spec and 393 s of faults, 1499 s in all, with
+its unit tests in 217 s. Commit a2a2a41, which adds the SG13G2 study and
+leaves every SKY130 netlist, layout and bench as it was, took 1104 s
+and 446 s, 1550 s in all (25.8 minutes), with its unit tests in 207 s.
+The fault step moved by 53 s between them, within its spread of 361 s to
+459 s over earlier runs. Each
 bench's run at tt took the time below on the extracted core (the median
 of three, on one core), with the count of runs of one CI run of the
 SKY130 configuration, faults included.
@@ -411,7 +420,8 @@ Figures quoted in this document come from the runs below.
    * - finding 11, 1.30 to 1.40 times
      - the moat runs of ``doc/gyrator_core_sky130.rst``, section 7
    * - CI times, finding 11 and section 2
-     - ``bash .ci/run`` on clean clones of commits 77371e4, da77845,
+     - ``bash .ci/run`` on clean clones of commits a2a2a41 and 1123adc,
+       one after the other, and of 77371e4, da77845,
        5baf7d4, a4ea281, 3dc277c, 7b7cfc2, 25d19eb and dd427d3 with an
        empty HOME and ``taskset -c 0,1`` (cores 2 and 3 for the last),
        and ``signoff run signoff/megquad_sky130.toml`` on a clean clone
