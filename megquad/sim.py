@@ -9,7 +9,7 @@ import shutil
 import subprocess
 import tomllib
 
-from megquad import kits
+from megquad import kits, netlist
 
 REPO  = pathlib.Path(__file__).resolve().parent.parent
 TABLE = REPO / "sizing" / "devices.toml"
@@ -115,10 +115,9 @@ def corners(kit_name):
 # ----------------------------------------------------------------
 
 def device_line(kit_entry, name, nodes, model, width_um, fingers):
-    """One transistor card, sized in the kit's own units."""
-    suffix = kit_entry["size_suffix"]
-    return (f"{name} {' '.join(nodes)} {model} l={kit_entry['length_um']:g}{suffix} "
-            f"w={width_um:g}{suffix} {kit_entry['fingers_key']}={fingers}")
+    """One transistor card, sized in the kit's own units, as the cell
+    templates write it."""
+    return netlist.mos_card(kit_entry, name, " ".join(nodes), model, width_um, fingers)
 
 
 def raw_names(fanouts=FANOUTS):

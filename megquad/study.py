@@ -24,7 +24,7 @@ import sys
 import time
 import tomllib
 
-from megquad import clock, kits, model, netlist, sim, sparam
+from megquad import clock, kits, mc, model, netlist, sim, sparam
 
 KIT   = "ihp-sg13g2"
 REPO  = pathlib.Path(__file__).resolve().parent.parent
@@ -253,23 +253,15 @@ def phase_figures(folder):
 BENCHES = ("clock", "sparam_tx", "sparam_ant", "phase")
 
 
-@dataclasses.dataclass(frozen=True)
-class Row:
-    name:   str
-    bench:  str
-    figure: str
-    min:    float = None
-    max:    float = None
-
-    def margin(self, value):
-        """Distance to the nearer limit over the size of the limit, so
-        that rows of different units compare; negative past it. A row
-        with two limits is measured against half its range."""
-        if self.min is not None and self.max is not None:
-            return min(value - self.min, self.max - value) / ((self.max - self.min) / 2)
-        if self.min is not None:
-            return (value - self.min) / abs(self.min)
-        return (self.max - value) / abs(self.max)
+def relative_margin(row, value):
+    """A row's margin over the size of its limit, so that rows of
+    different units compare; negative past it. A row with two limits is
+    measured against half its range."""
+    if row.min is not None and row.max is not None:
+        size = (row.max - row.min) / 2
+    else:
+        size = abs(row.min if row.min is not None else row.max)
+    return row.margin(value) / size
 
 
 def spec_rows(path=LIMITS):
@@ -290,7 +282,8 @@ def spec_rows(path=LIMITS):
         bench, _, figure = entry["figure"].partition(".")
         if bench not in BENCHES:
             continue
-        rows.append(Row(entry["name"], bench, figure, entry.get("min"), entry.get("max")))
+        rows.append(mc.Row(entry["name"], bench, figure, entry.get("unit", ""), 0,
+                           entry.get("min"), entry.get("max")))
     if not rows:
         raise StudyError(f"{path}: no binding row")
     return rows
@@ -306,7 +299,7 @@ def tightest(rows, figures):
             key = f"{row.bench}.{row.figure}"
             if key not in values:
                 raise StudyError(f"{corner}: no figure {key}")
-            found = (row.margin(values[key]), row.name, corner)
+            found = (relative_margin(row, values[key]), row.name, corner)
             if worst is None or found[0] < worst[0]:
                 worst = found
     if worst is None:
@@ -317,12 +310,12 @@ def tightest(rows, figures):
 def missed(rows, figures):
     """Names of the rows that miss at some corner."""
     return sorted({row.name for values in figures.values() for row in rows
-                   if row.margin(values[f"{row.bench}.{row.figure}"]) < 0})
+                   if relative_margin(row, values[f"{row.bench}.{row.figure}"]) < 0})
 
 
 def margins(rows, figures):
     """Every row's margin at every corner, least first."""
-    return sorted(row.margin(values[f"{row.bench}.{row.figure}"])
+    return sorted(relative_margin(row, values[f"{row.bench}.{row.figure}"])
                   for values in figures.values() for row in rows)
 
 
@@ -395,7 +388,7 @@ def chain_margin(found, rows):
         if row.bench != "clock":
             continue
         sides = ("slow", "fast") if row.figure.startswith("duty_") else ("fast",)
-        margins += [row.margin(found[side][row.figure]) for side in sides]
+        margins += [relative_margin(row, found[side][row.figure]) for side in sides]
     return min(margins)
 
 
@@ -496,7 +489,7 @@ def divider_margin(found, rows):
             if row.bench != "clock":
                 continue
             value = found[corner][row.figure]
-            margin = row.margin(value if value is not None else 0.0)
+            margin = relative_margin(row, value if value is not None else 0.0)
             least = margin if least is None else min(least, margin)
     return len(running), least
 

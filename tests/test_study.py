@@ -9,15 +9,15 @@ import tomllib
 import numpy
 import pytest
 
-from megquad import kits, netlist, sparam, study
+from megquad import kits, mc, netlist, sparam, study
 
 REPO = pathlib.Path(__file__).resolve().parent.parent
 
 ROWS = [
-    study.Row("duty_ip", "clock", "duty_ip_pct", 22.5, 27.5),
-    study.Row("power", "clock", "power_mw", None, 15.0),
-    study.Row("isolation", "sparam_tx", "iso_tx_rx_db", 15.0, None),
-    study.Row("il_tx_ant", "sparam_tx", "il_tx_ant_db", None, 3.0),
+    mc.Row("duty_ip", "clock", "duty_ip_pct", "%", 0, 22.5, 27.5),
+    mc.Row("power", "clock", "power_mw", "mW", 0, None, 15.0),
+    mc.Row("isolation", "sparam_tx", "iso_tx_rx_db", "dB", 0, 15.0, None),
+    mc.Row("il_tx_ant", "sparam_tx", "il_tx_ant_db", "dB", 0, None, 3.0),
 ]
 
 
@@ -39,13 +39,13 @@ def figures(duty=25.0, power=10.0, iso=18.0, loss=2.5):
     (ROWS[3], 2.99, 3.01),
 ])
 def test_margin_changes_sign_at_each_limit(row, inside, outside):
-    assert row.margin(inside) > 0 > row.margin(outside)
+    assert study.relative_margin(row, inside) > 0 > study.relative_margin(row, outside)
 
 
 def test_margin_in_units_of_the_limit():
-    assert ROWS[0].margin(25.0) == pytest.approx(1.0)
-    assert ROWS[2].margin(18.0) == pytest.approx(0.2)
-    assert ROWS[3].margin(2.7) == pytest.approx(0.1)
+    assert study.relative_margin(ROWS[0], 25.0) == pytest.approx(1.0)
+    assert study.relative_margin(ROWS[2], 18.0) == pytest.approx(0.2)
+    assert study.relative_margin(ROWS[3], 2.7) == pytest.approx(0.1)
 
 
 def test_tightest_row_and_corner():
