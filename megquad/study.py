@@ -268,13 +268,7 @@ def spec_rows(path=LIMITS):
     """The binding rows of the locked limits that the benches measure at
     every corner: no sampled, stretch or area row."""
     path = pathlib.Path(path)
-    if not path.is_file():
-        raise StudyError(f"no limits file {path}")
-    try:
-        with open(path, "rb") as stream:
-            limits = tomllib.load(stream)
-    except tomllib.TOMLDecodeError as error:
-        raise StudyError(f"{path}: unparsed, {error}") from None
+    limits = sim.read_toml(path, StudyError, "no limits file")
     rows = []
     for entry in limits.get("spec", []):
         if entry.get("samples") or entry.get("stretch"):
@@ -282,8 +276,11 @@ def spec_rows(path=LIMITS):
         bench, _, figure = entry["figure"].partition(".")
         if bench not in BENCHES:
             continue
-        rows.append(mc.Row(entry["name"], bench, figure, entry.get("unit", ""), 0,
-                           entry.get("min"), entry.get("max")))
+        try:
+            low, high = mc.limit_of(entry, "min", path), mc.limit_of(entry, "max", path)
+        except mc.MismatchError as error:
+            raise StudyError(str(error)) from None
+        rows.append(mc.Row(entry["name"], bench, figure, entry.get("unit", ""), 0, low, high))
     if not rows:
         raise StudyError(f"{path}: no binding row")
     return rows

@@ -390,3 +390,10 @@ def test_ideal_gates_carry_the_edge_and_duty():
     # a 10% to 90% edge of 46 ps is a 0 to 100% ramp of 57.5 ps
     assert ".param trise=57.5p high={0.27*2*tin}" in swapped
     assert "XDIV " not in swapped and swapped.count(".subckt clock_gen ") == 1
+
+
+def test_limit_that_is_no_number_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "power"\nfigure = "clock.power_mw"\nmax = "15"\n')
+    with pytest.raises(study.StudyError, match="not a number"):
+        study.spec_rows(limits)
