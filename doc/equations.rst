@@ -687,12 +687,17 @@ ngspice 45 and the kits under PDK_ROOT.
      - Run
    * - section 1
      - ``python3 -m megquad derive``
-   * - section 2
+   * - section 2, SKY130 rows
      - ``python3 -m megquad sim devices --jobs 6``, which wrote
+       ``sizing/devices.toml``
+   * - section 2, SG13G2 rows
+     - ``python3 -m megquad sim devices --kit ihp-sg13g2 --jobs 5`` at
+       18 fingers, which rewrote the SG13G2 entries of
        ``sizing/devices.toml``
    * - section 3, and the model columns of sections 4 and 5
      - ``python3 -m megquad model --kit sky130`` and the post scripts of
-       the sign-off run below
+       the sign-off run below; the SG13G2 layout term from
+       ``python3 -m megquad model --kit ihp-sg13g2``
    * - section 4, bench column
      - ``bash .ci/run`` on a clean clone of commit 7b7cfc2, the phase
        bench on the extracted switch_quads with the sparse tap contacts
