@@ -1,11 +1,19 @@
-* clock: four phases at the switch gates of gyrator_core, SKY130
+* clock: four phases at the switch gates of gyrator_core
 * ----------------------------------------------------------------
 * clock.sp: phase duty, overlap and power of gyrator_core
 * ----------------------------------------------------------------
 
-.param fin=1e9 tin={1/fin} tm={2*tin} tedge={tin/10}
+* fin, steps, clock_periods and clock_window come from the kit's
+* include, which its configuration names, and the runs behind the
+* counts are given there.
+.param tin={1/fin} tm={2*tin} tedge={tin/10}
 .param z0=50
-.param periods=2 window=1 steps=150
+
+* Kit facts as the run used them, for the post script
+.csparam bench_f_in_hz={fin}
+.csparam bench_periods={clock_periods}
+.csparam bench_window={clock_window}
+.csparam bench_steps={steps}
 
 * ----------------------------------------------------------------
 * Device under test
@@ -52,17 +60,13 @@ Rp2n p2n 0 {z0/2}
 * Run, settling and then the measured window
 * ----------------------------------------------------------------
 
-* The post script reads the window periods that end at periods*T_m,
-* from this deck's .param line. The divider starts in its state, so
-* the periods before the window need only settle the chain. The run
-* goes on a quarter of T_m past the window, so that an edge whose VDD/2
-* crossing lies at the window's end still reaches its far level; the
-* post requires the run to reach that tail. Read again from the runs
-* of the sign-off of commit d9e5b72 (extracted core, every corner and
-* sample), T_m 1 to 2 gave every duty within 0.003 points, every
-* overlap within 0.06 ps, every edge within 0.02 ps and the power
-* within 0.001 mW of T_m 1 to 3.
-.tran {tm/steps} {(periods+0.25)*tm} 0 {tm/steps}
+* The post script reads the clock_window periods that end at
+* clock_periods T_m. The divider starts in its state, so the periods
+* before the window need only settle the chain. The run goes on a
+* quarter of T_m past the window, so that an edge whose VDD/2 crossing
+* lies at the window's end still reaches its far level, and the post
+* requires the run to reach that tail.
+.tran {tm/steps} {(clock_periods+0.25)*tm} 0 {tm/steps}
 
 .control
 set num_threads=1
@@ -72,6 +76,7 @@ option numdgt=15
 
 run
 wrdata clock.txt v(ckp) v(ckn) v(xdut.ip) v(xdut.qp) v(xdut.in) v(xdut.qn) v(vdd) i(vvdd)
+print bench_f_in_hz bench_periods bench_window bench_steps
 .endc
 
 .end

@@ -14,7 +14,7 @@ for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from megquad import model, sim  # noqa: E402
+from megquad import kits, model, sim, sparam  # noqa: E402
 
 
 def main(argv=None):
@@ -26,8 +26,10 @@ def main(argv=None):
     try:
         if not args.corner:
             raise model.ModelError("no corner given and SIGNOFF_CORNER is not set")
-        figures = model.phase_check(args.kit, args.corner, pathlib.Path(args.dir) / "run.log")
-    except (model.ModelError, sim.SimError, KeyError) as error:
+        log = pathlib.Path(args.dir) / sparam.RUN_LOG
+        sparam.check_frequency(log, "bench_f_in_hz", kits.operating_point(args.kit)["f_in"])
+        figures = model.phase_check(args.kit, args.corner, log)
+    except (model.ModelError, sim.SimError, sparam.MeasureError, KeyError) as error:
         print(f"phase: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -1,20 +1,22 @@
-* phase: pulse gains of the gyrator per slot, SKY130
+* phase: pulse gains of the gyrator per slot
 * ----------------------------------------------------------------
 * phase.sp: pulse gain of each slot, both ways
 * ----------------------------------------------------------------
 
-.param fin=1e9 tin={1/fin} tm={2*tin} tedge={tin/10}
-.param z0=50 rdc=10k
+* fin, steps and phase_launch_period come from the kit's include,
+* which its configuration names, and the runs behind the counts are
+* given there.
+.param tin={1/fin} tm={2*tin} tedge={tin/10}
+.param z0=50
 .param amp=0.02 fwd=1
-.param steps=150 cross_periods=2.5 pulse_periods=5.5
 .param launch0={1.125*tm} launch1={2.375*tm} launch2={3.625*tm} launch3={4.875*tm}
 
 * Counts and levels for the control block
 .csparam tm={tm}
 .csparam mid={vdd/2}
 .csparam steps={steps}
-.csparam cross_periods={cross_periods}
-.csparam pulse_periods={pulse_periods}
+.csparam launch_period={phase_launch_period}
+.csparam fin_hz={fin}
 
 * ----------------------------------------------------------------
 * Device under test
@@ -35,23 +37,14 @@ Rckp sckp ckp {z0}
 Rckn sckn ckn {z0}
 
 * ----------------------------------------------------------------
-* DC returns of the RF pins
-* ----------------------------------------------------------------
-
-Rdc1 p1p 0 {rdc}
-Rdc2 p1n 0 {rdc}
-Rdc3 l1p 0 {rdc}
-Rdc4 l1n 0 {rdc}
-Rdc5 l2p 0 {rdc}
-Rdc6 l2n 0 {rdc}
-Rdc7 p2p 0 {rdc}
-Rdc8 p2n 0 {rdc}
-
-* ----------------------------------------------------------------
 * Gyrator line
 * ----------------------------------------------------------------
 
-Tgyr l1p l1n l2p l2n z0={z0} td={tm/4} rel=10 abs=10
+* Two uncoupled lines of z0/2 from each conductor to ground carry the
+* common mode of the line pins to the ports through the switches, so
+* the pins need no DC return.
+Tgyrp l1p 0 l2p 0 z0={z0/2} td={tm/4} rel=10 abs=10
+Tgyrn l1n 0 l2n 0 z0={z0/2} td={tm/4} rel=10 abs=10
 
 * ----------------------------------------------------------------
 * Pulse source, one pulse per launch time
@@ -92,14 +85,16 @@ R2n d2n p2n {z0/2}
 * ----------------------------------------------------------------
 
 * The first transient has no pulse and reads the VDD/2 crossings at
-* the switch gates from the second period on, after the chain has
-* settled, so the slots carry the chain's delay from CKP, whatever it
-* is. Slot k runs from the handover between phases k-1 and k to the
+* the switch gates from period phase_launch_period on, after the chain
+* has settled, so the slots carry the chain's delay from CKP, whatever
+* it is. Slot k runs from the handover between phases k-1 and k to the
 * handover between k and k+1, each handover midway between the fall
 * of the earlier phase and the nearest rise of the later one. A pulse
 * of width T_m/20 is launched in the middle of each slot, one slot a
-* period, and the area read one slot later at the far port, over the
-* incident area, is the gain of that slot.
+* period from that period on, and the area read one slot later at the
+* far port, over the incident area, is the gain of that slot. The
+* crossing run ends 1.5 T_m and the pulse runs 4.5 T_m after the start
+* of that period.
 
 .control
 set num_threads=1
@@ -107,9 +102,11 @@ option numdgt=15
 
 * step and run lengths
 let step = tm/steps
-let cross_stop = cross_periods*tm
-let pulse_stop = pulse_periods*tm
+let first = launch_period*tm
+let cross_stop = (launch_period + 1.5)*tm
+let pulse_stop = (launch_period + 4.5)*tm
 set tm = "$&tm"
+set first = "$&first"
 set mid = "$&mid"
 set step = "$&step"
 set cross_stop = "$&cross_stop"
@@ -119,10 +116,10 @@ set pulse_stop = "$&pulse_stop"
 alterparam amp=0
 reset
 tran $step $cross_stop 0 $step
-meas tran rise0 when v(xdut.ip)=$mid rise=1 td=$tm
-meas tran rise1 when v(xdut.qp)=$mid rise=1 td=$tm
-meas tran rise2 when v(xdut.in)=$mid rise=1 td=$tm
-meas tran rise3 when v(xdut.qn)=$mid rise=1 td=$tm
+meas tran rise0 when v(xdut.ip)=$mid rise=1 td=$first
+meas tran rise1 when v(xdut.qp)=$mid rise=1 td=$first
+meas tran rise2 when v(xdut.in)=$mid rise=1 td=$first
+meas tran rise3 when v(xdut.qn)=$mid rise=1 td=$first
 meas tran fall0 when v(xdut.ip)=$mid fall=1 td=$&rise0
 meas tran fall1 when v(xdut.qp)=$mid fall=1 td=$&rise1
 meas tran fall2 when v(xdut.in)=$mid fall=1 td=$&rise2
@@ -146,8 +143,8 @@ meas tran after2 when v(xdut.qn)=$mid rise=1 td=$&from
 let from = fall3 - tm/2
 meas tran after3 when v(xdut.ip)=$mid rise=1 td=$&from
 
-* slot widths, and one launch per period from the second period on,
-* with the pulse-free output areas of this run in the same windows
+* slot widths, and one launch per period from period launch_period
+* on, with the pulse-free output areas of this run in the same windows
 * whole periods earlier as the baseline
 set crossplot = $curplot
 let out_fwd = v(p2p) - v(p2n)
@@ -157,7 +154,7 @@ foreach slot 0 1 2 3
   let stop = (fall$slot + after$slot)/2
   let slot_width_s{$slot}_ps = 1e12*(stop - start)
   let centre = (start + stop)/2
-  let offset = centre - tm*floor(centre/tm) + tm
+  let offset = centre - tm*floor(centre/tm) + first
   let launch$slot = offset + $slot*tm
   let from = offset + tm/8
   let to = offset + 3*tm/8
@@ -213,6 +210,10 @@ let reverse = rev_inv_s0 + rev_inv_s1 + rev_inv_s2 + rev_inv_s3
 let gain = (forward + reverse)/8
 let r_series_ohm = 100/sqrt(gain) - 100
 print r_series_ohm
+let bench_f_in_hz = fin_hz
+let bench_launch_period = launch_period
+let bench_steps = steps
+print bench_f_in_hz bench_launch_period bench_steps
 .endc
 
 .end

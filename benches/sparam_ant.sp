@@ -1,11 +1,20 @@
-* sparam_ant: circulator driven at ANT around gyrator_core, SKY130
+* sparam_ant: circulator driven at ANT around gyrator_core
 * ----------------------------------------------------------------
 * sparam_ant.sp: carrier S-parameters with ANT driven
 * ----------------------------------------------------------------
 
-.param fin=1e9 tin={1/fin} tm={2*tin} tedge={tin/10}
-.param fc=1.5e9 amp=0.1 z0=50 rdc=10k phase=0
-.param periods=5 window=1 steps=150
+* fin, fc, carrier_amp, steps, sparam_periods and sparam_window come
+* from the kit's include, which its configuration names, and the runs
+* behind the counts are given there.
+.param tin={1/fin} tm={2*tin} tedge={tin/10}
+.param z0=50 phase=0
+
+* Kit facts as the run used them, for the post script
+.csparam bench_f_in_hz={fin}
+.csparam bench_f_c_hz={fc}
+.csparam bench_periods={sparam_periods}
+.csparam bench_window={sparam_window}
+.csparam bench_steps={steps}
 
 * ----------------------------------------------------------------
 * Device under test
@@ -26,38 +35,31 @@ Rckp sckp ckp {z0}
 Rckn sckn ckn {z0}
 
 * ----------------------------------------------------------------
-* DC returns of the RF pins
-* ----------------------------------------------------------------
-
-* The T elements carry only the differential mode, so each RF pin
-* needs its own path to ground or its common mode drifts.
-Rdc1 p1p 0 {rdc}
-Rdc2 p1n 0 {rdc}
-Rdc3 l1p 0 {rdc}
-Rdc4 l1n 0 {rdc}
-Rdc5 l2p 0 {rdc}
-Rdc6 l2n 0 {rdc}
-Rdc7 p2p 0 {rdc}
-Rdc8 p2n 0 {rdc}
-
-* ----------------------------------------------------------------
 * Gyrator line and ring
 * ----------------------------------------------------------------
 
-* rel and abs relax the line breakpoints, without which the extreme
-* corners stop on a time step too small.
-Tgyr  l1p l1n l2p l2n z0={z0} td={tm/4}     rel=10 abs=10
-Ttxa  txp txn antp antn z0={z0} td={0.25/fc}  rel=10 abs=10
-Tarx  antp antn rxp rxn z0={z0} td={0.25/fc}  rel=10 abs=10
-Trxg  rxp rxn p2p p2n z0={z0} td={0.125/fc}   rel=10 abs=10
-Tgtx  p1p p1n txp txn z0={z0} td={0.125/fc}   rel=10 abs=10
+* Each differential line is two uncoupled lines of z0/2 from each
+* conductor to ground, so the common mode of the RF pins reaches the
+* centre-tapped ports and needs no DC return. rel and abs relax the
+* line breakpoints, without which the extreme corners stop on a time
+* step too small.
+Tgyrp l1p 0 l2p 0 z0={z0/2} td={tm/4}     rel=10 abs=10
+Tgyrn l1n 0 l2n 0 z0={z0/2} td={tm/4}     rel=10 abs=10
+Ttxap txp 0 antp 0 z0={z0/2} td={0.25/fc}  rel=10 abs=10
+Ttxan txn 0 antn 0 z0={z0/2} td={0.25/fc}  rel=10 abs=10
+Tarxp antp 0 rxp 0 z0={z0/2} td={0.25/fc}  rel=10 abs=10
+Tarxn antn 0 rxn 0 z0={z0/2} td={0.25/fc}  rel=10 abs=10
+Trxgp rxp 0 p2p 0 z0={z0/2} td={0.125/fc}  rel=10 abs=10
+Trxgn rxn 0 p2n 0 z0={z0/2} td={0.125/fc}  rel=10 abs=10
+Tgtxp p1p 0 txp 0 z0={z0/2} td={0.125/fc}  rel=10 abs=10
+Tgtxn p1n 0 txn 0 z0={z0/2} td={0.125/fc}  rel=10 abs=10
 
 * ----------------------------------------------------------------
 * Ports, 50 ohm differential with the centre tap on ground
 * ----------------------------------------------------------------
 
 * The sine's phase is in degrees against CKP, taken at t = 0.
-Vsp  sp 0 sin(0 {amp/2} {fc} 0 0 {phase})
+Vsp  sp 0 sin(0 {carrier_amp/2} {fc} 0 0 {phase})
 Esn  sn 0 sp 0 -1
 Rantp sp antp {z0/2}
 Rantn sn antn {z0/2}
@@ -80,11 +82,8 @@ Rrxn rxn 0 {z0/2}
 * ----------------------------------------------------------------
 
 * benches/sparam.py solves the direct and image terms from the two
-* runs, over the last window periods. Read again from the runs of the
-* sign-off of commit d9e5b72 (extracted gyrator_core, five corners),
-* the window of T_m 4 to 5 gave the loss within 0.001 dB of T_m 4 to 6,
-* and the DC level of the RF pins 0.5 to 0.8 mV higher.
-.tran {tm/steps} {periods*tm} 0 {tm/steps}
+* runs, over the last sparam_window periods.
+.tran {tm/steps} {sparam_periods*tm} 0 {tm/steps}
 
 .control
 set num_threads=1
@@ -99,6 +98,8 @@ alterparam phase=90
 reset
 run
 wrdata sparam_phase90.txt v(sp)-v(sn) v(txp)-v(txn) v(antp)-v(antn) v(rxp)-v(rxn) v(p1p) v(p1n) v(l1p) v(l1n) v(l2p) v(l2n) v(p2p) v(p2n)
+
+print bench_f_in_hz bench_f_c_hz bench_periods bench_window bench_steps
 .endc
 
 .end

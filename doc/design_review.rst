@@ -5,13 +5,15 @@ megquad design review: project table
 1. Findings of the design review
 ================================
 
-The design review of the plan lists nineteen findings, ten from its
-first reading, four from its review after the first block and five from
-its review after the first core. The table below gives findings 1 to 14
-and 16, each with the failing case, its severity, the fix in megquad or
-the reason for none, and the test or run that covers it. Findings 15 and
-17 to 19 belong to the least-area search and the stretch benches, and
-join the table with them. Where nothing covers
+The design review of the plan lists twenty-four findings, ten from its
+first reading, four from its review after the first block, five from
+its review after the first core and five from its review after the
+first SG13G2 study. The table below gives findings 1 to 14, 16, 21 and
+24, each with the failing case, its severity, the fix in megquad or the
+reason for none, and the test or run that covers it. Findings 15 and 17
+to 19 belong to the least-area search and the stretch benches, and 20,
+22 and 23 to the second SG13G2 clock attempt, and they join the table
+with them. Where nothing covers
 a finding yet, the last column names the part that is still to come and
 the row of ``signoff/pending`` that holds it open. The figures of the
 failing cases are those of the design review's runs, section 1, and the
@@ -31,12 +33,20 @@ figures of the fixes name their runs in section 4.
      - The ideal T elements carry only the differential mode, so the RF
        nodes of the block floated. Their common mode settled at 0.42 V
        on SKY130 and moved S21 and S31 without any error.
-     - Both S-parameter benches return each of the eight RF pins to
-       ground through 10 kohm. The ports are 50 ohm differential
-       terminations with the centre tap on ground.
-     - The rows ``dc_rf_tx`` and ``dc_rf_ant`` hold the largest DC level
-       of an RF pin within 10 mV at every corner, on the extracted
-       block. ``tests/test_sparam.py`` reads a known offset back.
+     - Every line of every bench is drawn as two uncoupled T elements
+       of 25 ohm from each conductor to ground, which carry the common
+       mode to the ports, 50 ohm differential terminations with the
+       centre tap on ground. The 10 kohm returns of the first benches
+       are gone, because they loaded each pin pair with 20 kohm and
+       moved the isolation by 0.22 dB (finding 24 and
+       ``doc/gyrator_core_sky130.rst``, section 3.2).
+     - The rows ``dc_rf_tx`` and ``dc_rf_ant`` hold the largest
+       common-mode DC level of an RF pin pair within 10 mV at every
+       corner, on the extracted block (0.46 mV at worst, at ss_hot).
+       ``tests/test_sparam.py`` reads known offsets back, and
+       ``tests/test_benches.py`` runs sparam_tx with four-terminal lines
+       and no returns, whose common mode drifts to 20.6 mV and fails
+       the row.
    * - 2
      - high
      - Because 2 f_c = 6 f_m is a clock harmonic, a port reads

@@ -196,9 +196,10 @@ the design review sizes the chain from simulated pulse widths.
 
 ``megquad.model`` solves the circulator bench around the gyrator at the
 carrier by conversion matrices. Each node voltage is a sum of sidebands
-f_c + k f_m for k from -40 to 40. The lines, the 50 ohm ports, the
-10 kohm returns and a shunt of 4 c_off W at every RF pin act on each
-sideband alone, and every switch couples the sidebands through the
+f_c + k f_m for k from -40 to 40. The lines, each drawn as two
+uncoupled lines of 25 ohm from its conductors to ground as in the
+benches, the 50 ohm ports and a shunt of 4 c_off W at every RF pin act
+on each sideband alone, and every switch couples the sidebands through the
 Fourier coefficients of its conductance over one period. The conductance
 follows the gate trapezoid of the benches (edges of T_m/12) through the
 kit's g_drive curve, with the layout term in series. The sideband

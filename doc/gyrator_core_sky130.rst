@@ -109,11 +109,23 @@ buffers at twice the 6.925 um pair pitch.
 ==========
 
 Every bench instantiates ``gyrator_core`` and feeds it a complementary
-clock pair at f_in = 1 GHz from 50 ohm, with edges of 10% of the input
-period and CKP starting low. Each sets M high and S low with ``.ic``, so
-that ip rises first. No ideal phase source is left in a bench. The
-counts of each bench are ``.param`` lines of its deck, which its post
-script reads, and the time step is T_m/150 everywhere.
+clock pair at f_in from 50 ohm, with edges of 10% of the input period
+and CKP starting low. Each sets M high and S low with ``.ic``, so that
+ip rises first. No ideal phase source is left in a bench. One deck of
+each bench serves both kits. The kit's facts (f_in, f_c, the carrier
+source amplitude, the step count and the run counts) are ``.param``
+lines of ``benches/kit_sky130.inc``, which ``[spice] include`` of the
+configuration places ahead of the deck. Each deck prints the frequencies
+and counts that ngspice used, and its post script reads its window from
+them and fails when the frequencies are not the kit's. The time step is
+T_m/150 in every bench.
+
+Each differential line (the gyrator line and the four lines of the
+ring) is drawn as two uncoupled T elements of 25 ohm from each conductor
+to ground, each with ``rel=10 abs=10``. The pair has the differential
+impedance and delay of the line and carries the common mode to the
+centre-tapped ports, so no RF pin needs a DC return and the benches
+hold none.
 
 .. list-table::
    :header-rows: 1
@@ -127,20 +139,169 @@ script reads, and the time step is T_m/150 everywhere.
        to 2, the last quarter left for the edges at the window's end
      - duty, overlap, power, edges, phase order
    * - sparam_tx
-     - two transients of 5 T_m, sine at 0 and 90 degrees to CKP, FFT over
+     - two transients of 4 T_m, sine at 0 and 90 degrees to CKP, FFT over
        the last 1 T_m
-     - il_tx_ant_db, iso_tx_rx_db, DC levels of the RF pins
+     - il_tx_ant_db, iso_tx_rx_db, common-mode and differential DC of
+       each RF pin pair
    * - sparam_ant
      - the same with ANT driven
      - il_ant_rx_db, DC levels
    * - phase
-     - 2.5 T_m to read the VDD/2 crossings at the gates, then two
-       transients of 5.5 T_m with one pulse in each slot
+     - 2.5 T_m to read the VDD/2 crossings at the gates from period 1,
+       then two transients of 5.5 T_m with one pulse in each slot from
+       period 1 on
      - pulse gains per slot, series resistance, model check
 
 The phase bench takes each slot from the measured crossings at the
 gates, so the chain's delay of 238 ps at tt, 318 ps at ss_hot and 181 ps
 at ff_cold after CKP moves the launches with it.
+
+3.1 Counts
+----------
+
+The counts are the shortest runs that settle at tt, ss_hot and ff_cold
+on the extracted core, from ``python3 -m megquad settle --kit sky130``
+(``sizing/settle_sky130.toml``). One 24 T_m run of each S-parameter
+bench and of the clock bench is read over windows of one T_m, and each
+window is compared with the window of T_m 23 to 24. The phase bench is
+run with its first pulse in period 1, 2, 5 and 20. The greatest distance
+over the three corners is listed below for each window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Window
+     - il_tx_ant (dB)
+     - isolation (dB)
+     - il_ant_rx (dB)
+     - CM DC, TX (mV)
+     - duty (points)
+     - power (mW)
+   * - T_m 1 to 2
+     - 0.1138
+     - 0.1135
+     - 0.1066
+     - 0.1002
+     - 0.0095
+     - 0.0007
+   * - T_m 2 to 3
+     - 0.0055
+     - 0.0119
+     - 0.0022
+     - 0.0076
+     - 0.0000
+     - 0.0000
+   * - T_m 3 to 4
+     - 0.0004
+     - 0.0004
+     - 0.0001
+     - 0.0012
+     - 0.0000
+     - 0.0000
+   * - T_m 4 to 5
+     - 0.0001
+     - 0.0003
+     - 0.0001
+     - 0.0012
+     - 0.0000
+     - 0.0000
+   * - tolerance
+     - 0.001
+     - 0.005
+     - 0.001
+     - 0.5
+     - 0.01
+     - 0.005
+
+The S-parameter benches therefore run 4 T_m, read over T_m 3 to 4, and
+the clock bench keeps its window of T_m 1 to 2. Against the pulses
+launched from period 20, the slot gains launched from period 1 lie
+within 0.0005 at tt, 0.0004 at ss_hot and 0.0019 at ff_cold, and those
+launched from period 2 within 0.0048 at ff_cold, so the spread has no
+trend with the launch and is the bench's own resolution at T_m/150. The
+tolerance of the phase bench is 0.005 on a gain (1% of the 0.5 limit)
+and 0.5 ohm on the series resistance, and its first launch stays in
+period 1, the earliest that its crossing run allows. Its 13.5 T_m are
+therefore set by its structure, not by settling.
+
+3.2 Change from the four-terminal lines
+---------------------------------------
+
+The benches of commit 968994a drew each line as one four-terminal T
+element, which carries the differential mode alone, and returned each
+RF pin to ground through 10 kohm. One 24 T_m run of sparam_tx of each
+form on the extracted core at tt, read over T_m 23 to 24, gives the
+figures below, with three variants that tell the parts apart.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Bench
+     - il_tx_ant (dB)
+     - isolation (dB)
+     - CM at f_c (mV)
+   * - four-terminal lines and 10 kohm returns (the old bench)
+     - 2.3212
+     - 18.2735
+     - 1.90
+   * - pairs of lines, no returns (the new bench)
+     - 2.2880
+     - 18.0235
+     - 0.15
+   * - pairs of lines and the 10 kohm returns
+     - 2.3130
+     - 18.2428
+     - not read
+   * - the ring four-terminal, the gyrator line a pair, returns on the
+       port pins
+     - 2.3091
+     - 18.1678
+     - not read
+   * - the gyrator line four-terminal, the ring in pairs, no returns
+     - 2.2883
+     - 18.0252
+     - not read
+
+The new bench reads the loss 0.033 dB and the isolation 0.250 dB lower
+than the old one, outside the 0.03 dB and 0.1 dB expected of a change
+that measures the same differential figures. Most of the difference is
+the 10 kohm returns themselves, which were the old bench's only
+common-mode path. Each pair of returns is a 20 kohm shunt across its
+pin pair, four of them on the signal's path. With the returns put back
+beside the pairs of lines, the new form reads 0.008 dB and 0.031 dB from
+the old one, within both bounds. The isolation is a small residue of two
+paths that cancel at RX, so the 0.25% load of the returns moves it by
+0.22 dB. On the SKY130 schematic the whole change moved the loss by
+-0.038 dB and the isolation by -0.281 dB.
+
+The common-mode paths of the lines count for the rest. A common-mode
+spur at f_c, the clock's third harmonic coupled through the switches,
+stood at 1.90 mV on the pins of the old bench, where only the returns
+held the common mode, and falls to 0.15 mV on the pairs of lines. The
+spur is the same at both source phases and in a run with the source
+off, and the differential spur at the ports is the same in both forms
+(0.085 mV at TX, 0.071 mV at ANT and 0.048 mV at RX with the source
+off), so the spur does not reach the differential figures. The new bench
+is the one without the returns' load, which the block does not see
+between 50 ohm ports.
+
+The DC-level rows read the common mode of each RF pin pair. With the
+lines carrying the common mode, the mean of one line pin holds the
+carrier mixed down to DC by the clock's third harmonic (7.9 mV across
+the L pairs at tt), which is no settling error and is printed apart as
+the differential DC. ``tests/test_benches.py`` applies
+``tests/faults/four_terminal_lines.patch`` to a copy of sparam_tx, which
+draws its lines again as four-terminal T elements with no return, and
+the common mode of the pins of the SKY130 schematic then drifts to
+20.6 mV in 4 T_m at tt, past the 10 mV of the row.
+
+3.3 Earlier counts
+------------------
+
+The counts of the benches with four-terminal lines were cut in the
+steps below, each measured on the extracted core of its commit.
 
 The S-parameter transients were cut from 12 to 8 T_m and the step from
 T_m/300 to T_m/150 after both were measured on extracted cores at tt.
@@ -203,7 +364,10 @@ points and the power within 0.0004 mW of runs of 3 T_m of the same core.
 
 Every figure below is from the extracted gyrator_core ("rc"
 parasitics), judged by ``signoff run signoff/megquad_sky130.toml`` in
-the CI run of commit 77371e4 (section 8). The clock rows at each corner
+the CI run of commit CI_COMMIT (section 8), with the benches of section
+3. The clock bench is the one of commit 77371e4 with its kit facts moved
+to the include, and its figures are those of that commit's CI run to the
+last digit. The clock rows at each corner
 are listed first, with the limits of the specification in the last row.
 The margin of each duty row is its distance to the nearer limit.
 
@@ -301,10 +465,11 @@ below, and the phase order reads 1 in every sample.
 
 ``make mc KIT=sky130 SAMPLES=60 SEED=7 JOBS=6`` ran the same rows over
 60 other samples at tt on the tree of commit 4c50a19 (10.7 minutes on
-six cores). Its core and S-parameter benches are those of this report,
-and its clock bench read the same window, T_m 1 to 2, from a run that
-ended with it; at tt every edge in that window lay whole within the
-run. Every sample met every row. The worst sample of each row is listed
+six cores). Its core is the one of this report, its S-parameter benches
+those of four-terminal lines and 10 kohm returns, and its clock bench
+read the same window, T_m 1 to 2, from a run that ended with it; at tt
+every edge in that window lay whole within the run. Every sample met
+every row. The worst sample of each row is listed
 below. With SEED=11 on the core with the
 well islands, sample 110045 stalled ngspice in its first period, which
 is why the islands were taken out (section 7).
@@ -338,8 +503,8 @@ is why the islands were taken out (section 7).
      - 70048
      - 3.24 dB
 
-The carrier rows are listed below, with the largest DC level of an RF
-pin after start-up for each driven port.
+The carrier rows are listed below, with the largest common-mode DC
+level of an RF pin pair after start-up for each driven port.
 
 .. list-table::
    :header-rows: 1
@@ -349,44 +514,44 @@ pin after start-up for each driven port.
      - il_tx_ant (dB)
      - il_ant_rx (dB)
      - isolation (dB)
-     - DC, TX (mV)
-     - DC, ANT (mV)
+     - CM DC, TX (mV)
+     - CM DC, ANT (mV)
      - model_r
    * - tt
-     - 2.323
-     - 2.317
-     - 18.28
-     - 7.25
-     - 6.94
-     - 0.906
+     - 2.288
+     - 2.281
+     - 18.02
+     - 0.18
+     - 0.18
+     - 0.920
    * - ss_hot
-     - 2.677
-     - 2.681
-     - 17.55
-     - 8.02
-     - 8.31
-     - 0.912
+     - 2.645
+     - 2.651
+     - 17.29
+     - 0.45
+     - 0.46
+     - 0.924
    * - ff_cold
-     - 1.940
-     - 1.928
-     - 19.00
-     - 6.00
-     - 6.51
-     - 0.876
+     - 1.897
+     - 1.884
+     - 18.77
+     - 0.04
+     - 0.04
+     - 0.893
    * - sf
-     - 2.242
-     - 2.236
-     - 18.22
-     - 7.43
-     - 7.06
-     - 0.904
+     - 2.197
+     - 2.191
+     - 17.94
+     - 0.24
+     - 0.24
+     - 0.918
    * - fs
-     - 2.415
-     - 2.409
-     - 18.30
-     - 6.83
-     - 6.55
-     - 0.910
+     - 2.387
+     - 2.380
+     - 18.06
+     - 0.14
+     - 0.14
+     - 0.924
    * - limit
      - at most 3.0
      - at most 3.0
@@ -395,13 +560,17 @@ pin after start-up for each driven port.
      - at most 10
      - 0.7 to 1.3
 
-The worst corner is ss_hot for both losses (0.319 dB of margin), for
-the isolation (2.55 dB of margin) and for the DC level (1.69 mV of
-margin). The DC levels read 0.5 to 0.8 mV higher than in the window of
-T_m 4 to 6 (section 3). Over the 20 mismatch samples at tt the isolation
-lies between 18.24 and 18.33 dB. The chain's duty mismatch reaches the
-switches, so the isolation moves under mismatch, where the quads with
-ideal phases had moved by 0.01 dB.
+The worst corner is ss_hot for both losses (0.349 dB of margin), for
+the isolation (2.29 dB of margin) and for the common-mode DC level
+(9.54 mV of margin). The differential DC of the line pairs, the carrier
+mixed down by the clock's third harmonic, is 6.4 to 8.4 mV and gates
+nothing. Over the 20 mismatch samples at tt the isolation lies between
+17.98 and 18.08 dB. The chain's duty mismatch reaches the switches, so
+the isolation moves under mismatch, where the quads with ideal phases
+had moved by 0.01 dB. Against the benches of four-terminal lines and
+10 kohm returns (the CI run of commit 77371e4) the losses at ss_hot are
+0.032 and 0.030 dB lower and the isolation 0.26 dB lower, as section 3.2
+explains.
 
 The pulse gains of the phase bench are listed below. Every forward gain
 and every inverted reverse gain is positive and above the 0.5 limit, so
@@ -418,33 +587,36 @@ section 2.1, hold in every slot.
      - Least reverse
      - Greatest reverse
    * - tt
-     - 0.640
+     - 0.643
+     - 0.652
+     - 0.647
      - 0.648
-     - 0.644
-     - 0.644
    * - ss_hot
-     - 0.578
-     - 0.585
-     - 0.581
      - 0.582
+     - 0.588
+     - 0.585
+     - 0.585
    * - ff_cold
-     - 0.718
+     - 0.722
+     - 0.734
+     - 0.726
      - 0.730
-     - 0.721
-     - 0.725
    * - sf
-     - 0.645
-     - 0.654
      - 0.649
-     - 0.650
+     - 0.658
+     - 0.653
+     - 0.654
    * - fs
-     - 0.634
-     - 0.642
-     - 0.637
      - 0.638
+     - 0.646
+     - 0.641
+     - 0.642
 
-The least gain is 0.578 at ss_hot (slot 3 forward), 0.078 above the
-limit. The area is 4664.6 um2 against 20000 um2.
+The least gain is 0.582 at ss_hot (slot 3 forward), 0.082 above the
+limit. Without the 10 kohm returns on its pins the phase bench reads
+the series resistance 0.40 ohm lower at tt (24.25 against 24.65 ohm),
+so the model's ratio rises from 0.905 to 0.920. The area is 4664.6 um2
+against 20000 um2.
 
 5. Switch path resistance
 =========================
@@ -517,7 +689,7 @@ architecture, section 9.
 Each fault patches ``megquad/kits.py``, which both the netlist and the
 layout read, so LVS stays clean and only the figure moves. The figures
 below are from the fault runs of ``signoff run`` on gyrator_core in the
-CI run of commit 77371e4.
+CI run of commit CI_COMMIT.
 
 .. list-table::
    :header-rows: 1
@@ -531,15 +703,15 @@ CI run of commit 77371e4.
      - swaps I and Q at the right quad, whose column order and routes
        follow
      - isolation
-     - caught, 2.95 dB at ff_cold
+     - caught, 2.92 dB at ff_cold
    * - half_fingers
      - 5 fingers of 10 um in place of 10
      - isolation
-     - caught, 13.29 dB at ss_hot
+     - caught, 13.15 dB at ss_hot
    * - half_fingers_il
      - the same patch
      - il_tx_ant
-     - missed, 2.936 dB at ss_hot, listed in ``signoff/pending``
+     - missed, 2.904 dB at ss_hot, listed in ``signoff/pending``
    * - phase_swap
      - swaps the gating of qp and qn
      - phase_order
@@ -547,11 +719,13 @@ CI run of commit 77371e4.
    * - double_ron
      - doubles r_on in the switch-loss model
      - the model test on the extracted tt figure
-     - caught, the model reads 1.52 of the bench
+     - caught, the model reads 1.55 of the bench
 
 half_fingers_il misses because isolation, not loss, sets the switch
 width (the megquad architecture, section 6.1). The design is not shrunk
-to make it catch.
+to make it catch. With the benches of four-terminal lines and 10 kohm
+returns the halved switch read 2.936 dB (the CI run of commit 77371e4),
+so the new benches take it 0.032 dB further from the limit.
 
 7. Run time
 ===========

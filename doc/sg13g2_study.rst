@@ -19,8 +19,13 @@ The cells are rendered for ihp-sg13g2 from the same templates as
 SKY130. The kit facts (device names, the ``ng`` finger key, the ``u``
 size suffix, the rhigh feedback resistor and its r3_cmc model, the
 resistor corner library) are held in the kit table, ``megquad/kits.py``,
-and the SKY130 netlists render unchanged. The benches are those of
-SKY130 with the kit's clock and carrier, in ``benches/sg13g2``.
+and the SKY130 netlists render unchanged. The study ran the benches of
+commit 968994a: the SKY130 decks with the kit's clock and carrier, each
+line one four-terminal T element and each RF pin returned to ground
+through 10 kohm. Its figures and ``sizing/sg13g2_study.toml`` are those
+runs. The benches now serve both kits from one deck each, with the
+lines drawn as pairs of T elements that carry the common mode, and run
+4 T_m on both kits (section 6).
 
 A study point is a switch width with a buffer chain and a divider size.
 The switch is drawn in fingers of 2.5 um at L = 0.13 um. The chain has
@@ -349,7 +354,22 @@ isolation 0.67 dB low at ss_hot. The clock bench keeps 2.25 T_m read over
 T_m 1 to 2. With the chain driven by ideal phases, its duty there lies
 within 0.001 points and its power within 0.0001 mW of T_m 23 to 24; the
 whole core's divider was not run this long. The phase bench keeps the SKY130 counts; its
-settling on SG13G2 was not measured apart.
+settling on SG13G2 was not measured apart in this study.
+
+The counts above belong to the benches of the study. With each line
+drawn as two uncoupled T elements of 25 ohm to ground and no returns,
+``python3 -m megquad settle --kit ihp-sg13g2`` ran one 24 T_m run of
+sparam_tx, sparam_ant and clock and the phase bench launched from
+periods 1, 2, 5 and 20, on the schematic of this point with the chain
+driven by ideal phases, at tt, ss_hot and ff_cold
+(``sizing/settle_sg13g2.toml``). The window of T_m 3 to 4 gives every
+loss within 0.0007 dB and the isolation within 0.0016 dB of T_m 23 to
+24, so the S-parameter benches run 4 T_m in place of 18. The clock bench
+keeps T_m 1 to 2. The phase gains launched from period 1 lie within
+0.0012 of those launched from period 20, within the 0.005 of the
+bench's resolution, so the phase bench keeps its 13.5 T_m. At ss_hot
+the new bench reads the loss 3.091 dB and the isolation 15.92 dB with
+these ideal-phase runs.
 
 7. Run time
 ===========

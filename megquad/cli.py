@@ -41,6 +41,12 @@ def main(argv=None):
     stu.add_argument("--summary-only", action="store_true",
                      help="write the summary from the saved runs")
 
+    settling = commands.add_parser("settle", help="bench counts from long runs of a kit")
+    settling.add_argument("--kit", required=True)
+    settling.add_argument("--jobs", type=int, default=3)
+    settling.add_argument("--summary-only", action="store_true",
+                          help="write the summary from the saved runs")
+
     args = parser.parse_args(argv)
 
     if args.command == "netlist":
@@ -60,6 +66,10 @@ def main(argv=None):
     elif args.command == "study":
         from megquad import study
         return study.main(["--jobs", str(args.jobs)] + (["--summary-only"] if args.summary_only else []))
+    elif args.command == "settle":
+        from megquad import settle
+        return settle.main(["--kit", args.kit, "--jobs", str(args.jobs)]
+                           + (["--summary-only"] if args.summary_only else []))
     return 0
 
 

@@ -2,7 +2,6 @@
 # clock.py: duty, overlap, edges, power and order of the phases
 # ----------------------------------------------------------------
 import pathlib
-import re
 
 import numpy
 
@@ -10,13 +9,8 @@ from megquad import kits
 from megquad import sparam
 from megquad.sparam import MeasureError, read_waveform
 
-REPO = pathlib.Path(__file__).resolve().parent.parent
-DECK = REPO / "benches" / "clock.sp"
-
-# Counts of the deck's .param lines that set the window: the periods
-# up to its end and its length in T_m, and the steps per T_m. The run
-# goes on RUN_TAIL periods past the window, so that an edge crossing
-# VDD/2 at the window's end still reaches its far level.
+# The run goes on RUN_TAIL periods past the window, so that an edge
+# crossing VDD/2 at the window's end still reaches its far level.
 RUN_TAIL = 0.25
 
 # Columns that the bench writes and the post script reads
@@ -37,12 +31,12 @@ HIGH = 0.9
 
 
 # ----------------------------------------------------------------
-# Run length and window from the deck
+# Run length and window
 # ----------------------------------------------------------------
 
-def deck_counts(path=DECK):
-    """The counts of the clock deck's .param lines."""
-    return sparam.deck_counts(path)
+def kit_counts(kit_name):
+    """The clock counts in a kit's include."""
+    return sparam.deck_counts(sparam.kit_include(kit_name), "clock")
 
 
 def window(t_m, counts):
@@ -238,14 +232,15 @@ def phase_order_ok(time, phases, clock, level, t_m):
 # Bench figures
 # ----------------------------------------------------------------
 
-def measure(folder, kit_name="sky130", deck=DECK, counts=None):
+def measure(folder, kit_name="sky130", counts=None):
     """Figures of one clock bench run from the waveform in its folder,
-    over the window that the deck's counts, or the given ones, set."""
+    over the window of the given counts or, by default, of the counts
+    that the run printed in its log."""
     try:
         t_m = kits.operating_point(kit_name)["t_m"]
     except KeyError as error:
         raise MeasureError(str(error).strip("\"'")) from None
-    counts = counts or deck_counts(deck)
+    counts = counts or sparam.run_counts(folder, kit_name, carrier=False)
     start, stop = window(t_m, counts)
     waves = read_waveform(pathlib.Path(folder) / WAVEFORM, COLUMNS, run_end(t_m, counts))
     time = waves["time"]

@@ -33,6 +33,8 @@ KITS = {
         "resistor_width":   False,
         # one ndc,nsc contact in the extraction rules of sky130A.tech (185000 milliohm)
         "diff_contact_ohm": 185.0,
+        # bench frequencies and counts, named in the kit's configuration
+        "bench_include":    "benches/kit_sky130.inc",
     },
     "ihp-sg13g2": {
         "pdk":          "ihp-sg13g2",
@@ -58,6 +60,7 @@ KITS = {
         "resistor_width":   True,
         # one alldiffcont contact in the extraction rules of ihp-sg13g2-extract.tech (17000 milliohm)
         "diff_contact_ohm": 17.0,
+        "bench_include":    "benches/kit_sg13g2.inc",
     },
 }
 

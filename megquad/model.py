@@ -15,7 +15,6 @@ side add the image term, because the sideband k = -2 f_c/f_m lands on
 -f_c, the conjugate of the carrier.
 """
 import math
-import pathlib
 
 import numpy
 import scipy.sparse
@@ -28,7 +27,6 @@ from megquad import kits, sim, sparam
 # ----------------------------------------------------------------
 
 Z0        = 50.0
-R_DC      = 10e3
 SIDEBANDS = 40
 SAMPLES   = 4096
 
@@ -222,23 +220,10 @@ def check_resistance(model_ohm, bench_ohm, tolerance=0.30):
 
 def bench_figure(path, name):
     """One figure that a deck printed as 'name = value' in its log."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no bench log")
-    found = []
-    for line in path.read_text(errors="replace").splitlines():
-        fields = line.split("=")
-        if len(fields) >= 2 and fields[0].strip() == name:
-            text = fields[1].split()[0] if fields[1].split() else ""
-            try:
-                found.append(float(text))
-            except ValueError:
-                raise ModelError(f"{path}: {name} has no numeric value '{text}'") from None
-    if len(found) != 1:
-        raise ModelError(f"{path}: {name} is printed {len(found)} times, expected once")
-    if not math.isfinite(found[0]):
-        raise ModelError(f"{path}: {name} is not finite")
-    return found[0]
+    try:
+        return sparam.printed(path, name)
+    except sparam.MeasureError as error:
+        raise ModelError(str(error)) from None
 
 
 def phase_check(kit_name, corner, log_path, devices=None):
@@ -321,14 +306,16 @@ class Network:
         self.f_c, self.f_m, self.sidebands = f_c, f_m, sidebands
         self.bands = numpy.arange(-sidebands, sidebands + 1)
         self.omega = 2 * math.pi * (f_c + self.bands * f_m)
-        self.unknowns = list(NODES) + [f"line{index}_{end}" for index in range(len(RING))
-                                       for end in "ab"]
+        self.unknowns = list(NODES) + [f"line{index}_{conductor}_{end}"
+                                       for index in range(len(RING))
+                                       for conductor in (0, 1) for end in "ab"]
+        self.position = {name: number for number, name in enumerate(self.unknowns)}
         self.size = len(self.unknowns) * len(self.bands)
         self.rows, self.cols, self.values = [], [], []
         self.rhs = numpy.zeros(self.size, complex)
 
     def index(self, name, band):
-        return self.unknowns.index(name) * len(self.bands) + band + self.sidebands
+        return self.position[name] * len(self.bands) + band + self.sidebands
 
     def add(self, row, col, value):
         self.rows.append(row)
@@ -365,30 +352,32 @@ class Network:
             self.values.extend((sign * values).tolist())
 
     def line(self, number, port_a, port_b, delay):
-        """Lossless line that carries the differential mode alone."""
-        (ap, an), (bp, bn) = port_a, port_b
-        for position, band in enumerate(self.bands):
-            theta = self.omega[position] * delay
-            current_a = self.index(f"line{number}_a", band)
-            current_b = self.index(f"line{number}_b", band)
-            self.add(self.index(ap, band), current_a, 1)
-            self.add(self.index(an, band), current_a, -1)
-            self.add(self.index(bp, band), current_b, 1)
-            self.add(self.index(bn, band), current_b, -1)
-            # V_a = cos V_b - j Z0 sin I_b and I_a = j sin/Z0 V_b - cos I_b
-            self.add(current_a, self.index(ap, band), 1)
-            self.add(current_a, self.index(an, band), -1)
-            self.add(current_a, self.index(bp, band), -math.cos(theta))
-            self.add(current_a, self.index(bn, band), math.cos(theta))
-            self.add(current_a, current_b, 1j * Z0 * math.sin(theta))
-            self.add(current_b, current_a, 1)
-            self.add(current_b, self.index(bp, band), -1j * math.sin(theta) / Z0)
-            self.add(current_b, self.index(bn, band), 1j * math.sin(theta) / Z0)
-            self.add(current_b, current_b, math.cos(theta))
+        """Lossless differential line drawn as two uncoupled lines of
+        Z0/2 from each conductor to ground, as in the benches, so that it
+        carries the common mode too."""
+        for conductor, (a, b) in enumerate(zip(port_a, port_b)):
+            name = f"line{number}_{conductor}"
+            for position, band in enumerate(self.bands):
+                theta = self.omega[position] * delay
+                current_a = self.index(f"{name}_a", band)
+                current_b = self.index(f"{name}_b", band)
+                self.add(self.index(a, band), current_a, 1)
+                self.add(self.index(b, band), current_b, 1)
+                # V_a = cos V_b - j Z sin I_b and I_a = j sin/Z V_b - cos I_b
+                impedance = Z0 / 2
+                self.add(current_a, self.index(a, band), 1)
+                self.add(current_a, self.index(b, band), -math.cos(theta))
+                self.add(current_a, current_b, 1j * impedance * math.sin(theta))
+                self.add(current_b, current_a, 1)
+                self.add(current_b, self.index(b, band), -1j * math.sin(theta) / impedance)
+                self.add(current_b, current_b, math.cos(theta))
 
     def solve(self):
-        matrix = scipy.sparse.csc_matrix((self.values, (self.rows, self.cols)),
-                                         shape=(self.size, self.size))
+        # arrays first, because the lists hold over a million entries
+        values = numpy.asarray(self.values, dtype=complex)
+        rows, cols = numpy.asarray(self.rows), numpy.asarray(self.cols)
+        matrix = scipy.sparse.coo_matrix((values, (rows, cols)),
+                                         shape=(self.size, self.size)).tocsc()
         solution = scipy.sparse.linalg.spsolve(matrix, self.rhs)
         if not numpy.all(numpy.isfinite(solution)):
             raise ModelError("the network has no finite solution")
@@ -430,12 +419,10 @@ def carrier_response(kit_name, driven, r_on_ohm_um, c_off_ff_um, curve=LINEAR,
         seconds = t_m / 4 if delay is None else delay / f_c
         network.line(number, port_a, port_b, seconds)
 
-    # ports, 25 ohm from each pin, and DC returns
+    # ports, 25 ohm from each pin
     for name, (plus, minus) in PORTS.items():
         for pin in (plus, minus):
             network.admittance(pin, None, numpy.full(len(bands), 2 / Z0))
-    for pin in RF_PINS:
-        network.admittance(pin, None, numpy.full(len(bands), 1 / R_DC))
 
     # off capacitance of the four switches at every RF pin
     capacitance = 4 * c_off_ff_um * 1e-15 * width

@@ -18,10 +18,11 @@ import numpy
 from megquad import kits
 
 # ----------------------------------------------------------------
-# Run length and window, in modulation periods
+# Columns and paths
 # ----------------------------------------------------------------
 
-BENCHES_DIR = pathlib.Path(__file__).resolve().parent.parent / "benches"
+REPO = pathlib.Path(__file__).resolve().parent.parent
+BENCHES_DIR = REPO / "benches"
 DECKS = {"tx": BENCHES_DIR / "sparam_tx.sp", "ant": BENCHES_DIR / "sparam_ant.sp"}
 COUNTS = ("periods", "window", "steps")
 
@@ -33,6 +34,7 @@ PORTS = {
     "rx":  "v(rxp)-v(rxn)",
 }
 RF_PINS = ("p1p", "p1n", "l1p", "l1n", "l2p", "l2n", "p2p", "p2n")
+RF_PAIRS = ("p1", "l1", "l2", "p2")
 
 # Driven port and the paths each bench reports
 BENCHES = {
@@ -42,6 +44,10 @@ BENCHES = {
 
 # Source phases of the two runs, in degrees
 PHASES = (0, 90)
+
+# Log of a bench run, with the kit facts that the deck prints
+RUN_LOG = "run.log"
+PRINTED = {"periods": "bench_periods", "window": "bench_window", "steps": "bench_steps"}
 
 
 class MeasureError(Exception):
@@ -98,52 +104,112 @@ def read_waveform(path, columns, t_stop):
     return waves
 
 
-def deck_counts(path):
-    """The counts of a deck's .param lines as integers. Fails on a
-    missing deck, a missing or repeated count, one that is not a whole
-    number above zero, or a window longer than the run."""
+def kit_include(kit_name):
+    """Path of a kit's bench include, from the kit table."""
+    try:
+        return REPO / kits.operating_point(kit_name)["bench_include"]
+    except KeyError as error:
+        raise MeasureError(str(error).strip("\"'")) from None
+
+
+def deck_counts(path, bench="sparam"):
+    """The counts of one bench in a kit's include, {periods, window,
+    steps}, from its .param lines BENCH_periods, BENCH_window and steps.
+    Fails on a missing file, a missing or repeated count, one that is
+    not a whole number above zero, or a window longer than the run."""
     path = pathlib.Path(path)
     if not path.is_file():
-        raise MeasureError(f"{path}: no deck")
+        raise MeasureError(f"{path}: no include")
+    names = {f"{bench}_periods": "periods", f"{bench}_window": "window", "steps": "steps"}
     found = {}
     for line in path.read_text().splitlines():
         if not line.lower().startswith(".param"):
             continue
         for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
-            if name in COUNTS:
-                if name in found:
+            if name in names:
+                if names[name] in found:
                     raise MeasureError(f"{path}: {name} is set twice")
-                found[name] = value
+                found[names[name]] = value
 
     counts = {}
-    for name in COUNTS:
-        if name not in found:
+    for name, count in names.items():
+        if count not in found:
             raise MeasureError(f"{path}: no .param {name}")
-        if not re.fullmatch(r"[0-9]+", found[name]) or int(found[name]) < 1:
-            raise MeasureError(f"{path}: {name}={found[name]} is not a whole count")
-        counts[name] = int(found[name])
-    if counts["window"] > counts["periods"]:
-        raise MeasureError(f"{path}: a window of {counts['window']} T_m is longer than the run "
-                           f"of {counts['periods']} T_m")
+        counts[count] = whole_count(found[count], f"{path}: {name}")
+    check_window(counts, path)
     return counts
 
 
-# The post reads the counts of the sparam_tx deck, which a test holds
-# equal to those of the sparam_ant deck.
-_COUNTS = deck_counts(DECKS["tx"])
-RUN_PERIODS    = _COUNTS["periods"]
-WINDOW_PERIODS = _COUNTS["window"]
-STEPS_PER_TM   = _COUNTS["steps"]
+def whole_count(text, what):
+    if not re.fullmatch(r"[0-9]+(\.0*)?", text) or float(text) < 1:
+        raise MeasureError(f"{what}={text} is not a whole count")
+    return int(float(text))
+
+
+def check_window(counts, where):
+    if counts["window"] > counts["periods"]:
+        raise MeasureError(f"{where}: a window of {counts['window']} T_m is longer than the run "
+                           f"of {counts['periods']} T_m")
+
+
+def printed(path, name):
+    """One value that a deck printed as 'name = value' in its log.
+    Fails on a missing log, a value that is missing, printed twice,
+    not a number or not finite."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no bench log")
+    found = []
+    for line in path.read_text(errors="replace").splitlines():
+        fields = line.split("=")
+        if len(fields) >= 2 and fields[0].strip() == name:
+            text = fields[1].split()[0] if fields[1].split() else ""
+            try:
+                found.append(float(text))
+            except ValueError:
+                raise MeasureError(f"{path}: {name} has no numeric value '{text}'") from None
+    if len(found) != 1:
+        raise MeasureError(f"{path}: {name} is printed {len(found)} times, expected once")
+    if not math.isfinite(found[0]):
+        raise MeasureError(f"{path}: {name} is not finite")
+    return found[0]
+
+
+def check_frequency(path, name, expected):
+    """A frequency that the deck printed, against the kit table."""
+    value = printed(path, name)
+    if not math.isclose(value, expected, rel_tol=1e-9):
+        raise MeasureError(f"{path}: the run used {name} = {value:.6g}, the kit's is {expected:.6g}; "
+                           "the configuration names another kit's include")
+
+
+def run_counts(folder, kit_name, carrier=True):
+    """Counts of a bench run as ngspice used them, from the values that
+    the deck printed in its log, after the input clock (and the carrier
+    where carrier is set) are checked against the kit table."""
+    try:
+        entry = kits.operating_point(kit_name)
+    except KeyError as error:
+        raise MeasureError(str(error).strip("\"'")) from None
+    log = pathlib.Path(folder) / RUN_LOG
+    check_frequency(log, "bench_f_in_hz", entry["f_in"])
+    if carrier:
+        check_frequency(log, "bench_f_c_hz", entry["f_c"])
+    counts = {}
+    for count, name in PRINTED.items():
+        value = printed(log, name)
+        counts[count] = whole_count(f"{value:g}", f"{log}: {name}")
+    check_window(counts, log)
+    return counts
 
 
 # ----------------------------------------------------------------
 # Phasors and the image solve
 # ----------------------------------------------------------------
 
-def window(t_m, counts=None):
+def window(t_m, counts):
     """Start and end of the measured window, the window periods that
-    end at periods T_m, from the given counts or the sparam_tx deck's."""
-    counts = counts or _COUNTS
+    end at periods T_m."""
     t_stop = counts["periods"] * t_m
     return t_stop - counts["window"] * t_m, t_stop
 
@@ -199,8 +265,8 @@ def to_db(magnitude):
 
 def measure(bench, folder, kit_name="sky130", counts=None):
     """Figures of one S-parameter bench from the files in a run folder,
-    over the window of the given counts or of the sparam_tx deck. A run
-    may go on past the window."""
+    over the window of the given counts or, by default, of the counts
+    that the run printed in its log. A run may go on past the window."""
     if bench not in BENCHES:
         raise MeasureError(f"unknown bench '{bench}'")
     try:
@@ -208,7 +274,7 @@ def measure(bench, folder, kit_name="sky130", counts=None):
     except KeyError as error:
         raise MeasureError(str(error).strip("\"'")) from None
     f_c, t_m = entry["f_c"], entry["t_m"]
-    counts = counts or _COUNTS
+    counts = counts or run_counts(folder, kit_name)
     start, stop = window(t_m, counts)
     points = counts["window"] * counts["steps"]
     setup = BENCHES[bench]
@@ -238,12 +304,26 @@ def measure(bench, folder, kit_name="sky130", counts=None):
         figures["il_ant_rx_db"] = to_db(worst_transmission(figures["a32_mag"], figures["b32_mag"]))
         figures["iso_ant_tx_db"] = to_db(worst_leakage(figures["a12_mag"], figures["b12_mag"]))
 
-    # DC level of every RF pin after start-up, worst over both runs
-    worst = 0.0
-    for pin in RF_PINS:
-        levels = [1e3 * mean_level(run["time"], run[f"v({pin})"], start, stop, points) for run in runs]
-        level = max(levels, key=abs)
-        figures[f"dc_{pin}_mv"] = level
-        worst = max(worst, abs(level))
-    figures["dc_worst_mv"] = worst
+    figures.update(dc_levels(runs, start, stop, points))
+    return figures
+
+
+def dc_levels(runs, start, stop, points):
+    """DC levels of the RF pin pairs over the window, in mV, each the
+    one of greatest size over the runs: the common mode of each pair,
+    which settles through the ports, and apart from it the differential
+    DC, which holds the carrier mixed down by the clock's third
+    harmonic. The worst of each is the greatest size over the pairs."""
+    figures = {"dc_cm_worst_mv": 0.0, "dc_dm_worst_mv": 0.0}
+    for pair in RF_PAIRS:
+        common, differential = [], []
+        for run in runs:
+            plus = mean_level(run["time"], run[f"v({pair}p)"], start, stop, points)
+            minus = mean_level(run["time"], run[f"v({pair}n)"], start, stop, points)
+            common.append(1e3 * (plus + minus) / 2)
+            differential.append(1e3 * (plus - minus))
+        for kind, levels in (("cm", common), ("dm", differential)):
+            level = max(levels, key=abs)
+            figures[f"dc_{kind}_{pair}_mv"] = level
+            figures[f"dc_{kind}_worst_mv"] = max(figures[f"dc_{kind}_worst_mv"], abs(level))
     return figures

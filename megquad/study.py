@@ -22,15 +22,14 @@ import statistics
 import subprocess
 import sys
 import time
-import tomllib
 
-from megquad import clock, kits, mc, model, netlist, sim, sparam
+from megquad import clock, kits, mc, model, netlist, settle, sim, sparam
 
 KIT   = "ihp-sg13g2"
 REPO  = pathlib.Path(__file__).resolve().parent.parent
 BUILD = REPO / "build" / "study" / "sg13g2"
 LIMITS = REPO / "signoff" / "megquad_sg13g2.limits.toml"
-DECKS = {name: REPO / "benches" / "sg13g2" / f"{name}.sp"
+DECKS = {name: REPO / "benches" / f"{name}.sp"
          for name in ("clock", "sparam_tx", "sparam_ant", "phase")}
 
 # Switch fingers keep the kit table's finger width
@@ -91,6 +90,14 @@ class Point:
         return table
 
 
+def kit_point():
+    """The point of the kit table, the one that the study chose."""
+    table = kits.CLOCK[KIT]
+    return Point(kits.switch_size(KIT)["width_um"], table["stages"], table["taper"],
+                 table["inverter"]["wn_um"], latch_um=table["latch"]["wn_um"],
+                 nor_um=table["nor"]["wn_um"])
+
+
 def edge_limit_ps():
     return EDGE_SHARE * kits.operating_point(KIT)["t_m"] / 4 * 1e12
 
@@ -109,6 +116,7 @@ layout     = ""
 schematic  = "{schematic}"
 {benches}
 [spice]
+include = ["{include}"]
 options = "rshunt=1e9 klu"
 '''
 
@@ -187,7 +195,9 @@ def prepare(point, build=BUILD, ideal=None):
     benches = "".join(BENCH.format(name=name, deck=deck.relative_to(REPO))
                       for name, deck in DECKS.items())
     config = folder / "megquad_sg13g2.toml"
-    config.write_text(CONFIG.format(schematic=path.relative_to(REPO), benches=benches))
+    include = sparam.kit_include(KIT).relative_to(REPO)
+    config.write_text(CONFIG.format(schematic=path.relative_to(REPO), benches=benches,
+                                    include=include))
     return folder, config
 
 
@@ -199,8 +209,8 @@ def simulate(point, benches, corners, jobs=2, at=None, label="runs", build=BUILD
     command = ["signoff", "sim", str(config.relative_to(REPO)), *benches,
                "--corner", ",".join(corners), "--schematic", "--samples", "0",
                "-j", str(jobs), "--out", str(out.relative_to(REPO))]
-    if at:
-        command += ["--at", at]
+    for setting in [at] if isinstance(at, str) else at or []:
+        command += ["--at", setting]
     try:
         result = subprocess.run(command, cwd=REPO, capture_output=True, text=True,
                                 timeout=TIMEOUT_S)
@@ -225,13 +235,12 @@ def run_folder(out, bench, corner):
 
 def clock_figures(folder, counts=None):
     try:
-        return clock.measure(folder, KIT, deck=DECKS["clock"], counts=counts)
+        return clock.measure(folder, KIT, counts=counts)
     except sparam.MeasureError as error:
         raise StudyError(f"{folder}: {error}") from None
 
 
 def sparam_figures(bench, folder, counts=None):
-    counts = counts or sparam.deck_counts(DECKS[f"sparam_{bench}"])
     try:
         return sparam.measure(bench, folder, KIT, counts)
     except sparam.MeasureError as error:
@@ -408,7 +417,7 @@ def core_clock(folder, f_in=None):
     read (None where not), and the power."""
     f_in = f_in or kits.operating_point(KIT)["f_in"]
     t_m = 2.0 / f_in
-    counts = sparam.deck_counts(DECKS["clock"])
+    counts = clock.kit_counts(KIT)
     try:
         waves = sparam.read_waveform(pathlib.Path(folder) / clock.WAVEFORM, clock.COLUMNS,
                                      clock.run_end(t_m, counts))
@@ -632,29 +641,28 @@ SETTLE_CORNERS = ("tt", "ss_hot")
 
 
 def settling(point, workers):
-    """Loss, isolation and DC level of the RF pins over successive
-    windows of one T_m in one long sparam_tx run, and the clock figures
-    over successive windows of one long clock run, at tt and ss_hot."""
-    out = simulate(point, ["sparam_tx", "clock"], SETTLE_CORNERS, workers,
-                   at=f"periods={SETTLE_PERIODS}", label="settle", ideal="divider")
-    steps = sparam.deck_counts(DECKS["sparam_tx"])["steps"]
+    """Loss, isolation and common-mode DC level of the RF pins over
+    successive windows of one T_m in one long sparam_tx run, and the
+    clock figures over successive windows of one long clock run, at tt
+    and ss_hot."""
+    tx_out = simulate(point, ["sparam_tx"], SETTLE_CORNERS, workers,
+                      at=f"sparam_periods={SETTLE_PERIODS}", label="settle_tx", ideal="divider")
+    clock_out = simulate(point, ["clock"], SETTLE_CORNERS, workers,
+                         at=f"clock_periods={SETTLE_PERIODS}", label="settle_clock",
+                         ideal="divider")
     found = {}
     for corner in SETTLE_CORNERS:
-        tx = run_folder(out, "sparam_tx", f"{corner}_periods_{SETTLE_PERIODS:.1f}")
-        ck = run_folder(out, "clock", f"{corner}_periods_{SETTLE_PERIODS:.1f}")
-        windows = {}
-        for end in range(2, SETTLE_PERIODS + 1):
-            counts = {"periods": end, "window": 1, "steps": steps}
-            figures = sparam_figures("tx", tx, counts)
-            timing = clock_figures(ck, counts)
-            windows[str(end)] = {
-                "dc_worst_mv":  figures["dc_worst_mv"],
-                "il_tx_ant_db": figures["il_tx_ant_db"],
-                "iso_tx_rx_db": figures["iso_tx_rx_db"],
-                "duty_min_pct": min(timing[f"duty_{name}_pct"] for name in clock.PHASES),
-                "power_mw":     timing["power_mw"],
-            }
-        found[corner] = windows
+        tx = run_folder(tx_out, "sparam_tx", f"{corner}_sparam_periods_{SETTLE_PERIODS:.1f}")
+        ck = run_folder(clock_out, "clock", f"{corner}_clock_periods_{SETTLE_PERIODS:.1f}")
+        series = settle.sparam_series(tx, "tx", KIT, SETTLE_PERIODS)
+        timing = settle.clock_series(ck, KIT, SETTLE_PERIODS)
+        found[corner] = {str(end): {
+            "dc_cm_worst_mv": series[end]["dc_cm_worst_mv"],
+            "il_tx_ant_db":   series[end]["il_tx_ant_db"],
+            "iso_tx_rx_db":   series[end]["iso_tx_rx_db"],
+            "duty_min_pct":   timing[end]["duty_min_pct"],
+            "power_mw":       timing[end]["power_mw"],
+        } for end in series}
     return found
 
 
@@ -719,8 +727,8 @@ def point_summary(point, chain, figures, rows):
         "il_tx_ant_db":       list(worst(rows_figures, "sparam_tx.il_tx_ant_db", max)),
         "il_ant_rx_db":       list(worst(rows_figures, "sparam_ant.il_ant_rx_db", max)),
         "isolation_db":       list(worst(rows_figures, "sparam_tx.iso_tx_rx_db", min)),
-        "dc_worst_mv":        list(max((max(values["sparam_tx.dc_worst_mv"],
-                                            values["sparam_ant.dc_worst_mv"]), corner_name)
+        "dc_cm_worst_mv":     list(max((max(values["sparam_tx.dc_cm_worst_mv"],
+                                            values["sparam_ant.dc_cm_worst_mv"]), corner_name)
                                        for corner_name, values in figures.items())),
         "least_gain":         list(least_gain),
         "core_order":         [f"{corner_name}={values['core.phase_order_ok']}"
@@ -818,7 +826,7 @@ def key(text):
 CHAIN_COLUMNS   = ("margin", "edge_ss_hot_ps", "duty_ss_hot_pct", "power_ff_cold_mw")
 DIVIDER_COLUMNS = ("running", "margin", "power_ff_cold_mw") + tuple(f"order_{corner}" for corner in CORNERS) \
                   + tuple(f"duty_min_{corner}" for corner in CORNERS)
-SETTLE_COLUMNS  = ("dc_worst_mv", "il_tx_ant_db", "iso_tx_rx_db", "duty_min_pct", "power_mw")
+SETTLE_COLUMNS  = ("dc_cm_worst_mv", "il_tx_ant_db", "iso_tx_rx_db", "duty_min_pct", "power_mw")
 
 
 def chain_row(found):

@@ -3,14 +3,26 @@
 # ----------------------------------------------------------------
 import pathlib
 import re
+import shutil
+import subprocess
+import tomllib
 
 import pytest
 
-from megquad import kits, netlist
+from megquad import kits, netlist, sparam
+from bench_runs import CONFIGS, assembled, configured_includes
+from conftest import early
 
 REPO    = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = REPO / "benches"
+FAULTS  = REPO / "tests" / "faults"
+CASES   = REPO / "tests" / "cases" / "benches"
 DECKS   = ("clock", "phase", "sparam_tx", "sparam_ant")
+KITS    = ("sky130", "ihp-sg13g2")
+
+# Parameters that only a kit's include may set
+KIT_FACTS = {"fin", "fc", "carrier_amp", "steps", "sparam_periods", "sparam_window",
+             "clock_periods", "clock_window", "phase_launch_period"}
 
 PIN_NETS = "ckp ckn p1p p1n l1p l1n l2p l2n p2p p2n vdd 0"
 RF_PINS  = ("p1p", "p1n", "l1p", "l1n", "l2p", "l2n", "p2p", "p2n")
@@ -51,6 +63,12 @@ def deck(name):
     return (BENCHES / f"{name}.sp").read_text()
 
 
+def deck_params(text):
+    """The .param settings of a deck or include, by name."""
+    return dict(re.findall(r"(\w+)=(\S+)", "\n".join(
+        line for line in text.splitlines() if line.lower().startswith(".param"))))
+
+
 # ----------------------------------------------------------------
 # Device under test
 # ----------------------------------------------------------------
@@ -83,9 +101,7 @@ def test_deck_without_phase_sources_passes_only_clean(name):
 def test_deck_feeds_the_core(name):
     text = deck(name)
     assert "Vvdd vdd 0 {vdd}" in text.splitlines()
-    params = dict(re.findall(r"(\w+)=(\S+)", "\n".join(
-        line for line in text.splitlines() if line.startswith(".param"))))
-    assert float(params["fin"]) == kits.kit("sky130")["f_in"]
+    params = deck_params(text)
     assert params["tin"] == "{1/fin}"
     assert params["tm"] == "{2*tin}"
     assert params["tedge"] == "{tin/10}"
@@ -100,6 +116,14 @@ def test_deck_feeds_the_core(name):
 
 
 @pytest.mark.parametrize("name", DECKS)
+def test_deck_sets_no_kit_fact(name):
+    """The include comes before the deck, and the last .param wins, so
+    a kit fact set in the deck would hide the kit's."""
+    params = deck_params(deck(name))
+    assert not set(params) & KIT_FACTS
+
+
+@pytest.mark.parametrize("name", DECKS)
 def test_deck_sets_the_divider(name):
     text = deck(name)
     assert ".ic v(xdut.xclk.M)={vdd} v(xdut.xclk.S)=0" in text.splitlines()
@@ -107,23 +131,167 @@ def test_deck_sets_the_divider(name):
 
 
 @pytest.mark.parametrize("name", DECKS)
-def test_every_rf_pin_returns_to_ground(name):
-    returns = {fields[1] for fields in elements(deck(name))
-               if fields[0][0].lower() == "r" and fields[2] == "0"}
-    assert set(RF_PINS) <= returns
+def test_no_dc_return_on_an_rf_pin(name):
+    """The lines carry the common mode, so no RF pin has a return of its
+    own. A resistor on an RF pin is a 25 ohm port leg, and only the
+    clock bench, which has no lines, ties its pins so to ground."""
+    for fields in elements(deck(name)):
+        if fields[0][0].lower() == "r" and set(fields[1:3]) & set(RF_PINS):
+            assert fields[3] == "{z0/2}", fields
+            assert "0" not in fields[1:3] or name == "clock", fields
 
 
 @pytest.mark.parametrize("name", DECKS)
-def test_lines_relax_their_breakpoints(name):
+def test_lines_carry_the_common_mode(name):
+    """Every line is one conductor of a pair, z0/2 to ground at both
+    ends, with its breakpoints relaxed."""
     lines = [fields for fields in elements(deck(name)) if fields[0][0].lower() == "t"]
-    assert len(lines) == {"clock": 0, "phase": 1}.get(name, 5)
+    assert len(lines) == {"clock": 0, "phase": 2}.get(name, 10)
     for fields in lines:
+        assert fields[2] == "0" and fields[4] == "0", fields
+        assert fields[5] == "z0={z0/2}"
         assert fields[-2:] == ["rel=10", "abs=10"]
+    pairs = {}
+    for fields in lines:
+        pairs.setdefault(fields[0][:-1], []).append(fields)
+    for name_, pair in pairs.items():
+        assert sorted(fields[0][-1] for fields in pair) == ["n", "p"], name_
+        assert pair[0][6] == pair[1][6]
 
 
 @pytest.mark.parametrize("name", DECKS)
 def test_deck_step_by_count(name):
     """The step is T_m over a count, and no step or stop in seconds."""
     text = deck(name)
-    assert re.search(r"^\.param .*\bsteps=150\b", text, re.MULTILINE)
+    assert re.search(r"\{tm/steps\}|tm/steps", text)
     assert not re.search(r"^\s*\.?tran\s+[0-9]", text, re.MULTILINE | re.IGNORECASE)
+
+
+# ----------------------------------------------------------------
+# Kit includes
+# ----------------------------------------------------------------
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_configuration_names_the_kit_include(kit_name):
+    assert configured_includes(kit_name) == [REPO / kits.operating_point(kit_name)["bench_include"]]
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_include_holds_the_kit_facts(kit_name):
+    path = REPO / kits.operating_point(kit_name)["bench_include"]
+    params = deck_params(path.read_text())
+    assert set(params) == KIT_FACTS
+    entry = kits.operating_point(kit_name)
+    assert float(params["fin"]) == entry["f_in"]
+    assert float(params["fc"]) == entry["f_c"]
+    assert float(params["carrier_amp"]) == 0.1
+    for bench in ("sparam", "clock"):
+        counts = sparam.deck_counts(path, bench)
+        assert counts["steps"] == 150
+        assert counts["window"] == 1
+    assert int(params["phase_launch_period"]) >= 1
+
+
+def test_only_the_kit_includes_differ():
+    """One deck a bench for both kits: no kit folder of decks is left."""
+    assert not (BENCHES / "sg13g2").exists()
+    assert sorted(path.name for path in BENCHES.glob("*.inc")) == ["kit_sg13g2.inc", "kit_sky130.inc"]
+
+
+# ----------------------------------------------------------------
+# Decks as ngspice reads them, on a stand-in core
+# ----------------------------------------------------------------
+
+PRINTED = {
+    "clock":      ("bench_f_in_hz", "bench_periods", "bench_window", "bench_steps"),
+    "sparam_tx":  ("bench_f_in_hz", "bench_f_c_hz", "bench_periods", "bench_window", "bench_steps"),
+    "sparam_ant": ("bench_f_in_hz", "bench_f_c_hz", "bench_periods", "bench_window", "bench_steps"),
+    "phase":      ("bench_f_in_hz", "bench_launch_period", "bench_steps"),
+}
+
+
+def run_stub(folder, name, kit_name):
+    """A deck as signoff assembles it for a kit, on the stand-in core,
+    run by ngspice. Returns the values that it printed."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    text = assembled(BENCHES / f"{name}.sp", kit_name, kits.operating_point(kit_name)["vdd"],
+                     CASES / "stub_core.sp", models="* stand-in core, no kit models")
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=120)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output[-2000:]
+    assert not re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE), output[-2000:]
+    (folder / "run.log").write_text(output)
+    return {name_: sparam.printed(folder / "run.log", name_) for name_ in PRINTED[name]}
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+@pytest.mark.parametrize("name", DECKS)
+def test_deck_runs_at_the_kit_frequencies(tmp_path, name, kit_name):
+    values = run_stub(tmp_path, name, kit_name)
+    entry = kits.operating_point(kit_name)
+    assert values["bench_f_in_hz"] == entry["f_in"]
+    if "bench_f_c_hz" in values:
+        assert values["bench_f_c_hz"] == entry["f_c"]
+    params = deck_params(sparam.kit_include(kit_name).read_text())
+    assert values["bench_steps"] == float(params["steps"])
+    if name == "phase":
+        assert values["bench_launch_period"] == float(params["phase_launch_period"])
+    else:
+        bench = "clock" if name == "clock" else "sparam"
+        counts = sparam.deck_counts(sparam.kit_include(kit_name), bench)
+        assert sparam.run_counts(tmp_path, kit_name, carrier=name != "clock") == counts
+
+
+def test_run_of_one_kit_fails_the_other(tmp_path):
+    run_stub(tmp_path, "sparam_tx", "ihp-sg13g2")
+    with pytest.raises(sparam.MeasureError, match="another kit's include"):
+        sparam.run_counts(tmp_path, "sky130")
+
+
+# ----------------------------------------------------------------
+# Common-mode row against lines that carry no common mode
+# ----------------------------------------------------------------
+
+def row_limit(kit_name, row, bound):
+    config = tomllib.loads(CONFIGS[kit_name].read_text())
+    found = [spec[bound] for spec in config["spec"] if spec["name"] == row]
+    assert len(found) == 1, row
+    return found[0]
+
+
+@early("four_terminal_run")
+def run_four_terminal(folder):
+    """The sparam_tx bench patched to four-terminal lines, on the SKY130
+    schematic at tt, as signoff assembles it."""
+    shutil.copytree(BENCHES, folder / "benches")
+    patch = (FAULTS / "four_terminal_lines.patch").read_text()
+    applied = subprocess.run(["patch", "-p1", "-s", "-d", str(folder)], input=patch,
+                             capture_output=True, text=True, timeout=60)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    path = netlist.write_block("gyrator_core", "sky130", folder)
+    (folder / "run.sp").write_text(assembled(folder / "benches" / "sparam_tx.sp", "sky130", 1.8, path))
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=300)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    assert result.returncode == 0, result.stdout[-2000:]
+    return folder
+
+
+@pytest.fixture(scope="module")
+def four_terminal_run(started):
+    return started["four_terminal_run"].result()
+
+
+def test_four_terminal_lines_fail_the_common_mode_row(four_terminal_run):
+    """The sparam_tx bench with its lines drawn again as four-terminal T
+    elements and no DC return, on the SKY130 schematic at tt: the common
+    mode of the pins drifts past the row's limit, while the run itself
+    still reads a sound loss."""
+    folder = four_terminal_run
+    assert "Tgyr l1p l1n l2p l2n z0={z0}" in (folder / "benches" / "sparam_tx.sp").read_text()
+    figures = sparam.measure("tx", folder, "sky130")
+    assert figures["dc_cm_worst_mv"] > row_limit("sky130", "dc_rf_tx", "max")
+    assert figures["il_tx_ant_db"] < 3.0

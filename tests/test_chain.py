@@ -11,6 +11,7 @@ REPO = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
 
 from megquad import chain, kits, sim  # noqa: E402
+from conftest import early  # noqa: E402
 
 TT = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27}
 
@@ -191,9 +192,19 @@ def test_edge_just_past_the_limit_misses():
 # Pulse-width transient at the slow corner
 # ----------------------------------------------------------------
 
-def test_slow_corner_run_meets_the_edge_rule_and_matches_the_table(tmp_path):
+@early("slow_corner_run")
+def run_slow_corner(folder):
     corner = next(corner for corner in sim.corners("sky130") if corner["name"] == chain.SLOW_CORNER)
-    figures = chain.measure_corner("sky130", corner, tmp_path)
+    return chain.measure_corner("sky130", corner, folder)
+
+
+@pytest.fixture(scope="module")
+def slow_corner_run(started):
+    return started["slow_corner_run"].result()
+
+
+def test_slow_corner_run_meets_the_edge_rule_and_matches_the_table(slow_corner_run):
+    figures = slow_corner_run
     committed = chain.calibration("sky130", chain.SLOW_CORNER)
     for name in chain.FIGURES:
         assert figures[name] == pytest.approx(committed[name], rel=1e-3), name

@@ -12,7 +12,9 @@ import jinja2
 import numpy
 import pytest
 
-from megquad import clock, kits, netlist
+from megquad import clock, kits, netlist, sparam
+from bench_runs import assembled, post_here, write_log
+from conftest import early
 from waveform_edits import drop_column, edit_lines, replace_field
 
 REPO  = pathlib.Path(__file__).resolve().parent.parent
@@ -24,7 +26,7 @@ CASES = REPO / "tests" / "cases" / "clock"
 # Timing and levels, sky130
 # ----------------------------------------------------------------
 
-COUNTS  = clock.deck_counts()
+COUNTS  = clock.kit_counts("sky130")
 PERIODS = COUNTS["periods"]
 WINDOW  = COUNTS["window"]
 
@@ -117,8 +119,10 @@ def write_wrdata(path, columns):
     numpy.savetxt(path, data, fmt="% .15e", delimiter="  ", header=header, comments="")
 
 
-def write_run(folder, phases=None, end=RUN_END, current=CURRENT, supply=VDD):
-    """A clock bench run with the phases given as pulse lists."""
+def write_run(folder, phases=None, end=RUN_END, current=CURRENT, supply=VDD, counts=COUNTS):
+    """A clock bench run with the phases given as pulse lists, and the
+    log of its counts."""
+    write_log(folder, counts=counts, carrier=False)
     phases = phases or standard()
     edges = input_clock() + [pulse for pulses in phases.values() for pulse in pulses]
     time = time_axis(edges, end)
@@ -182,11 +186,16 @@ def ideal_pulses(folder, duties, rise=RISE, fall=FALL, load_ohm=3240):
     spice(folder, "pulses.sp", render("pulses.sp.j2", vdd=VDD, t_m=T_M, load_ohm=load_ohm,
                                       phases=phases, step=f"{STEP:.9g}", stop=f"{RUN_END:.9g}",
                                       columns=" ".join([WAVEFORM] + COLUMNS)))
+    write_log(folder, counts=COUNTS, carrier=False)
     return folder
 
 
-def run_post(folder, *options):
+def run_post(folder, *options, process=False):
+    """The post script in this process or, with process set, as signoff
+    calls it."""
     options = options or ("--corner", "tt")
+    if not process:
+        return post_here(POST, "--dir", str(folder), *options)
     return subprocess.run([sys.executable, str(POST), "--dir", str(folder), *options],
                           capture_output=True, text=True, timeout=60, cwd=REPO)
 
@@ -201,26 +210,15 @@ def printed(result):
 # Deck
 # ----------------------------------------------------------------
 
-def deck_params():
-    values = {}
-    for line in DECK.read_text().splitlines():
-        if line.startswith(".param"):
-            values.update(re.findall(r"(\w+)=(\S+)", line))
-    return values
-
-
 def test_deck_runs_what_measure_reads():
     assert WAVEFORM == clock.WAVEFORM
     assert set(clock.COLUMNS) <= set(COLUMNS)
     assert "v(ckn)" in COLUMNS
 
-    params = deck_params()
-    assert float(params["fin"]) == kits.kit("sky130")["f_in"]
-    assert params["tm"] == "{2*tin}"
-
     text = DECK.read_text()
-    assert ".tran {tm/steps} {(periods+0.25)*tm} 0 {tm/steps}" in text
+    assert ".tran {tm/steps} {(clock_periods+0.25)*tm} 0 {tm/steps}" in text
     assert "set num_threads=1" in text
+    assert "print bench_f_in_hz bench_periods bench_window bench_steps" in text.splitlines()
 
 
 def test_short_form_of_the_deck():
@@ -232,20 +230,9 @@ def test_short_form_of_the_deck():
     assert clock.run_end(T_M, COUNTS) == pytest.approx(4.5e-9, abs=1e-18)
 
 
-def counted_deck(folder, periods, window):
-    """A copy of the deck with counts of its own, for cases that need a
-    window of more periods than the deck's."""
-    deck = pathlib.Path(folder) / "counted.sp"
-    text = DECK.read_text()
-    line = f"periods={PERIODS} window={WINDOW} "
-    assert line in text
-    deck.write_text(text.replace(line, f"periods={periods} window={window} "))
-    return deck
-
-
-def test_window_follows_the_deck(tmp_path):
+def test_window_follows_the_run(tmp_path):
     """A late qp rise in the last settling period is not read, the same
-    rise in the first period of the window is, and a deck with a
+    rise in the first period of the window is, and a run that printed a
     longer window moves the start back over it."""
     phases = standard()
     phases["qp"][BEFORE][0] += 40e-12
@@ -257,30 +244,39 @@ def test_window_follows_the_deck(tmp_path):
     figures = clock.measure(write_run(tmp_path, phases))
     assert figures["overlap_ip_qp_ps"] == pytest.approx(-40 / WINDOW, abs=0.1)
 
-    deck = counted_deck(tmp_path, PERIODS, WINDOW + 1)
     phases = standard()
     phases["qp"][BEFORE][0] += 40e-12
-    figures = clock.measure(write_run(tmp_path, phases), deck=deck)
+    figures = clock.measure(write_run(tmp_path, phases, counts=dict(COUNTS, window=WINDOW + 1)))
     assert figures["overlap_ip_qp_ps"] == pytest.approx(-40 / (WINDOW + 1), abs=0.1)
+
+
+def include_copy(folder, edit=None):
+    """The SKY130 include in a folder, with one text replaced."""
+    text = sparam.kit_include("sky130").read_text()
+    if edit:
+        assert edit[0] in text
+        text = text.replace(edit[0], edit[1], 1)
+    path = pathlib.Path(folder) / "kit.inc"
+    path.write_text(text)
+    return path
 
 
 @pytest.mark.parametrize("window, passes", [(PERIODS, True), (PERIODS + 1, False)])
 def test_window_up_to_the_run(tmp_path, window, passes):
-    deck = tmp_path / "clock.sp"
-    deck.write_text(DECK.read_text().replace(f"window={WINDOW}", f"window={window}"))
+    path = include_copy(tmp_path, (f"clock_window={WINDOW}", f"clock_window={window}"))
     if passes:
-        assert clock.deck_counts(deck)["window"] == window
+        assert sparam.deck_counts(path, "clock")["window"] == window
     else:
         with pytest.raises(clock.MeasureError, match="longer than the run"):
-            clock.deck_counts(deck)
+            sparam.deck_counts(path, "clock")
 
 
 COUNT_EDITS = {
-    "no_deck":    (None, "no deck"),
-    "no_window":  ((f"window={WINDOW} ", ""), "no .param window"),
-    "twice":      ((".param z0=50", ".param z0=50 steps=150"), "steps is set twice"),
-    "expression": ((f"periods={PERIODS}", "periods={3*2}"), "not a whole count"),
-    "fraction":   ((f"periods={PERIODS}", "periods=6.5"), "not a whole count"),
+    "no_include": (None, "no include"),
+    "no_window":  ((f"clock_window={WINDOW}", ""), "no .param clock_window"),
+    "twice":      ((".param steps=150", ".param steps=150 steps=150"), "steps is set twice"),
+    "expression": ((f"clock_periods={PERIODS}", "clock_periods={3*2}"), "not a whole count"),
+    "fraction":   ((f"clock_periods={PERIODS}", "clock_periods=6.5"), "not a whole count"),
     "zero":       (("steps=150", "steps=0"), "not a whole count"),
 }
 
@@ -288,14 +284,37 @@ COUNT_EDITS = {
 @pytest.mark.parametrize("case", sorted(COUNT_EDITS))
 def test_broken_counts_fail(tmp_path, case):
     edit, message = COUNT_EDITS[case]
-    deck = tmp_path / "clock.sp"
-    if edit:
-        text = DECK.read_text()
-        assert edit[0] in text
-        deck.write_text(text.replace(edit[0], edit[1], 1))
-    write_run(tmp_path)
+    path = include_copy(tmp_path, edit) if edit else tmp_path / "missing.inc"
     with pytest.raises(clock.MeasureError, match=re.escape(message)):
-        clock.measure(tmp_path, deck=deck)
+        sparam.deck_counts(path, "clock")
+
+
+LOG_EDITS = {
+    "no_log":       ({}, "no bench log"),
+    "no_window":    ({"bench_window": None}, "bench_window is printed 0 times"),
+    "garbled":      ({"bench_periods": "2.0e+0x"}, "no numeric value"),
+    "fraction":     ({"bench_periods": 2.5}, "not a whole count"),
+    "window_long":  ({"bench_window": 3}, "longer than the run"),
+    "other_kit":    ({"bench_f_in_hz": 4e9}, "another kit's include"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(LOG_EDITS))
+def test_broken_run_log_fails(tmp_path, case):
+    changes, message = LOG_EDITS[case]
+    write_run(tmp_path)
+    if case == "no_log":
+        (tmp_path / "run.log").unlink()
+    else:
+        write_log(tmp_path, counts=COUNTS, carrier=False, **changes)
+    with pytest.raises(clock.MeasureError, match=re.escape(message)):
+        clock.measure(tmp_path)
+    assert run_post(tmp_path).returncode == 1
+
+
+def test_counts_of_the_run_log(tmp_path):
+    write_run(tmp_path)
+    assert sparam.run_counts(tmp_path, "sky130", carrier=False) == COUNTS
 
 
 # ----------------------------------------------------------------
@@ -333,7 +352,7 @@ def test_slow_fall_and_fast_rise(tmp_path):
 
 
 def test_post_prints_every_figure(tmp_path):
-    figures = printed(run_post(ideal_pulses(tmp_path, (24.0, 27.6, 25.0, 25.0))))
+    figures = printed(run_post(ideal_pulses(tmp_path, (24.0, 27.6, 25.0, 25.0)), process=True))
     names = [f"duty_{name}_pct" for name in kits.PHASES]
     names += [f"overlap_{first}_{second}_ps" for first, second in clock.PAIRS]
     names += ["power_mw", "edge_max_ps", "phase_order_ok", "model_power_mw", "power_model_ratio"]
@@ -348,12 +367,12 @@ def test_overlap_is_the_mean_over_the_window(tmp_path):
     """qp rises 30 ps late in one period of the window, so the mean gap
     is 30 ps over the window's periods. A later rise before the window is
     not read."""
-    # a deck of 3 T_m read over its last 2, longer than the bench's
-    deck = counted_deck(tmp_path, 3, 2)
+    # a run of 3 T_m read over its last 2, longer than the bench's
+    counts = dict(COUNTS, periods=3, window=2)
     phases = {name: regular(slot, periods=range(4)) for slot, name in enumerate(kits.PHASES)}
     phases["qp"][2][0] += 30e-12
     phases["qp"][0][0] += 100e-12
-    figures = clock.measure(write_run(tmp_path, phases, end=3.25 * T_M), deck=deck)
+    figures = clock.measure(write_run(tmp_path, phases, end=3.25 * T_M, counts=counts))
     assert figures["overlap_ip_qp_ps"] == pytest.approx(-30 / 2, abs=0.1)
     assert figures["overlap_qn_ip_ps"] == pytest.approx(0, abs=0.1)
 
@@ -413,18 +432,44 @@ def test_duty_of_a_stuck_phase_fails(level):
 # Power against C VDD^2 f
 # ----------------------------------------------------------------
 
-def test_power_of_a_switched_capacitor(tmp_path):
+CAPACITOR = {"frequency": 100e6, "load": 1e-12}
+
+
+@early("capacitor_folder")
+def capacitor_run(folder):
+    """A kit inverter switching 1 pF at 100 MHz, over the bench's counts."""
+    entry = kits.kit("sky130")
+    period = 1 / CAPACITOR["frequency"]
+    spice(folder, "inverter_load.sp", render(
+        "inverter_load.sp.j2", models=entry["models"], vdd=VDD,
+        frequency=f"{CAPACITOR['frequency']:g}", nfet=entry["switch"], pfet=entry["pfet"],
+        length=entry["length_um"], load="1p", step=f"{period / COUNTS['steps']:.9g}",
+        stop=f"{PERIODS * period:.9g}"))
+    return folder
+
+
+@early("schematic_run")
+def clock_bench_run(folder):
+    """The clock bench on the gyrator_core schematic at sky130 tt, with
+    the header that signoff would put in front."""
+    path = netlist.write_block("gyrator_core", "sky130", folder)
+    (folder / "run.log").write_text(spice(folder, "clock.sp", assembled(DECK, "sky130", VDD, path)))
+    return folder
+
+
+@pytest.fixture(scope="module")
+def capacitor_folder(started):
+    return started["capacitor_folder"].result()
+
+
+def test_power_of_a_switched_capacitor(capacitor_folder):
     """A kit inverter charging 1 pF from 1.8 V at 100 MHz draws
     C VDD^2 f = 0.324 mW, read through the bench's power code."""
-    entry = kits.kit("sky130")
-    frequency, period, load = 100e6, 1 / 100e6, 1e-12
-    spice(tmp_path, "inverter_load.sp", render(
-        "inverter_load.sp.j2", models=entry["models"], vdd=VDD, frequency=f"{frequency:g}",
-        nfet=entry["switch"], pfet=entry["pfet"], length=entry["length_um"], load="1p",
-        step=f"{period / COUNTS['steps']:.9g}", stop=f"{PERIODS * period:.9g}"))
+    folder = capacitor_folder
+    frequency, period, load = CAPACITOR["frequency"], 1 / CAPACITOR["frequency"], CAPACITOR["load"]
 
     stop = PERIODS * period
-    waves = clock.read_waveform(tmp_path / "inverter.txt", ["v(vdd)", "i(vvdd)", "v(out)"], stop)
+    waves = clock.read_waveform(folder / "inverter.txt", ["v(vdd)", "i(vvdd)", "v(out)"], stop)
     assert waves["v(out)"].max() > 0.99 * VDD and waves["v(out)"].min() < 0.01 * VDD
 
     start = stop - WINDOW * period
@@ -648,15 +693,8 @@ def test_post_with_an_unknown_corner_fails(tmp_path):
 # ----------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def schematic_run(tmp_path_factory):
-    """The clock bench on the gyrator_core schematic at sky130 tt, with
-    the header that signoff would put in front."""
-    folder = tmp_path_factory.mktemp("clock_tt")
-    path = netlist.write_block("gyrator_core", "sky130", folder)
-    title, body = DECK.read_text().split("\n", 1)
-    header = f".lib {kits.kit('sky130')['models']} tt\n.temp 27\n.param vdd={VDD}\n.include {path}\n"
-    spice(folder, "clock.sp", f"{title}\n{header}{body}")
-    return folder
+def schematic_run(started):
+    return started["schematic_run"].result()
 
 
 def test_schematic_at_tt(schematic_run):

@@ -180,7 +180,7 @@ def test_check_refuses_a_bad_bench_figure(bench):
 
 def test_nominal_model_passes_on_the_extracted_block():
     figures = model.phase_check("sky130", "tt", PHASE_LOG)
-    assert figures["r_bench_ohm"] == pytest.approx(24.6514, rel=1e-5)
+    assert figures["r_bench_ohm"] == pytest.approx(24.2466, rel=1e-5)
     assert 0.7 <= figures["r_model_ratio"] <= 1.3
 
 

@@ -6,6 +6,7 @@ import pathlib
 import pytest
 
 from megquad import kits, layout, model, pathsplit, sim
+from conftest import early
 
 # ----------------------------------------------------------------
 # Synthetic switch path
@@ -121,22 +122,34 @@ def test_layout_must_match_the_netlist():
         pathsplit.check_agreement(0.979, 1.0, 0.02)
 
 
-def test_kit_device_channel_against_the_device_table(tmp_path):
+ONE_FINGER = "\n".join([
+    ".subckt onefinger A B G VSS",
+    "R1 A A__d 1",
+    "X1 A__d G B__s VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15",
+    "R2 B__s B 1",
+    ".ends onefinger",
+    "",
+])
+
+
+@early("kit_finger_run")
+def run_kit_finger(folder):
+    netlist = write(folder, "finger.spice", ONE_FINGER)
+    return pathsplit.study(netlist, nets=dict(NETS, off=()), build=folder / "run", jobs=2)
+
+
+@pytest.fixture(scope="module")
+def kit_finger_run(started):
+    return started["kit_finger_run"].result()
+
+
+def test_kit_device_channel_against_the_device_table(tmp_path, kit_finger_run):
     # One kit nfet of 10 um between two 1 ohm resistors: its channel is
     # r_on over its width, as the device table holds it at tt.
-    text = "\n".join([
-        ".subckt onefinger A B G VSS",
-        "R1 A A__d 1",
-        "X1 A__d G B__s VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15",
-        "R2 B__s B 1",
-        ".ends onefinger",
-        "",
-    ])
-    netlist = write(tmp_path, "finger.spice", text)
+    netlist = write(tmp_path, "finger.spice", ONE_FINGER)
     assert pathsplit.needs_models(pathsplit.read_netlist(netlist))
     assert not pathsplit.needs_models(pathsplit.read_netlist(write(tmp_path, "path.spice", synthetic())))
-    nets = dict(NETS, off=())
-    figures = pathsplit.study(netlist, nets=nets, build=tmp_path / "run", jobs=2)
+    figures = kit_finger_run
     assert figures["wiring_ohm"] == pytest.approx(2.0, rel=1e-3)
     assert figures["finger"] == {"fingers": 1, "finger_um": 10.0}
     r_on = sim.device("sky130", "tt")["r_on_ohm_um"]

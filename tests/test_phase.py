@@ -11,6 +11,8 @@ import sys
 import pytest
 
 from megquad import kits, model, netlist, sim
+from bench_runs import assembled, post_here
+from conftest import early
 
 REPO     = pathlib.Path(__file__).resolve().parent.parent
 DECK     = REPO / "benches" / "phase.sp"
@@ -25,13 +27,12 @@ def run_phase(tmp_path, delay_ps=0):
     the header that signoff would put in front, and the input clock
     optionally late by delay_ps."""
     path = netlist.write_block("gyrator_core", "sky130", tmp_path)
-    title, body = DECK.read_text().split("\n", 1)
-    header = f".lib {kits.kit('sky130')['models']} tt\n.temp 27\n.param vdd=1.8\n.include {path}\n"
+    text = assembled(DECK, "sky130", 1.8, path)
     if delay_ps:
-        body, count = re.subn(r"^(Vck[pn] \w+ 0 pulse\(\S+ \S+ \{)", rf"\g<1>{delay_ps}p+", body,
+        text, count = re.subn(r"^(Vck[pn] \w+ 0 pulse\(\S+ \S+ \{)", rf"\g<1>{delay_ps}p+", text,
                               flags=re.MULTILINE)
         assert count == 2
-    (tmp_path / "phase.sp").write_text(f"{title}\n{header}{body}")
+    (tmp_path / "phase.sp").write_text(text)
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     result = subprocess.run(["ngspice", "-b", "phase.sp"], cwd=tmp_path, capture_output=True,
                             text=True, timeout=300)
@@ -55,9 +56,29 @@ def measured(text, name):
     return float(found[0])
 
 
+@early("phase_on_time")
+def run_on_time(folder):
+    return run_phase(folder)
+
+
+@early("phase_late")
+def run_late(folder):
+    return run_phase(folder, delay_ps=175)
+
+
 @pytest.fixture(scope="module")
-def on_time(tmp_path_factory):
-    return run_phase(tmp_path_factory.mktemp("phase_tt"))
+def phase_on_time(started):
+    return started["phase_on_time"].result()
+
+
+@pytest.fixture(scope="module")
+def phase_late(started):
+    return started["phase_late"].result()
+
+
+@pytest.fixture(scope="module")
+def on_time(phase_on_time):
+    return phase_on_time
 
 
 # ----------------------------------------------------------------
@@ -85,15 +106,15 @@ def test_gains_and_resistance_on_the_schematic(on_time):
     assert printed(text, "r_series_ohm") == pytest.approx(expected, rel=0.03)
 
 
-def test_slots_follow_late_phases(tmp_path, on_time):
+def test_slots_follow_late_phases(phase_late, on_time):
     """An input clock 175 ps late moves the phases by as much on top of
     the chain's own delay, which on a fixed slot would put the pulse
     near a handover. The bench takes its slots from the crossings at
     the gates and holds the gain of phases on time."""
-    text = run_phase(tmp_path, delay_ps=175)
+    text = phase_late
     for slot in SLOTS:
-        late, early = measured(text, f"rise{slot}"), measured(on_time, f"rise{slot}")
-        assert late - early == pytest.approx(175e-12, abs=1e-12)
+        late, timely = measured(text, f"rise{slot}"), measured(on_time, f"rise{slot}")
+        assert late - timely == pytest.approx(175e-12, abs=1e-12)
     for slot in SLOTS:
         assert printed(text, f"fwd_gain_s{slot}") > 0.74
         assert printed(text, f"rev_inv_s{slot}") > 0.74
@@ -104,24 +125,28 @@ def test_slots_follow_late_phases(tmp_path, on_time):
 # Post script
 # ----------------------------------------------------------------
 
-def run_post(folder, *options, env=None):
+def run_post(folder, *options, env=None, process=False):
+    """The post script in this process or, with process set, as signoff
+    calls it."""
+    if not process:
+        return post_here(POST, "--dir", str(folder), *options, env=env)
     return subprocess.run([sys.executable, str(POST), "--dir", str(folder), *options],
                           capture_output=True, text=True, timeout=60, cwd=REPO, env=env)
 
 
 def test_post_prints_the_model_check(tmp_path):
     shutil.copy(FIXTURES / "phase_extracted_tt.txt", tmp_path / "run.log")
-    result = run_post(tmp_path, "--corner", "tt")
+    result = run_post(tmp_path, "--corner", "tt", process=True)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(figures["r_bench_ohm"]) == pytest.approx(24.6514, rel=1e-5)
+    assert float(figures["r_bench_ohm"]) == pytest.approx(24.2466, rel=1e-5)
     ratio = float(figures["r_model_ratio"])
-    assert ratio == pytest.approx(float(figures["r_model_ohm"]) / 24.6514, rel=1e-5)
+    assert ratio == pytest.approx(float(figures["r_model_ohm"]) / 24.2466, rel=1e-5)
     assert 0.7 <= ratio <= 1.3
     assert float(figures["r_model_bare_ohm"]) < float(figures["r_model_ohm"])
 
 
-@pytest.mark.parametrize("case", ["no_log", "no_corner", "unknown_corner", "garbled"])
+@pytest.mark.parametrize("case", ["no_log", "no_corner", "unknown_corner", "garbled", "other_kit"])
 def test_post_fails_without_its_inputs(tmp_path, case):
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_CORNER"}
     options = ["--corner", "tt"]
@@ -132,7 +157,10 @@ def test_post_fails_without_its_inputs(tmp_path, case):
     if case == "unknown_corner":
         options = ["--corner", "nocorner"]
     if case == "garbled":
-        (tmp_path / "run.log").write_text("r_series_ohm = 2.5e+01x\n")
+        (tmp_path / "run.log").write_text("bench_f_in_hz = 1e9\nr_series_ohm = 2.5e+01x\n")
+    if case == "other_kit":
+        text = (tmp_path / "run.log").read_text()
+        (tmp_path / "run.log").write_text(text.replace("bench_f_in_hz = 1", "bench_f_in_hz = 4"))
     result = run_post(tmp_path, *options, env=environment)
     assert result.returncode == 1
     assert result.stderr.startswith("phase: ")

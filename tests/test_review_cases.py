@@ -9,6 +9,7 @@ import subprocess
 import pytest
 
 from megquad import kits, netlist
+from conftest import early
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases" / "review"
 
@@ -42,12 +43,22 @@ def test_transient_has_no_thermal_noise(tmp_path):
 # Phase bench: a pulse that meets a late handover
 # ----------------------------------------------------------------
 
-def test_pulse_at_handover_loses_gain(tmp_path):
-    path = netlist.write_block("switch_quads", "sky130", tmp_path)
+@early("slot_delay_run")
+def run_slot_delay(folder):
+    path = netlist.write_block("switch_quads", "sky130", folder)
     deck = (CASES / "slot_delay.sp").read_text()
     deck = deck.replace("MODELS", kits.kit("sky130")["models"]).replace("NETLIST", str(path))
-    (tmp_path / "slot_delay.sp").write_text(deck)
-    text = run_deck(tmp_path / "slot_delay.sp", tmp_path)
+    (folder / "slot_delay.sp").write_text(deck)
+    return run_deck(folder / "slot_delay.sp", folder)
+
+
+@pytest.fixture(scope="module")
+def slot_delay_run(started):
+    return started["slot_delay_run"].result()
+
+
+def test_pulse_at_handover_loses_gain(slot_delay_run):
+    text = slot_delay_run
 
     # Centred in its slot the pulse passes, on the handover it fails the 0.5 row.
     assert figure(text, "gain_late_0") > 0.5

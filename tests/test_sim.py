@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------
 # test_sim.py: tests of the device parameter runs and table
 # ----------------------------------------------------------------
-import concurrent.futures
 import math
 import os
 import pathlib
@@ -15,6 +14,7 @@ REPO = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
 
 from megquad import kits, sim  # noqa: E402
+from conftest import early  # noqa: E402
 
 LABEL = "sky130 tt"
 TT    = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27}
@@ -406,27 +406,49 @@ Cgate g s {KNOWN['c_gate_ff']}f
 """
 
 
+TT_CORNER = sim.corners("sky130")[0]
+
+
+@early("device_table")
+def run_table(folder):
+    """The table's own tt run."""
+    return {"figures": sim.measure_corner("sky130", TT_CORNER, folder), "build": folder}
+
+
+@early("device_known")
+def run_known(folder):
+    """The same deck with the stand-in switch."""
+    deck = sim.render_deck("sky130", TT_CORNER, switch="known", extra=KNOWN_CARDS)
+    raw = sim.run_deck(deck, folder, sim.raw_names(), "sky130 tt known", "sky130")
+    return sim.derive(raw, "sky130", TT_CORNER)
+
+
+@early("device_fanout")
+def run_fanout(folder):
+    """A fan-out-of-2 chain."""
+    deck = sim.render_deck("sky130", TT_CORNER, fanouts=(2,))
+    return sim.run_deck(deck, folder, sim.raw_names((2,)), "sky130 tt fo2", "sky130")
+
+
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
-    """The table's own tt run, the same deck with the stand-in switch, and
-    a fan-out-of-2 chain, run side by side."""
-    build = tmp_path_factory.mktemp("sim")
-    corner = sim.corners("sky130")[0]
+def device_table(started):
+    return started["device_table"].result()
 
-    def stand_in():
-        deck = sim.render_deck("sky130", corner, switch="known", extra=KNOWN_CARDS)
-        raw = sim.run_deck(deck, build / "known", sim.raw_names(), "sky130 tt known", "sky130")
-        return sim.derive(raw, "sky130", corner)
 
-    def fanout_2():
-        deck = sim.render_deck("sky130", corner, fanouts=(2,))
-        return sim.run_deck(deck, build / "fo2", sim.raw_names((2,)), "sky130 tt fo2", "sky130")
+@pytest.fixture(scope="module")
+def device_known(started):
+    return started["device_known"].result()
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        table = pool.submit(sim.measure_corner, "sky130", corner, build)
-        known = pool.submit(stand_in)
-        fo2 = pool.submit(fanout_2)
-        return {"table": table.result(), "known": known.result(), "fo2": fo2.result(), "build": build}
+
+@pytest.fixture(scope="module")
+def device_fanout(started):
+    return started["device_fanout"].result()
+
+
+@pytest.fixture(scope="module")
+def runs(device_table, device_known, device_fanout):
+    return {"table": device_table["figures"], "known": device_known, "fo2": device_fanout,
+            "build": device_table["build"]}
 
 
 def test_run_reproduces_the_table(runs):

@@ -16,7 +16,8 @@ import pytest
 REPO = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
 
-from megquad import clock, model, sparam  # noqa: E402
+from megquad import model, sparam  # noqa: E402
+from bench_runs import post_here, write_log  # noqa: E402
 from waveform_edits import drop_column, drop_field, edit_lines, replace_field  # noqa: E402
 
 CASES = REPO / "tests" / "cases"
@@ -28,9 +29,10 @@ CLI   = REPO / "benches" / "sparam.py"
 
 F_C          = 1.5e9
 T_M          = 2e-9
-STOP         = sparam.RUN_PERIODS * T_M
-STEP         = T_M / sparam.STEPS_PER_TM
-WINDOW_START = STOP - sparam.WINDOW_PERIODS * T_M
+COUNTS       = sparam.deck_counts(sparam.kit_include("sky130"))
+STOP         = COUNTS["periods"] * T_M
+STEP         = T_M / COUNTS["steps"]
+WINDOW_START = STOP - COUNTS["window"] * T_M
 AMPLITUDE    = 0.1
 
 PINS = ("p1p", "p1n", "l1p", "l1n", "l2p", "l2n", "p2p", "p2n")
@@ -111,6 +113,7 @@ def write_run(path, degrees, terms, levels=None, end=STOP, amplitude=AMPLITUDE):
 def write_folder(folder, terms, levels=({}, {}), phases=(0, 90), **options):
     for degrees, phase, run_levels in zip((0, 90), phases, levels):
         write_run(folder / f"sparam_phase{degrees}.txt", phase, terms, run_levels, **options)
+    write_log(folder, counts=COUNTS)
     return folder
 
 
@@ -123,9 +126,12 @@ def bench_terms(bench, path_terms, leak_terms):
 # Command line and ngspice
 # ----------------------------------------------------------------
 
-def run_cli(*arguments, env=None, corner="tt"):
-    """The post script as signoff calls it, at a corner of the table."""
+def run_cli(*arguments, env=None, corner="tt", process=False):
+    """The post script at a corner of the table, in this process or, with
+    process set, as signoff calls it."""
     options = [] if corner is None else ["--corner", corner]
+    if not process:
+        return post_here(CLI, *arguments, *options, env=env)
     return subprocess.run([sys.executable, str(CLI), *arguments, *options], capture_output=True,
                           text=True, timeout=60, env=env)
 
@@ -155,6 +161,7 @@ def simulate(folder, bench, dut):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
                             text=True, timeout=120)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    write_log(folder, counts=COUNTS)
     return folder
 
 
@@ -192,12 +199,9 @@ def test_bench_writes_what_measure_reads(bench):
     assert set(needed) <= set(COLUMNS)
     assert sparam.PHASES == (0, 90)
 
-    deck = REPO / "benches" / f"sparam_{bench}.sp"
-    assert clock.deck_counts(deck) == {"periods": sparam.RUN_PERIODS,
-                                       "window":  sparam.WINDOW_PERIODS,
-                                       "steps":   sparam.STEPS_PER_TM}
-    text = deck.read_text()
-    assert ".tran {tm/steps} {periods*tm} 0 {tm/steps}" in text
+    text = (REPO / "benches" / f"sparam_{bench}.sp").read_text()
+    assert ".tran {tm/steps} {sparam_periods*tm} 0 {tm/steps}" in text
+    assert "print bench_f_in_hz bench_f_c_hz bench_periods bench_window bench_steps" in text
     control = text[text.index(".control"):text.index(".endc")].splitlines()
     assert control.count("run") == 2
     assert control.index("alterparam phase=90") == control.index("reset") - 1
@@ -236,7 +240,8 @@ def test_pad_reads_3db(tmp_path, bench):
     assert abs(figures[names["il"]] - 6.02) > 1
 
     # The pins carry only the carrier
-    assert figures["dc_worst_mv"] < 0.05
+    assert figures["dc_cm_worst_mv"] < 0.05
+    assert figures["dc_dm_worst_mv"] < 0.05
 
 
 def test_6db_pad_fails_the_3db_check(tmp_path):
@@ -266,7 +271,7 @@ def test_crossed_line_reads_plus_90_and_is_rejected(tmp_path):
 
 def test_cli_prints_the_pad_figures(tmp_path):
     simulate(tmp_path, "tx", pad(3.0))
-    result = run_cli("tx", "--dir", str(tmp_path))
+    result = run_cli("tx", "--dir", str(tmp_path), process=True)
     assert result.returncode == 0, result.stderr
 
     printed = cli_figures(result)
@@ -320,8 +325,8 @@ def test_known_image_term(tmp_path, bench):
 
 def test_known_image_term_low_level(tmp_path):
     write_folder(tmp_path, {"ant": PATH_TERMS})
-    start, stop = sparam.window(T_M)
-    points = sparam.WINDOW_PERIODS * sparam.STEPS_PER_TM
+    start, stop = sparam.window(T_M, COUNTS)
+    points = COUNTS["window"] * COUNTS["steps"]
 
     sources, outputs = [], []
     for degrees in (0, 90):
@@ -378,7 +383,7 @@ def repeat_row(row):
 LATE = "sparam_phase90.txt"
 
 # A row in the measured window
-ROW = int(0.8 * sparam.RUN_PERIODS * sparam.STEPS_PER_TM)
+ROW = int(0.8 * COUNTS["periods"] * COUNTS["steps"])
 
 BROKEN = {
     "ends_early":      (lambda folder: edit_lines(folder / LATE, lambda lines: lines[:len(lines) * 5 // 6]), "before the stop time"),
@@ -390,6 +395,10 @@ BROKEN = {
     "same_phase":      (lambda folder: shutil.copy(folder / "sparam_phase0.txt", folder / LATE), "same source phase"),
     "not_finite":      (lambda folder: edit_lines(folder / LATE, replace_field(ROW, 3, "nan")), "not finite"),
     "time_not_rising": (lambda folder: edit_lines(folder / LATE, repeat_row(ROW)), "does not rise"),
+    "no_log":          (lambda folder: (folder / "run.log").unlink(), "no bench log"),
+    "no_count":        (lambda folder: write_log(folder, counts=COUNTS, bench_steps=None), "bench_steps is printed 0 times"),
+    "other_carrier":   (lambda folder: write_log(folder, counts=COUNTS, bench_f_c_hz=6e9), "another kit's include"),
+    "other_clock":     (lambda folder: write_log(folder, counts=COUNTS, bench_f_in_hz=4e9), "another kit's include"),
 }
 
 
@@ -446,7 +455,7 @@ def test_needs_no_pdk_root(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     assert sparam.measure("tx", tmp_path)["il_tx_ant_db"] == pytest.approx(3.098, abs=0.01)
 
-    result = run_cli("tx", "--dir", str(tmp_path), env=dict(os.environ))
+    result = run_cli("tx", "--dir", str(tmp_path), env=dict(os.environ), process=True)
     assert result.returncode == 0, result.stderr
 
 
@@ -455,20 +464,37 @@ def test_needs_no_pdk_root(tmp_path, monkeypatch):
 # ----------------------------------------------------------------
 
 def test_dc_level_under_carrier(tmp_path):
+    """10 mV on p1p alone is 5 mV of common mode and 10 mV across the pair."""
     levels = {"p1p": 0.010}
     figures = sparam.measure("tx", write_folder(tmp_path, {}, levels=(levels, levels)))
-    assert figures["dc_p1p_mv"] == pytest.approx(10.0, abs=1e-4)
-    assert figures["dc_worst_mv"] == pytest.approx(10.0, abs=1e-4)
-    for pin in PINS[1:]:
-        assert abs(figures[f"dc_{pin}_mv"]) < 1e-4
+    assert figures["dc_cm_p1_mv"] == pytest.approx(5.0, abs=1e-4)
+    assert figures["dc_dm_p1_mv"] == pytest.approx(10.0, abs=1e-4)
+    assert figures["dc_cm_worst_mv"] == pytest.approx(5.0, abs=1e-4)
+    assert figures["dc_dm_worst_mv"] == pytest.approx(10.0, abs=1e-4)
+    for pair in sparam.RF_PAIRS[1:]:
+        assert abs(figures[f"dc_cm_{pair}_mv"]) < 1e-4
+        assert abs(figures[f"dc_dm_{pair}_mv"]) < 1e-4
 
 
-def test_dc_level_of_every_pin(tmp_path):
+def test_differential_dc_is_no_common_mode(tmp_path):
+    """Opposite levels on a line pair, as the carrier mixed down by the
+    clock's third harmonic gives, leave the common mode at zero."""
+    levels = {"l1p": 0.004, "l1n": -0.004, "l2p": -0.003, "l2n": 0.003}
+    figures = sparam.measure("tx", write_folder(tmp_path, {}, levels=(levels, levels)))
+    assert figures["dc_cm_worst_mv"] < 1e-4
+    assert figures["dc_dm_l1_mv"] == pytest.approx(8.0, abs=1e-4)
+    assert figures["dc_dm_l2_mv"] == pytest.approx(-6.0, abs=1e-4)
+    assert figures["dc_dm_worst_mv"] == pytest.approx(8.0, abs=1e-4)
+
+
+def test_dc_level_of_every_pair(tmp_path):
     levels = {pin: 1e-3 * (number + 1) for number, pin in enumerate(PINS)}
     figures = sparam.measure("ant", write_folder(tmp_path, {}, levels=(levels, levels)))
-    for number, pin in enumerate(PINS):
-        assert figures[f"dc_{pin}_mv"] == pytest.approx(number + 1, abs=1e-4)
-    assert figures["dc_worst_mv"] == pytest.approx(8.0, abs=1e-4)
+    for number, pair in enumerate(sparam.RF_PAIRS):
+        assert figures[f"dc_cm_{pair}_mv"] == pytest.approx(2 * number + 1.5, abs=1e-4)
+        assert figures[f"dc_dm_{pair}_mv"] == pytest.approx(-1.0, abs=1e-4)
+    assert figures["dc_cm_worst_mv"] == pytest.approx(7.5, abs=1e-4)
+    assert figures["dc_dm_worst_mv"] == pytest.approx(1.0, abs=1e-4)
 
 
 @pytest.mark.parametrize("first, second, worst", [
@@ -480,30 +506,33 @@ def test_dc_level_of_every_pin(tmp_path):
     (-4.0,  7.0,  7.0),
 ])
 def test_dc_worst_of_two_runs(tmp_path, first, second, worst):
+    """The common mode of l2 is half of l2n's level, the run of greater
+    size taken, and the other pairs stay smaller."""
     others = {"p1p": 0.002, "p2n": -0.003}
-    levels = ({**others, "l2n": 1e-3 * first}, {**others, "l2n": 1e-3 * second})
+    levels = ({**others, "l2n": 2e-3 * first}, {**others, "l2n": 2e-3 * second})
     figures = sparam.measure("tx", write_folder(tmp_path, {}, levels=levels))
-    assert figures["dc_l2n_mv"] == pytest.approx(worst, abs=1e-4)
-    assert figures["dc_p2n_mv"] == pytest.approx(-3.0, abs=1e-4)
-    assert figures["dc_worst_mv"] == pytest.approx(7.0, abs=1e-4)
+    assert figures["dc_cm_l2_mv"] == pytest.approx(worst, abs=1e-4)
+    assert figures["dc_dm_l2_mv"] == pytest.approx(-2 * worst, abs=1e-4)
+    assert figures["dc_cm_p2_mv"] == pytest.approx(-1.5, abs=1e-4)
+    assert figures["dc_cm_worst_mv"] == pytest.approx(7.0, abs=1e-4)
+    assert figures["dc_dm_worst_mv"] == pytest.approx(14.0, abs=1e-4)
 
 
 # ----------------------------------------------------------------
-# Counts given in place of the deck's
+# Counts given in place of the run's
 # ----------------------------------------------------------------
 
 def test_given_counts_read_an_earlier_window_of_a_longer_run(tmp_path):
-    # The start-up disturbance ends before the deck's window, so the
+    # The start-up disturbance ends before the run's window, so the
     # same window read from a run three periods longer gives the same
     # figures, and a window past the end of the run fails.
     folder = write_folder(tmp_path, bench_terms("tx", PATH_TERMS, LEAK_TERMS), end=STOP + 3 * T_M)
-    counts = {"periods": sparam.RUN_PERIODS, "window": sparam.WINDOW_PERIODS,
-              "steps": sparam.STEPS_PER_TM}
+    counts = dict(COUNTS)
     figures = sparam.measure("tx", folder, counts=counts)
     assert figures["il_tx_ant_db"] == pytest.approx(3.098, abs=0.01)
     assert figures["iso_tx_rx_db"] == pytest.approx(23.098, abs=0.01)
     assert sparam.window(T_M, counts) == pytest.approx((WINDOW_START, STOP))
 
-    late = dict(counts, periods=sparam.RUN_PERIODS + 4)
+    late = dict(counts, periods=COUNTS["periods"] + 4)
     with pytest.raises(sparam.MeasureError, match="before the stop time"):
         sparam.measure("tx", folder, counts=late)

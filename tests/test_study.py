@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------
 # test_study.py: SG13G2 study, choice and its inputs
 # ----------------------------------------------------------------
-import json
 import pathlib
 import re
 import tomllib
@@ -9,7 +8,7 @@ import tomllib
 import numpy
 import pytest
 
-from megquad import kits, mc, netlist, sparam, study
+from megquad import clock, kits, mc, netlist, study
 
 REPO = pathlib.Path(__file__).resolve().parent.parent
 
@@ -192,8 +191,10 @@ def test_missing_run_folder_fails(tmp_path):
 
 
 def test_missing_or_garbled_waveform_fails(tmp_path):
-    with pytest.raises(study.StudyError, match="no waveform file"):
+    with pytest.raises(study.StudyError, match="no bench log"):
         study.clock_figures(tmp_path)
+    with pytest.raises(study.StudyError, match="no waveform file"):
+        study.clock_figures(tmp_path, clock.kit_counts(study.KIT))
     (tmp_path / "sparam_phase0.txt").write_text("time v(sp)-v(sn)\n0 x\n")
     with pytest.raises(study.StudyError):
         study.sparam_figures("tx", tmp_path)
@@ -223,32 +224,24 @@ def test_missing_or_garbled_results_fail(tmp_path):
 # Decks
 # ----------------------------------------------------------------
 
-KIT_LINES = re.compile(r"^\* \w+: .*|^\.param (fin|fc|periods)=.*$")
+def test_study_runs_the_shared_decks_with_the_kit_include():
+    # the configuration names its netlist relative to the repository
+    folder, config = study.prepare(study.kit_point(), build=REPO / "build" / "tests" / "study")
+    text = config.read_text()
+    for name, path in study.DECKS.items():
+        assert path == REPO / "benches" / f"{name}.sp"
+        assert f'deck = "benches/{name}.sp"' in text
+    assert 'include = ["benches/kit_sg13g2.inc"]' in text
 
 
-def statements(path):
-    """The lines of a deck that are no comment and not blank."""
-    return [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("*")]
-
-
-@pytest.mark.parametrize("bench", sorted(study.DECKS))
-def test_sg13g2_decks_differ_only_in_kit_and_counts(bench):
-    sky_path, ihp_path = REPO / "benches" / f"{bench}.sp", study.DECKS[bench]
-    assert ihp_path.read_text().splitlines()[0] == \
-        sky_path.read_text().splitlines()[0].replace("SKY130", "SG13G2")
-    sky, ihp = statements(sky_path), statements(ihp_path)
-    assert len(sky) == len(ihp)
-    changed = [(left, right) for left, right in zip(sky, ihp) if left != right]
-    assert changed
-    for left, right in changed:
-        assert KIT_LINES.match(left) and KIT_LINES.match(right), (left, right)
-    assert any(line.startswith(".param fin=4e9 ") for line in ihp)
-
-
-def test_sg13g2_counts():
-    assert sparam.deck_counts(study.DECKS["sparam_tx"]) == {"periods": 18, "window": 1, "steps": 150}
-    assert sparam.deck_counts(study.DECKS["sparam_ant"]) == sparam.deck_counts(study.DECKS["sparam_tx"])
-    assert sparam.deck_counts(study.DECKS["clock"]) == {"periods": 2, "window": 1, "steps": 150}
+def test_kit_point_is_the_kit_table():
+    point = study.kit_point()
+    assert (point.width_um, point.stages, point.taper) == (45.0, 4, 2.14)
+    assert (point.unit_um, point.latch_um, point.nor_um) == (5.0, 8.0, 2.0)
+    assert point.switch() == kits.SWITCH[study.KIT]
+    table = point.clock()
+    for key in ("inverter", "latch", "nor", "feedback", "stages", "taper"):
+        assert table[key] == kits.CLOCK[study.KIT][key]
 
 
 @pytest.mark.parametrize("order", [("one", "two"), ("two", "one")])
@@ -272,7 +265,7 @@ VDD  = 1.2
 def clock_record(folder, order=("ip", "qp", "in", "qn"), width=0.25, current=-1e-3):
     """Four trapezoid phases one slot apart from the first clock rise,
     the supply at VDD and a constant current, over the clock deck's run."""
-    counts = sparam.deck_counts(study.DECKS["clock"])
+    counts = clock.kit_counts(study.KIT)
     stop = (counts["periods"] + 0.25) * T_M
     time = numpy.arange(0, stop + 1e-13, T_M / 2000)
     edge = T_IN / 10
