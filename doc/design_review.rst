@@ -70,8 +70,8 @@ figures of the fixes name their runs in section 4.
        Fault builds never re-run a search.
      - The fault entries of ``signoff/megquad_sky130.toml``. On the
        extracted gyrator_core ``iq_swap`` takes the isolation down to
-       2.95 dB at ff_cold and ``half_fingers`` to 13.29 dB at ss_hot, so
-       both are caught. ``half_fingers_il`` leaves the loss at 2.936 dB
+       2.92 dB at ff_cold and ``half_fingers`` to 13.15 dB at ss_hot, so
+       both are caught. ``half_fingers_il`` leaves the loss at 2.904 dB
        at ss_hot, under its 3.0 dB limit, so it misses and stays in
        ``signoff/pending``.
    * - 4
@@ -103,8 +103,8 @@ figures of the fixes name their runs in section 4.
        fault ``double_ron``, which doubles r_on in the model and must
        fail that row. ``tests/test_model.py`` holds both senses on the
        extracted tt figure of gyrator_core: the nominal model reads
-       22.31 ohm against 24.65 ohm (0.91), and a doubled r_on reads
-       37.54 ohm (1.52).
+       22.31 ohm against 24.25 ohm (0.92), and a doubled r_on reads
+       37.54 ohm (1.55).
    * - 6
      - high
      - A power formula with gate capacitance alone read 24% to 31% low
@@ -199,12 +199,14 @@ figures of the fixes name their runs in section 4.
        10 um with a gate contact at both ends, the benches step at
        T_m/150. An n-well moat tied to VDD splits the substrate between
        the clock generator and the quads, which made the extracted runs
-       1.30 to 1.40 times faster. The S-parameter transients last 5 T_m,
-       read over T_m 4 to 5, and the clock bench 2.25 T_m, read over
-       T_m 1 to 2. The SKY130 sign-off took 22.3 minutes on two cores,
-       within its 25, and 25.0 and 25.8 minutes in two later runs on
-       the machine running slower; the figures are in section 2 and in
-       ``doc/gyrator_core_sky130.rst``, section 7.
+       1.30 to 1.40 times faster. With the lines of the benches carrying
+       the common mode, the S-parameter transients last 4 T_m, read over
+       T_m 3 to 4, and the clock bench 2.25 T_m, read over T_m 1 to 2,
+       each the shortest run that settles on the extracted core at tt,
+       ss_hot and ff_cold. The SKY130 sign-off took 20.8 minutes on two
+       cores in the CI run of commit bd9942a, within its 25; the figures
+       are in section 2 and in ``doc/gyrator_core_sky130.rst``, section
+       7.
      - The CI log of a clean clone (section 2).
    * - 12
      - high
@@ -230,9 +232,9 @@ figures of the fixes name their runs in section 4.
        from the 29 diffusion contacts of 185 ohm in each strip of the
        drawn 10 um finger, the diffusion between gate and contact, and
        the m2 stripe to the spine: 354.1 ohm um per switch. With it the
-       nominal model reads 0.88 to 0.91 of the phase bench on the
-       extracted gyrator_core, and the doubled r_on 1.52 at tt. Without
-       it the model reads 0.62 at tt.
+       nominal model reads 0.89 to 0.92 of the phase bench on the
+       extracted gyrator_core, and the doubled r_on 1.55 at tt. Without
+       it the model reads 0.63 at tt.
      - ``tests/test_model.py``, which also counts the contacts of the
        finger in the drawn GDS, the row ``model_r`` and the fault
        ``double_ron``.
@@ -249,26 +251,62 @@ figures of the fixes name their runs in section 4.
      - high
      - Two kits at the first SKY130 cost overran CI, and the SG13G2
        settling in absolute time (about 8 T_m there) was not counted.
-     - The SKY130 sign-off measures 22.3 minutes on two cores (section
-       2). On SG13G2 the RF pins settle with a time constant of 1.35 ns,
-       2.7 T_m, at 45 um, so its S-parameter benches run 18 T_m and read
-       T_m 17 to 18, and its clock bench keeps 2.25 T_m. One schematic
-       run of sparam_tx, sparam_ant, phase and clock at tt took 16.14,
-       17.55, 10.56 and 1.25 s on one core, against 4.50, 4.25, 4.33 and
-       1.66 s on SKY130. Scaled by the SKY130 cost of extraction, an
-       SG13G2 sign-off would take 64 to 69 minutes on two cores, so its
-       budget is not met yet.
-     - The study's settling and timing runs and ``benches/sg13g2``; the
-       two-core CI time of each SG13G2 core, still to come.
+     - The first SG13G2 study found the RF pins settling through their
+       10 kohm returns with a time constant of 2.7 T_m at 45 um, which
+       asked for 18 T_m in its S-parameter benches. With every line
+       drawn as two uncoupled T elements that carry the common mode and
+       no returns, ``python3 -m megquad settle --kit ihp-sg13g2`` found
+       the S-parameter benches settled by T_m 3 to 4 on the schematic of
+       the study's point at tt, ss_hot and ff_cold, the clock bench by
+       T_m 1 to 2, and the phase gains launched from period 1 within
+       0.0012 of those launched from period 20. Both kits therefore run
+       the S-parameter benches 4 T_m, the clock bench 2.25 T_m and the
+       phase bench 13.5 T_m. The count-based budget of section 2 puts
+       the SG13G2 sign-off at 29.4 minutes on two cores, from its
+       schematic costs and the SKY130 ratio of extracted to schematic
+       cost, over its 25 minutes.
+     - ``sizing/settle_sky130.toml``, ``sizing/settle_sg13g2.toml`` and
+       ``tests/test_settle.py``; the budget of section 2; the two-core CI
+       time of each SG13G2 core, still to come.
+   * - 21
+     - high
+     - The budget of the plan reasoned from counts that no longer held,
+       and the SG13G2 phase bench, which costs more per T_m than
+       SKY130's, had never been checked for settling.
+     - The budget is kept as runs times T_m times the measured cost per
+       T_m of each bench of each kit, with the stretch benches at their
+       budgeted 120 T_m and the unit tests, in section 2. The phase
+       bench was measured first on both kits: its first launch in period
+       1 is settled, so it keeps 13.5 T_m, the least its crossing run
+       and four slot periods allow. The unit tests start their slow
+       ngspice runs on two workers when the session starts and take
+       130.7 s on two cores in CI.
+     - Section 2, and the CI log of a clean clone.
+   * - 24
+     - medium
+     - With the lines carrying the common mode, the mean of one line pin
+       holds the carrier mixed down to DC by the clock's third harmonic,
+       so a row on the DC level of single pins reads no settling error.
+     - The rows ``dc_rf_tx`` and ``dc_rf_ant`` read the common mode of
+       each RF pin pair (0.46 mV at worst, at ss_hot), and the
+       differential DC of each pair is printed apart (6.4 to 8.4 mV
+       across the line pairs on the extracted core).
+     - ``tests/test_sparam.py`` reads known common and differential
+       levels back in both orders of two runs, and
+       ``tests/test_benches.py`` applies
+       ``tests/faults/four_terminal_lines.patch`` to sparam_tx, whose
+       common mode then drifts to 20.6 mV on the SKY130 schematic and
+       fails the row.
 
-2. CI time
-==========
+2. CI time and budget
+=====================
 
-``.ci/run`` ran on a clean clone of commit 77371e4 with an empty HOME,
+``.ci/run`` ran on a clean clone of commit bd9942a with an empty HOME,
 held to two cores with ``taskset -c 0,1`` and nothing else running, in
-1534 s, with ``gyrator_core`` as the only SKY130 cell. The steps took
-the times below, as printed by pytest and ``signoff``. The spec step is
-timed from the start of the run, with drc, lvs and pex inside it.
+1398 s, with ``gyrator_core`` as the only SKY130 cell and no SG13G2
+cell. The steps took the times below, as printed by pytest and
+``signoff``. The spec step is timed from the start of the run, with
+drc, lvs and pex inside it.
 
 .. list-table::
    :header-rows: 1
@@ -276,61 +314,204 @@ timed from the start of the run, with drc, lvs and pex inside it.
 
    * - Step
      - Time
-   * - unit tests (506)
-     - 180 s
+   * - unit tests (608)
+     - 130.7 s
    * - drc, lvs and pex of gyrator_core
-     - 46 s, within spec
+     - 51 s, within spec
    * - spec, 30 S-parameter runs, 5 phase runs and 25 clock runs, all
        on the extracted core
-     - 976 s
+     - 924 s
    * - faults, 15 S-parameter runs and 5 clock runs on the extracted
        core, four fault builds, and one own test
-     - 361 s
+     - 325 s
+   * - SKY130 sign-off, spec and faults
+     - 1249 s, 20.8 minutes
+   * - SG13G2 sign-off, no cell yet
+     - 0 s
 
-The SKY130 sign-off run took 1337 s, 22.3 minutes, within the 25
-minutes per kit that the megquad architecture, section 9, sets. The
-margin of 2.7 minutes is about the size of the machine's drift during
-a day, which moved the same unit tests between 147 s and 232 s. A
-later pair of clean-clone runs on two cores, one after the other, shows
-the drift taking up the margin. Commit 1123adc, whose SKY130 core is that
-of 77371e4, took 1106 s of spec and 393 s of faults, 1499 s in all, with
-its unit tests in 217 s. Commit a2a2a41, which adds the SG13G2 study and
-leaves every SKY130 netlist, layout and bench as it was, took 1104 s
-and 446 s, 1550 s in all (25.8 minutes), with its unit tests in 207 s.
-The fault step moved by 53 s between them, within its spread of 361 s to
-459 s over earlier runs. Each
-bench's run at tt took the time below on the extracted core (the median
-of three, on one core), with the count of runs of one CI run of the
-SKY130 configuration, faults included.
+The SKY130 sign-off took 20.8 minutes, within the 25 minutes per kit
+that the megquad architecture, section 9, sets. The CI run of commit
+77371e4 took 1337 s for the sign-off (976 s of spec and 361 s of faults)
+and 1534 s in all, with 585 T_m of simulation against 495 T_m now. The
+machine ran slower than on that day: the clock bench, unchanged, took
+12.6 s per extracted run at tt (section 2.1) against 9.3 s in the timing
+runs of commit 77371e4.
+
+2.1 Cost of each bench
+----------------------
+
+One run of each bench at tt was timed on one core, extracted against
+schematic, with ``ngspice -b run.sp`` in the tt run folders of ``signoff
+sim signoff/megquad_sky130.toml clock sparam_tx sparam_ant phase
+--corner tt --samples 0`` and of the same with ``--schematic``. The
+SG13G2 benches ran on the schematic of the study's 45 um point, whole
+core, against the SKY130 schematic. Five runs of each pair were counted
+in turn after one warm-up, the four SKY130 pairs on four cores and the
+SG13G2 pairs on a fifth, and the medians are given below. The cost per
+T_m is the time of a run over its simulated T_m, model load included.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 22 16 40
+   :widths: 16 14 14 14 14 14 14
 
    * - Bench
-     - Simulated per run
-     - Time per run
-     - Runs in CI
-   * - sparam_tx
-     - 2 x 5 T_m
-     - 32.3 s
-     - 25, and 15 in faults
-   * - sparam_ant
-     - 2 x 5 T_m
-     - 35.6 s
-     - 5
-   * - phase
-     - 13.5 T_m
-     - 44.4 s
-     - 5
+     - T_m per run
+     - SKY130 extracted (s)
+     - SKY130 schematic (s)
+     - Ratio
+     - SG13G2 schematic (s)
+     - SG13G2 over SKY130 schematic
    * - clock
-     - 2.25 T_m
-     - 9.3 s
-     - 25, and 5 in faults
+     - 2.25
+     - 12.59
+     - 1.58
+     - 7.82
+     - 1.73
+     - 1.21
+   * - sparam_tx
+     - 2 x 4
+     - 36.60
+     - 3.79
+     - 9.95
+     - 5.53
+     - 1.50
+   * - sparam_ant
+     - 2 x 4
+     - 38.08
+     - 3.91
+     - 10.07
+     - 5.74
+     - 1.46
+   * - phase
+     - 13.5
+     - 67.80
+     - 7.25
+     - 9.50
+     - 10.67
+     - 1.43
 
-The levers applied, the attempts and the count-based budget are in
-``doc/gyrator_core_sky130.rst``, section 7. Before this core was
-signed off in its budget, commit d9e5b72 took 1579 s for the sign-off,
+At the same count of 2 x 4 T_m on the extracted core, sparam_tx with the
+lines drawn as pairs of T elements took 1.12 times as long as with the
+four-terminal lines of commit 968994a (36.6 s against 33.0 s, medians of
+five pairs on one core), so the run of 4 T_m costs 0.89 of the old run of
+5 T_m.
+
+2.2 Budget
+----------
+
+The budget of one kit's sign-off is its runs times their T_m times the
+cost per T_m of each bench. SKY130 takes the extracted costs of section
+2.1. SG13G2 has no extracted core yet, so its cost per T_m is its
+schematic cost times the SKY130 ratio of extracted to schematic cost of
+the same bench, an estimate until its core is extracted. Both kits hold
+the same rows and faults: the spec runs at five corners and 20 samples,
+iq_swap, half_fingers and half_fingers_il on sparam_tx at five corners,
+and phase_swap on the clock bench at five corners. The stretch benches
+are taken at their budgeted 120 T_m at tt on each kit, at the cost of
+sparam_tx, since they are not built yet. Core-seconds are halved for two
+cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 10 12 12 14 14
+
+   * - Item
+     - Runs
+     - T_m
+     - SKY130 (s/T_m)
+     - SKY130 (core-s)
+     - SG13G2 (s/T_m)
+     - SG13G2 (core-s)
+   * - clock
+     - 25 + 5
+     - 67.5
+     - 5.60
+     - 378
+     - 6.00
+     - 405
+   * - sparam_tx
+     - 25 + 15
+     - 320
+     - 4.58
+     - 1464
+     - 6.88
+     - 2202
+   * - sparam_ant
+     - 5
+     - 40
+     - 4.76
+     - 190
+     - 7.22
+     - 289
+   * - phase
+     - 5
+     - 67.5
+     - 5.02
+     - 339
+     - 7.51
+     - 507
+   * - simulation on two cores
+     - 75
+     - 495
+     - 
+     - 1186 s
+     - 
+     - 1701 s
+   * - drc, lvs, pex, fault builds and the own test
+     - 
+     - 
+     - 
+     - 63 s
+     - 
+     - 63 s, taken as SKY130's
+   * - sign-off
+     - 
+     - 
+     - 
+     - 1249 s, 20.8 min
+     - 
+     - 1764 s, 29.4 min
+   * - stretch benches
+     - tt
+     - 120
+     - 4.58
+     - 275 s
+     - 6.88
+     - 413 s
+   * - unit tests
+     - 
+     - 
+     - 
+     - 130.7 s
+     - 
+     - 
+   * - CI in all, with 19 s of set-up
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 3851 s, 64.2 min
+
+The SKY130 simulation adds up to 1186 s against the 1249 s that
+``signoff`` printed, the rest being drc, lvs, pex, the four fault
+builds with their extractions and the own test of double_ron. The spec
+step alone is counted at 880 s of simulation and 51 s of drc, lvs and
+pex, 931 s against the 924 s printed.
+
+SKY130 signs off within its 25 minutes. The SG13G2 estimate of 29.4
+minutes is over its 25, and the whole CI with both kits' stretch benches
+comes to 64.2 minutes, over the 60 that CI allows. The largest part is
+sparam_tx with its 40 runs. The estimate carries the SKY130 ratio of
+extracted to schematic cost, which the SG13G2 core will set anew: its
+diffusion contacts are 17 ohm against 185 ohm, and its supply and body
+network is to be drawn for few extracted paths (the megquad
+architecture, section 9), the lever that merging whole nets put at up
+to 2.5 times on SKY130. The SG13G2 budget is therefore open until its
+extracted core is timed.
+
+The levers applied and the attempts are in ``doc/gyrator_core_sky130.rst``,
+section 7. Before this core was signed off in its budget, commit d9e5b72 took 1579 s for the sign-off,
 commit da77845 1534 s and its whole CI 1788 s, commit a4ea281 2055 s
 and 2227 s, commit 7b7cfc2 took 2423 s in all with switch_quads and
 clock_gen signed off apart, and commit 25d19eb 3336 s with the switch
@@ -409,9 +590,26 @@ Figures quoted in this document come from the runs below.
      - ``python3 -m pytest tests/test_phase.py``, ngspice 45, sky130A tt
    * - 0 V and 60 uV rms
      - the same test, ``no_device_noise.sp``
-   * - fault figures 2.95, 13.29 and 2.936 dB in finding 3
-     - ``bash .ci/run`` on a clean clone of commit 77371e4, the faults of
-       ``signoff run signoff/megquad_sky130.toml`` on gyrator_core
+   * - fault figures 2.92, 13.15 and 2.904 dB in finding 3, the
+       common-mode levels of findings 1 and 24, the ratios of findings
+       5 and 13, and the times of section 2
+     - ``bash .ci/run`` on a clean clone of commit bd9942a with an empty
+       HOME and ``taskset -c 0,1``, ``signoff run
+       signoff/megquad_sky130.toml`` on gyrator_core with its faults;
+       the doubled r_on from ``tests/test_model.py`` on the tt phase log
+       of that sign-off in ``tests/fixtures``
+   * - settling of findings 16 and 21 and of section 2
+     - ``python3 -m megquad settle --kit sky130`` and ``--kit
+       ihp-sg13g2`` (``sizing/settle_*.toml``), their ``signoff sim``
+       runs made in parts on eight cores and summarised with
+       ``--summary-only``
+   * - costs per T_m of section 2.1
+     - ``ngspice -b run.sp`` in the tt run folders of ``signoff sim``,
+       five counted runs of each pair in turn after one warm-up, each
+       pair pinned to one core of an otherwise idle machine
+   * - common mode drifting to 20.6 mV in finding 1
+     - ``tests/test_benches.py``, ngspice 45, sky130A tt, the
+       gyrator_core schematic
    * - finding 6, 4.63 and 5.74 mW
      - ``python3 -m megquad model --kit sky130`` on ``sizing/chain.toml``
        from ``python3 -m megquad sim chain --kit sky130 --jobs 3``

@@ -322,7 +322,9 @@ the layout term. The row ``model_r`` holds the ratio of model to bench
 within 0.7 to 1.3 at every corner on the extracted block. The results
 on the extracted gyrator_core, with switches of 10 fingers of 10 um
 contacted at both ends, are listed below (``signoff run
-signoff/megquad_sky130.toml``).
+signoff/megquad_sky130.toml`` in the CI run of commit bd9942a, whose
+phase bench draws its line as two T elements to ground and holds no
+10 kohm returns; with the returns the bench read 0.25 to 0.45 ohm more).
 
 .. list-table::
    :header-rows: 1
@@ -334,33 +336,33 @@ signoff/megquad_sky130.toml``).
      - Ratio
      - Without layout term (ohm)
    * - tt
-     - 24.65
+     - 24.25
      - 22.31
-     - 0.905
+     - 0.920
      - 15.23
    * - ss_hot
-     - 31.20
+     - 30.75
      - 28.41
-     - 0.910
+     - 0.924
      - 21.33
    * - ff_cold
-     - 17.50
+     - 17.23
      - 15.39
-     - 0.880
+     - 0.893
      - 8.31
    * - sf
-     - 23.94
+     - 23.69
      - 21.74
-     - 0.908
+     - 0.918
      - 14.66
    * - fs
-     - 25.18
+     - 24.83
      - 22.93
-     - 0.911
+     - 0.924
      - 15.85
 
-On the core a doubled r_on reads 37.54 ohm at tt (1.52) and fails, as
-it must, and the model without its layout term reads 0.62. The figures
+On the core a doubled r_on reads 37.54 ohm at tt (1.55) and fails, as
+it must, and the model without its layout term reads 0.63. The figures
 of the earlier switch_quads with 20 fingers of 5 um, driven by ideal
 phases, were 25.19 ohm on the bench against 21.65 ohm (0.860) at tt.
 

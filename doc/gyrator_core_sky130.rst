@@ -364,10 +364,10 @@ points and the power within 0.0004 mW of runs of 3 T_m of the same core.
 
 Every figure below is from the extracted gyrator_core ("rc"
 parasitics), judged by ``signoff run signoff/megquad_sky130.toml`` in
-the CI run of commit CI_COMMIT (section 8), with the benches of section
+the CI run of commit bd9942a (section 8), with the benches of section
 3. The clock bench is the one of commit 77371e4 with its kit facts moved
-to the include, and its figures are those of that commit's CI run to the
-last digit. The clock rows at each corner
+to the include, and its figures below equal those of that commit's CI
+run to the digits given. The clock rows at each corner
 are listed first, with the limits of the specification in the last row.
 The margin of each duty row is its distance to the nearer limit.
 
@@ -673,8 +673,9 @@ of ``megquad.model.layout_term``.
 The diffusion contacts of 185 ohm each are the largest wiring part. A
 strip of a 10 um finger holds 29 of them, and the model counts them from
 the drawn finger. With this layout term the model's series resistance
-reads 0.88 to 0.91 of the phase bench on the extracted core at every
-corner, inside the 30% of the row ``model_r``.
+reads 0.89 to 0.92 of the phase bench on the extracted core at every
+corner, inside the 30% of the row ``model_r`` (0.88 to 0.91 with the
+benches of four-terminal lines and 10 kohm returns).
 
 The finger's gate delay (Elmore delay from the pads to the latest point
 of the finger) is 7.06 ps at tt with both ends contacted, against 23.3 ps
@@ -689,7 +690,7 @@ architecture, section 9.
 Each fault patches ``megquad/kits.py``, which both the netlist and the
 layout read, so LVS stays clean and only the figure moves. The figures
 below are from the fault runs of ``signoff run`` on gyrator_core in the
-CI run of commit CI_COMMIT.
+CI run of commit bd9942a.
 
 .. list-table::
    :header-rows: 1
@@ -735,42 +736,57 @@ fingers, 68 nfets and 68 pfets of the clock generator, and 8 feedback
 resistors), 4014 resistors and 1149 capacitors. Of the resistors, 753
 lie on VSS and 496 on VDD, against 746 and 479 before the moat. One run
 of each bench at tt, extracted against schematic, took the times below:
-``ngspice -b run.sp`` in the tt run folders of ``signoff sim``, each
-pair run in turn three times on one core, the four pairs on four cores
-of an otherwise idle machine. The medians are given.
+``ngspice -b run.sp`` in the tt run folders of ``signoff sim``, five
+counted runs of each pair in turn after one warm-up, each pair pinned
+to one core, the four pairs on four cores of an otherwise idle machine.
+The medians are given, with those of the benches of commit 77371e4,
+timed three times each in the same way, beside them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 22 20 20 20
+   :widths: 16 18 16 16 12 22
 
    * - Bench
      - Simulated per run
      - Extracted (s)
      - Schematic (s)
      - Ratio
+     - Commit 77371e4, extracted
    * - sparam_tx
-     - 2 x 5 T_m
-     - 32.3
-     - 2.69
-     - 11.4
+     - 2 x 4 T_m
+     - 36.6
+     - 3.79
+     - 9.95
+     - 32.3 s, 2 x 5 T_m
    * - sparam_ant
-     - 2 x 5 T_m
-     - 35.6
-     - 3.11
-     - 12.2
+     - 2 x 4 T_m
+     - 38.1
+     - 3.91
+     - 10.07
+     - 35.6 s, 2 x 5 T_m
    * - phase
      - 2.5 + 2 x 5.5 T_m
-     - 44.4
-     - 4.03
-     - 10.9
+     - 67.8
+     - 7.25
+     - 9.50
+     - 44.4 s
    * - clock
      - 2.25 T_m
-     - 9.3
-     - 0.96
-     - 9.8
+     - 12.6
+     - 1.58
+     - 7.82
+     - 9.3 s
+
+The clock bench is unchanged and took 1.35 times as long as in the
+runs of commit 77371e4, so the machine ran slower than on that day. At
+the same 2 x 4 T_m, sparam_tx with its lines drawn as pairs of T
+elements took 1.12 times as long as with the four-terminal lines (36.6 s
+against 33.0 s, five pairs on one core).
 
 The budget of one sign-off run of SKY130 is counted below, at a step of
-T_m/150.
+T_m/150. Section 2.2 of the design review table
+(``doc/design_review.rst``) multiplies it by the cost of each bench,
+beside the estimate for SG13G2.
 
 .. list-table::
    :header-rows: 1
@@ -786,16 +802,16 @@ T_m/150.
      - 67.5
    * - sparam_tx
      - 5 corners, 20 samples
-     - 2 x 5
-     - 250
+     - 2 x 4
+     - 200
    * - sparam_tx in faults
      - 5 corners each of iq_swap, half_fingers, half_fingers_il
-     - 2 x 5
-     - 150
+     - 2 x 4
+     - 120
    * - sparam_ant
      - 5 corners
-     - 2 x 5
-     - 50
+     - 2 x 4
+     - 40
    * - phase
      - 5 corners
      - 13.5
@@ -803,7 +819,7 @@ T_m/150.
    * - in all
      - 75 runs
      - 
-     - 585
+     - 495
 
 The SKY130 sign-off run within ``.ci/run`` on a clean clone, held to
 two cores with ``taskset -c 0,1``, took the times below, as printed by
@@ -855,10 +871,18 @@ two columns.
      - 976
      - 361
      - 1337
+   * - bd9942a
+     - lines as pairs of T elements, no returns, sparam of 4 T_m; the
+       machine 1.35 times slower (see above)
+     - 924
+     - 325
+     - 1249
 
-The SKY130 sign-off of commit 77371e4 took 1337 s, 22.3 minutes,
+The SKY130 sign-off of commit bd9942a took 1249 s, 20.8 minutes,
 within the 25 minutes that the megquad architecture, section 9, allows
-each kit, and the whole CI run 1534 s with the unit tests in 180 s. The
+each kit, and the whole CI run 1398 s with the unit tests in 130.7 s.
+That of commit 77371e4 took 1337 s, 22.3 minutes, and its CI run 1534 s
+with the unit tests in 180 s. The
 machine's speed drifts during the day (the same unit tests took 147 s
 and 232 s in two CI runs of one afternoon), so the margin of 2.7
 minutes is about the size of that drift. The run of commit d9e5b72
@@ -919,6 +943,12 @@ weakens the design or moves a figure.
      - the four benches at five corners in 8% to 11% less time, but the
        DC level at ss_hot read 1.0 mV (TX) and 1.3 mV (ANT) higher, 9.6
        mV against the 10 mV limit, so it moves a figure
+   * - lines of the benches as pairs of T elements, with no 10 kohm
+       returns, sparam transients of 4 T_m in place of 5, read over T_m
+       3 to 4
+     - loss within 0.0004 dB and isolation within 0.0004 dB of T_m 23
+       to 24 at tt, ss_hot and ff_cold (section 3.1); 90 of 585 T_m;
+       the pair of lines costs 1.12 times the four-terminal line per T_m
 
 The moat came from a study of the matrix that the solver factors. In
 one extracted transient of sparam_tx the matrix factor took 16.4 s of
@@ -1031,6 +1061,11 @@ that each reached on two cores.
    * - 7
      - the clock bench of 2.25 T_m
      - 1337 s, 22.3 min (77371e4), met
+   * - 8
+     - every line of the benches drawn as two T elements that carry the
+       common mode, no 10 kohm returns, S-parameter transients of 4 T_m
+       from ``megquad settle``
+     - 1249 s, 20.8 min (bd9942a), met
 
 8. Runs
 =======
@@ -1045,10 +1080,24 @@ sky130A.
    * - Figures
      - Run
    * - sections 4 and 6, every row, corner, sample and fault
-     - ``bash .ci/run`` on a clean clone of commit 77371e4 with an empty
+     - ``bash .ci/run`` on a clean clone of commit bd9942a with an empty
        HOME and ``taskset -c 0,1``, whose ``signoff run
        signoff/megquad_sky130.toml`` ended SIGNOFF OPEN with only
-       ``half_fingers_il`` open
+       ``half_fingers_il`` open; the figures of the benches with
+       four-terminal lines from the same run of commit 77371e4
+   * - section 3.1, settling and counts
+     - ``python3 -m megquad settle --kit sky130``
+       (``sizing/settle_sky130.toml``), its ``signoff sim`` runs made in
+       parts beside other runs on eight cores and summarised with
+       ``--summary-only``
+   * - section 3.2, the two forms of the bench and their variants
+     - ``signoff sim`` of sparam_tx at tt with ``--at sparam_periods=24``
+       (the new bench and three variants of its deck) and of the deck of
+       commit 968994a with ``--at periods=24``, on the extracted core and
+       on the schematic, and the same with the source amplitude at 0,
+       read over T_m 23 to 24 by ``megquad.sparam``
+   * - section 3.2, 20.6 mV with four-terminal lines
+     - ``tests/test_benches.py``, the gyrator_core schematic at tt
    * - section 4, the 60 samples
      - ``make mc KIT=sky130 SAMPLES=60 SEED=7 JOBS=6`` on the tree of
        commit 4c50a19, held to six cores
@@ -1075,13 +1124,14 @@ sky130A.
        CI run of commit 4c50a19
    * - section 7, one run of each bench
      - ``ngspice -b run.sp`` in the tt run folders of ``signoff sim
-       signoff/megquad_sky130.toml BENCH --corner tt --samples 0`` and
-       of the same with ``--schematic``, on commit 77371e4, extracted
-       and schematic in turn three times on one core, four benches on
-       four cores
+       signoff/megquad_sky130.toml clock sparam_tx sparam_ant phase
+       --corner tt --samples 0`` and of the same with ``--schematic``,
+       on the tree of commit bd9942a, extracted and schematic in turn,
+       five counted after one warm-up, each pair pinned to one core;
+       on commit 77371e4 three times each in turn on one core
    * - section 7, sign-off times
      - ``bash .ci/run`` on clean clones of commits a4ea281, df89706,
-       5baf7d4, da77845, 4c50a19 and 77371e4 with an empty HOME and
+       5baf7d4, da77845, 4c50a19, 77371e4 and bd9942a with an empty HOME and
        ``taskset -c 0,1``, and ``signoff run
        signoff/megquad_sky130.toml`` on a clean clone of d9e5b72 with
        ``taskset -c 0,1``, the times printed by ``signoff``

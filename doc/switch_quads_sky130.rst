@@ -10,7 +10,9 @@ Since the whole core was built, ``switch_quads`` is signed off inside
 from the clock generator. Its phase trunks now span only the two columns
 of their phase and are fed at their middle, where the phase pins sit.
 The figures below come from the earlier runs of the block alone with
-ideal phase sources, and each table names its layout.
+ideal phase sources, on the benches of that time, whose lines were
+four-terminal T elements with a 10 kohm return on each RF pin, and each
+table names its layout.
 
 ``switch_quads`` holds the two double-balanced switch quads of the
 gyrator. Each quad joins a differential port to one end of the

@@ -16,7 +16,6 @@ study's divider does not run in order at ss_hot.
 import argparse
 import json
 import pathlib
-import subprocess
 import sys
 
 from megquad import clock, kits, model, sparam, study
@@ -46,10 +45,6 @@ TOLERANCES = {
 
 PHASE_GAINS = tuple(f"fwd_gain_s{slot}" for slot in range(4)) + \
               tuple(f"rev_inv_s{slot}" for slot in range(4))
-
-# Guard against a hung run only
-TIMEOUT_S = 7200
-
 
 class SettleError(Exception):
     """A run or a series that gives no valid count."""
@@ -174,19 +169,9 @@ def configuration(kit_name):
 
 
 def simulate(config, benches, at, out, jobs, schematic):
-    command = ["signoff", "sim", str(pathlib.Path(config).relative_to(REPO)), *benches,
-               "--corner", ",".join(CORNERS), "--samples", "0", "-j", str(jobs),
-               "--out", str(pathlib.Path(out).relative_to(REPO))]
-    command += ["--schematic"] * schematic
-    for setting in at:
-        command += ["--at", setting]
-    try:
-        result = subprocess.run(command, cwd=REPO, capture_output=True, text=True,
-                                timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise SettleError(f"signoff sim of {', '.join(benches)} timed out") from None
+    text = study.signoff_sim(config, benches, CORNERS, out, jobs, schematic, at)
     pathlib.Path(out).mkdir(parents=True, exist_ok=True)
-    (pathlib.Path(out) / "sim.txt").write_text(result.stdout + result.stderr)
+    (pathlib.Path(out) / "sim.txt").write_text(text)
     if not (pathlib.Path(out) / "spec").is_dir():
         raise SettleError(f"signoff sim left no runs in {out}")
     return out

@@ -201,22 +201,31 @@ def prepare(point, build=BUILD, ideal=None):
     return folder, config
 
 
-def simulate(point, benches, corners, jobs=2, at=None, label="runs", build=BUILD, ideal=None):
-    """Run benches of a point at the given corners with signoff sim and
-    return the folder that holds spec/BENCH/CORNER."""
-    folder, config = prepare(point, build, ideal)
-    out = folder / label
-    command = ["signoff", "sim", str(config.relative_to(REPO)), *benches,
-               "--corner", ",".join(corners), "--schematic", "--samples", "0",
-               "-j", str(jobs), "--out", str(out.relative_to(REPO))]
-    for setting in [at] if isinstance(at, str) else at or []:
+def signoff_sim(config, benches, corners, out, jobs, schematic=True, at=()):
+    """signoff sim of benches at corners into out, without samples, and
+    with each parameter setting of at. Returns what it printed."""
+    command = ["signoff", "sim", str(pathlib.Path(config).relative_to(REPO)), *benches,
+               "--corner", ",".join(corners), "--samples", "0", "-j", str(jobs),
+               "--out", str(pathlib.Path(out).relative_to(REPO))]
+    command += ["--schematic"] * schematic
+    for setting in at:
         command += ["--at", setting]
     try:
         result = subprocess.run(command, cwd=REPO, capture_output=True, text=True,
                                 timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
-        raise StudyError(f"{point.name}: signoff sim timed out after {TIMEOUT_S} s") from None
-    (folder / f"{label}.log").write_text(result.stdout + result.stderr)
+        raise StudyError(f"signoff sim of {', '.join(benches)} timed out after {TIMEOUT_S} s") from None
+    return result.stdout + result.stderr
+
+
+def simulate(point, benches, corners, jobs=2, at=None, label="runs", build=BUILD, ideal=None):
+    """Run benches of a point at the given corners with signoff sim and
+    return the folder that holds spec/BENCH/CORNER."""
+    folder, config = prepare(point, build, ideal)
+    out = folder / label
+    settings = [at] if isinstance(at, str) else at or []
+    (folder / f"{label}.log").write_text(signoff_sim(config, benches, corners, out, jobs,
+                                                     at=settings))
     if not (out / "spec").is_dir():
         raise StudyError(f"{point.name}: signoff sim left no runs, see {folder / label}.log")
     return out
