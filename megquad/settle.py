@@ -5,8 +5,8 @@
 shortest run whose figures already lie within a fixed tolerance of the
 last window of the long run. The S-parameter and clock benches are read
 over windows of one T_m that end at each period of one 24 T_m run. The
-phase bench is run with its pulses launched in period 1 and again in
-period 20, and the two runs are compared.
+phase bench is run with its first pulse in period 1, 2, 5 and 20, and
+each earlier launch is compared with the one in period 20.
 
 SKY130 runs on the extracted gyrator_core. SG13G2 runs on the schematic
 of the study's point, with the divider replaced by ideal phases that
@@ -45,6 +45,7 @@ TOLERANCES = {
 
 PHASE_GAINS = tuple(f"fwd_gain_s{slot}" for slot in range(4)) + \
               tuple(f"rev_inv_s{slot}" for slot in range(4))
+
 
 class SettleError(Exception):
     """A run or a series that gives no valid count."""

@@ -22,9 +22,6 @@ from megquad import kits
 # ----------------------------------------------------------------
 
 REPO = pathlib.Path(__file__).resolve().parent.parent
-BENCHES_DIR = REPO / "benches"
-DECKS = {"tx": BENCHES_DIR / "sparam_tx.sp", "ant": BENCHES_DIR / "sparam_ant.sp"}
-COUNTS = ("periods", "window", "steps")
 
 # Columns that the benches write
 SOURCE = "v(sp)-v(sn)"
