@@ -355,6 +355,7 @@ class Network:
         """Lossless differential line drawn as two uncoupled lines of
         Z0/2 from each conductor to ground, as in the benches, so that it
         carries the common mode too."""
+        impedance = Z0 / 2
         for conductor, (a, b) in enumerate(zip(port_a, port_b)):
             name = f"line{number}_{conductor}"
             for position, band in enumerate(self.bands):
@@ -364,7 +365,6 @@ class Network:
                 self.add(self.index(a, band), current_a, 1)
                 self.add(self.index(b, band), current_b, 1)
                 # V_a = cos V_b - j Z sin I_b and I_a = j sin/Z V_b - cos I_b
-                impedance = Z0 / 2
                 self.add(current_a, self.index(a, band), 1)
                 self.add(current_a, self.index(b, band), -math.cos(theta))
                 self.add(current_a, current_b, 1j * impedance * math.sin(theta))

@@ -18,11 +18,16 @@ WORKERS = 2
 
 
 def early(fixture):
-    """Register a run (a function of one new folder) for the fixture of
-    that name."""
+    """Register a run (a function of one new folder) to start with the
+    session, and make it the module fixture of that name, which waits
+    for the run's result."""
     def register(run):
         EARLY[fixture] = run
-        return run
+
+        def result(started):
+            return started[fixture].result()
+        result.__doc__ = run.__doc__
+        return pytest.fixture(scope="module", name=fixture)(result)
     return register
 
 

@@ -262,7 +262,7 @@ def row_limit(kit_name, row, bound):
 
 
 @early("four_terminal_run")
-def run_four_terminal(folder):
+def four_terminal_run(folder):
     """The sparam_tx bench patched to four-terminal lines, on the SKY130
     schematic at tt, as signoff assembles it."""
     shutil.copytree(BENCHES, folder / "benches")
@@ -278,11 +278,6 @@ def run_four_terminal(folder):
     (folder / "run.log").write_text(result.stdout + result.stderr)
     assert result.returncode == 0, result.stdout[-2000:]
     return folder
-
-
-@pytest.fixture(scope="module")
-def four_terminal_run(started):
-    return started["four_terminal_run"].result()
 
 
 def test_four_terminal_lines_fail_the_common_mode_row(four_terminal_run):

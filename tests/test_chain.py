@@ -193,14 +193,9 @@ def test_edge_just_past_the_limit_misses():
 # ----------------------------------------------------------------
 
 @early("slow_corner_run")
-def run_slow_corner(folder):
+def slow_corner_run(folder):
     corner = next(corner for corner in sim.corners("sky130") if corner["name"] == chain.SLOW_CORNER)
     return chain.measure_corner("sky130", corner, folder)
-
-
-@pytest.fixture(scope="module")
-def slow_corner_run(started):
-    return started["slow_corner_run"].result()
 
 
 def test_slow_corner_run_meets_the_edge_rule_and_matches_the_table(slow_corner_run):

@@ -436,7 +436,7 @@ CAPACITOR = {"frequency": 100e6, "load": 1e-12}
 
 
 @early("capacitor_folder")
-def capacitor_run(folder):
+def capacitor_folder(folder):
     """A kit inverter switching 1 pF at 100 MHz, over the bench's counts."""
     entry = kits.kit("sky130")
     period = 1 / CAPACITOR["frequency"]
@@ -449,17 +449,12 @@ def capacitor_run(folder):
 
 
 @early("schematic_run")
-def clock_bench_run(folder):
+def schematic_run(folder):
     """The clock bench on the gyrator_core schematic at sky130 tt, with
     the header that signoff would put in front."""
     path = netlist.write_block("gyrator_core", "sky130", folder)
     (folder / "run.log").write_text(spice(folder, "clock.sp", assembled(DECK, "sky130", VDD, path)))
     return folder
-
-
-@pytest.fixture(scope="module")
-def capacitor_folder(started):
-    return started["capacitor_folder"].result()
 
 
 def test_power_of_a_switched_capacitor(capacitor_folder):
@@ -691,11 +686,6 @@ def test_post_with_an_unknown_corner_fails(tmp_path):
 # ----------------------------------------------------------------
 # Bench on the gyrator_core schematic
 # ----------------------------------------------------------------
-
-@pytest.fixture(scope="module")
-def schematic_run(started):
-    return started["schematic_run"].result()
-
 
 def test_schematic_at_tt(schematic_run):
     figures = printed(run_post(schematic_run))

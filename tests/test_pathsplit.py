@@ -133,14 +133,9 @@ ONE_FINGER = "\n".join([
 
 
 @early("kit_finger_run")
-def run_kit_finger(folder):
+def kit_finger_run(folder):
     netlist = write(folder, "finger.spice", ONE_FINGER)
     return pathsplit.study(netlist, nets=dict(NETS, off=()), build=folder / "run", jobs=2)
-
-
-@pytest.fixture(scope="module")
-def kit_finger_run(started):
-    return started["kit_finger_run"].result()
 
 
 def test_kit_device_channel_against_the_device_table(tmp_path, kit_finger_run):

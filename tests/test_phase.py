@@ -56,29 +56,14 @@ def measured(text, name):
     return float(found[0])
 
 
-@early("phase_on_time")
-def run_on_time(folder):
+@early("on_time")
+def on_time(folder):
     return run_phase(folder)
 
 
 @early("phase_late")
-def run_late(folder):
+def phase_late(folder):
     return run_phase(folder, delay_ps=175)
-
-
-@pytest.fixture(scope="module")
-def phase_on_time(started):
-    return started["phase_on_time"].result()
-
-
-@pytest.fixture(scope="module")
-def phase_late(started):
-    return started["phase_late"].result()
-
-
-@pytest.fixture(scope="module")
-def on_time(phase_on_time):
-    return phase_on_time
 
 
 # ----------------------------------------------------------------

@@ -44,17 +44,12 @@ def test_transient_has_no_thermal_noise(tmp_path):
 # ----------------------------------------------------------------
 
 @early("slot_delay_run")
-def run_slot_delay(folder):
+def slot_delay_run(folder):
     path = netlist.write_block("switch_quads", "sky130", folder)
     deck = (CASES / "slot_delay.sp").read_text()
     deck = deck.replace("MODELS", kits.kit("sky130")["models"]).replace("NETLIST", str(path))
     (folder / "slot_delay.sp").write_text(deck)
     return run_deck(folder / "slot_delay.sp", folder)
-
-
-@pytest.fixture(scope="module")
-def slot_delay_run(started):
-    return started["slot_delay_run"].result()
 
 
 def test_pulse_at_handover_loses_gain(slot_delay_run):

@@ -410,13 +410,13 @@ TT_CORNER = sim.corners("sky130")[0]
 
 
 @early("device_table")
-def run_table(folder):
+def device_table(folder):
     """The table's own tt run."""
     return {"figures": sim.measure_corner("sky130", TT_CORNER, folder), "build": folder}
 
 
 @early("device_known")
-def run_known(folder):
+def device_known(folder):
     """The same deck with the stand-in switch."""
     deck = sim.render_deck("sky130", TT_CORNER, switch="known", extra=KNOWN_CARDS)
     raw = sim.run_deck(deck, folder, sim.raw_names(), "sky130 tt known", "sky130")
@@ -424,25 +424,10 @@ def run_known(folder):
 
 
 @early("device_fanout")
-def run_fanout(folder):
+def device_fanout(folder):
     """A fan-out-of-2 chain."""
     deck = sim.render_deck("sky130", TT_CORNER, fanouts=(2,))
     return sim.run_deck(deck, folder, sim.raw_names((2,)), "sky130 tt fo2", "sky130")
-
-
-@pytest.fixture(scope="module")
-def device_table(started):
-    return started["device_table"].result()
-
-
-@pytest.fixture(scope="module")
-def device_known(started):
-    return started["device_known"].result()
-
-
-@pytest.fixture(scope="module")
-def device_fanout(started):
-    return started["device_fanout"].result()
 
 
 @pytest.fixture(scope="module")
