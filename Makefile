@@ -3,29 +3,43 @@
 # ----------------------------------------------------------------
 
 PYTHON  ?= python3
-BLOCKS  := gyrator_core
 SOURCES := $(wildcard megquad/*.py megquad/layout/*.py templates/*.j2)
 CONFIGS := signoff/megquad_sky130.toml signoff/megquad_sg13g2.toml
+
+# SKY130 is signed off as the whole core. SG13G2 signs off its switch
+# quads, and its benches drive them from a stand-in clock generator
+# until its own is drawn.
+SKY130_NETLISTS := build/sky130/netlist/gyrator_core.spice
+SKY130_LAYOUTS  := build/sky130/gds/gyrator_core.gds
+SG13G2_NETLISTS := build/ihp-sg13g2/netlist/switch_quads.spice \
+                   build/ihp-sg13g2/netlist/clock_gen_stand_in.spice
+SG13G2_LAYOUTS  := build/ihp-sg13g2/gds/switch_quads.gds
 
 .PHONY: all views netlist layout signoff unit test clean
 
 all: signoff
 
 # ----------------------------------------------------------------
-# Views, SKY130 (SG13G2 has no cell yet)
+# Views
 # ----------------------------------------------------------------
 
 views: netlist layout
 
-netlist: $(BLOCKS:%=build/sky130/netlist/%.spice)
+netlist: $(SKY130_NETLISTS) $(SG13G2_NETLISTS)
 
-layout: $(BLOCKS:%=build/sky130/gds/%.gds)
+layout: $(SKY130_LAYOUTS) $(SG13G2_LAYOUTS)
 
 build/sky130/netlist/%.spice: $(SOURCES)
 	$(PYTHON) -m megquad netlist $* --kit sky130
 
 build/sky130/gds/%.gds: $(SOURCES)
 	$(PYTHON) -m megquad layout $* --kit sky130
+
+build/ihp-sg13g2/netlist/%.spice: $(SOURCES)
+	$(PYTHON) -m megquad netlist $* --kit ihp-sg13g2
+
+build/ihp-sg13g2/gds/%.gds: $(SOURCES)
+	$(PYTHON) -m megquad layout $* --kit ihp-sg13g2
 
 # ----------------------------------------------------------------
 # Sign-off, every configuration, failing if any run fails

@@ -68,10 +68,13 @@ KITS = {
 # Switch size before the least-area search
 # ----------------------------------------------------------------
 
-# Width of one switch is fingers times finger width.
+# Width of one switch is fingers times finger width. The SG13G2 width is
+# the study's 45 um, drawn in fingers of 7.5 um where the study's
+# schematic had 2.5 um, because the extracted quads lost less and ran
+# 3.3 times faster so.
 SWITCH = {
     "sky130":     {"fingers": 10, "finger_um": 10.0},
-    "ihp-sg13g2": {"fingers": 18, "finger_um": 2.5},
+    "ihp-sg13g2": {"fingers": 6, "finger_um": 7.5},
 }
 
 # ----------------------------------------------------------------

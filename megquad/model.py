@@ -62,8 +62,9 @@ QUADS = {
 # middle of its strip, and the m2 stripe carries a strip's current
 # from its via column up to the spine. Sheet resistances are the
 # kits' Magic extraction values, where SG13G2's silicided diffusion
-# has none. SG13G2 has no drawn finger yet, so its numbers are the
-# kit's contact rules alone.
+# has none. The SG13G2 finger takes its via1 cuts on one half of each
+# stripe, which this strap model does not describe, so its numbers are
+# the kit's contact rules alone.
 FINGER = {
     "sky130": {
         "contact_inset":    0.06,

@@ -20,6 +20,11 @@ BLOCKS = {
                      "inverter", "fb_inverter", "buffer", "clock_gen", "gyrator_core"],
 }
 
+# clock_gen of a kit whose clock generator is not drawn yet, for the
+# benches of its switch quads: the kit's buffers, with the ideal
+# divider of benches/ideal_divider.inc, which is not rendered.
+BLOCKS["clock_gen_stand_in"] = ["inverter", "fb_inverter", "buffer", "clock_gen"]
+
 
 def environment():
     return jinja2.Environment(

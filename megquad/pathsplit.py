@@ -14,7 +14,7 @@ per cut in a copy of the kit's tech file. The part of each class is the
 drop of the shorted-channel path from one extraction to the next, so
 the parts add up to the wiring of the first extraction.
 
-    python3 -m megquad.pathsplit NETLIST [--layout GDS] [--schematic SPICE]
+    python3 -m megquad.pathsplit NETLIST [--kit KIT] [--layout GDS] [--schematic SPICE]
 """
 import argparse
 import concurrent.futures
@@ -45,11 +45,16 @@ NETS = {"start": "P1P", "end": "L1P", "on": "ip", "off": ("qp", "in", "qn"), "bo
 # Layer classes
 # ----------------------------------------------------------------
 
-# Resistance keys of each class in the kit's tech file, as written in
-# its extract section, shorted in this order. Each step keeps the
-# classes shorted before it.
-TECH_BLOCK = "variants (),(orig),(si)"
+# Variants block of the default extraction style that holds the
+# typical resistances, as written in each kit's extract section
+TECH_BLOCKS = {
+    "sky130":     "variants (),(orig),(si)",
+    "ihp-sg13g2": "variants (),(lvs)",
+}
 ZERO_VALUE = "1"
+
+# Resistance keys of each class in the kit's tech file, shorted in this
+# order. Each step keeps the classes shorted before it.
 LAYER_STEPS = {
     "sky130": (
         ("upper", "metal3 and up, via2 and up",
@@ -66,6 +71,17 @@ LAYER_STEPS = {
          ("(*ndiff,nsd)/active", "(*pdiff,*psd)/active", "(*mvndiff,mvnsd)/active",
           "(*mvpdiff,*mvpsd)/active")),
     ),
+    # The SG13G2 rules give diffusion no sheet resistance, and the well
+    # and poly contacts carry no path current.
+    "ihp-sg13g2": (
+        ("upper", "metal3 and up, via2 and up",
+         ("(allm3)/metal3", "(allm4)/metal4", "(allm5)/metal5", "(allm6)/metal6",
+          "(allm7)/metal7", "via2", "via3", "via4", "via5", "via6")),
+        ("straps", "metal1, metal2, via1",
+         ("(allm1)/metal1", "(allm2)/metal2", "via1")),
+        ("contacts", "diffusion contacts",
+         ("alldiffcont",)),
+    ),
 }
 
 # Magic runs guarded against a hang only, far above a normal run
@@ -80,6 +96,15 @@ SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
 
 class PathError(Exception):
     """A netlist, a run or a layout that gives no valid split."""
+
+
+def kit_entry(kit_name, split=False):
+    """The kit's table entry, and with split set its layer classes too."""
+    if kit_name not in kits.KITS:
+        raise PathError(f"unknown kit '{kit_name}', known: {', '.join(sorted(kits.KITS))}")
+    if split and (kit_name not in LAYER_STEPS or kit_name not in TECH_BLOCKS):
+        raise PathError(f"no layer classes for kit '{kit_name}'")
+    return kits.kit(kit_name)
 
 
 # ----------------------------------------------------------------
@@ -274,9 +299,23 @@ def on_devices(cell, on_net):
     return found
 
 
-def drawn_finger(cell, nets):
+def check_devices(netlist, cell, nets, kit_name):
+    """The on devices that the netlist does not define must be the
+    kit's own transistors, or the netlist belongs to another kit."""
+    entry = kit_entry(kit_name)
+    own = {entry["switch"].lower(), entry["pfet"].lower()}
+    for index in on_devices(cell, nets["on"]):
+        element = cell.elements[index]
+        _, device = instance_parts(element)
+        if device.lower() not in netlist.cells and device.lower() not in own:
+            raise PathError(f"{netlist.path}: {element[0]} is a {device}, not a transistor of {kit_name}")
+
+
+def drawn_finger(cell, nets, kit_name):
     """Finger count and width (w, in um) of the on devices between the
     path's ends, or None where they carry no width."""
+    entry = kit_entry(kit_name)
+    unit = spice_number("1" + entry["size_suffix"])
     ports = {port.lower() for port in cell.ports}
     ends = {nets["start"].lower(), nets["end"].lower()}
     widths = []
@@ -286,7 +325,14 @@ def drawn_finger(cell, nets):
         if {net_of(nodes[0], ports), net_of(nodes[2], ports)} != ends:
             continue
         sizes = dict(word.lower().split("=", 1) for word in element[1:] if "=" in word)
-        widths.append(spice_number(sizes.get("w", "")))
+
+        # one device of several fingers would be counted as one
+        count = sizes.get(entry["fingers_key"], "1")
+        if spice_number(count) != 1:
+            raise PathError(f"{cell.name}: {element[0]} has {entry['fingers_key']}={count}, "
+                            f"the split reads one finger a device")
+        width = spice_number(sizes.get("w", ""))
+        widths.append(None if width is None else width / unit)
     if not widths or None in widths:
         return None
     if max(widths) - min(widths) > 1e-6 * max(widths):
@@ -329,7 +375,7 @@ def cell_text(netlist, cell, nets, vdd, short):
 
 
 def render_deck(netlist, cell, nets, kit_name, corner, short, models=True):
-    entry = kits.kit(kit_name)
+    entry = kit_entry(kit_name)
     vdd = float(corner["vdd"])
     body = cell_text(netlist, cell, nets, vdd, short)
     lines = [f"* pathsplit: {netlist.path.name}, {'channels shorted' if short else 'devices'}, "
@@ -379,25 +425,53 @@ def path_resistance(netlist, cell, nets, kit_name, corner, folder, short, models
 # Layer split
 # ----------------------------------------------------------------
 
-def tech_variant(source, keys):
-    """Copy of a tech file with the given resistance keys of the
-    default extraction style set to ZERO_VALUE."""
-    lines = pathlib.Path(source).read_text().split("\n")
-    section, block, found = None, None, set()
-    pattern = re.compile(r"^(\s*)(resist|contact)(\s+)(\S+)(\s+)(\d+)(.*)$")
+def tech_text(source, depth=0):
+    """A tech file as lines, with every include statement replaced by
+    the included file, found beside the file that names it."""
+    source = pathlib.Path(source)
+    if not source.is_file():
+        raise PathError(f"{source}: no tech file")
+    if depth > 4:
+        raise PathError(f"{source}: includes nest more than 4 deep")
+    lines = []
+    for line in source.read_text().split("\n"):
+        match = re.fullmatch(r"\s*include\s+(\S+)\s*", line)
+        if not match:
+            lines.append(line)
+            continue
+        candidates = [source.parent / match.group(1), source.parent / f"{match.group(1)}.tech"]
+        found = [candidate for candidate in candidates if candidate.is_file()]
+        if not found:
+            raise PathError(f"{source}: included file '{match.group(1)}' is not beside it")
+        lines += tech_text(found[0], depth + 1)
+    return lines
+
+
+def tech_variant(source, keys, block):
+    """Copy of a tech file, includes inlined, with the given resistance
+    keys of the default extraction style's block set to ZERO_VALUE."""
+    lines = tech_text(source)
+    section, current, styles, found = None, None, 0, set()
+    pattern = re.compile(r"^(\s*)(resist|contact)(\s+)(\S+)(\s+)(\d+)(\s.*)?$")
     for index, line in enumerate(lines):
         stripped = line.strip()
         if re.fullmatch(r"[a-z]+", line):
-            section = stripped
-        if section == "extract" and stripped.startswith("variants"):
-            block = stripped
+            section, current = stripped, None
+        if section != "extract":
+            continue
+
+        # Magic takes the first style as the default
+        if re.match(r"style\s", stripped):
+            styles += 1
+        if stripped.startswith("variants"):
+            current = re.sub(r"\s+", " ", stripped)
         match = pattern.match(line)
-        if section == "extract" and block == TECH_BLOCK and match and match.group(4) in keys:
-            lines[index] = "".join(match.group(1, 2, 3, 4, 5)) + ZERO_VALUE + match.group(7)
+        if styles == 1 and current == block and match and match.group(4) in keys:
+            lines[index] = "".join(match.group(1, 2, 3, 4, 5)) + ZERO_VALUE + (match.group(7) or "")
             found.add(match.group(4))
     missing = [key for key in keys if key not in found]
     if missing:
-        raise PathError(f"{source}: no {', '.join(missing)} in '{TECH_BLOCK}' of its extract section")
+        raise PathError(f"{source}: no {', '.join(missing)} in '{block}' of its extract section")
     return "\n".join(lines)
 
 
@@ -411,6 +485,17 @@ def extract_script(tech, gds, cell, output):
         "drc off",
         f"gds read {gds}",
         f"if {{[cellname list exists {cell}] eq 0}} {{ error {{the cell was not read}} }}",
+
+        # Labels of the cells below are erased before flattening, as
+        # sign-off does. Kept, they become ports of the flattened cell,
+        # and extresist then crashes on SG13G2 layouts.
+        "foreach below [cellname list allcells] {",
+        f"    if {{$below ne \"(UNNAMED)\" && $below ne \"{cell}\"}} {{",
+        "        load $below",
+        "        select top cell",
+        "        erase labels",
+        "    }",
+        "}",
         f"load {cell}",
         "flatten path_flat",
         "load path_flat",
@@ -437,15 +522,15 @@ def extract_script(tech, gds, cell, output):
 
 def extract_variant(kit_name, gds, cell, folder, keys):
     """One Magic extraction with the given keys shorted, as a netlist path."""
+    entry = kit_entry(kit_name, split=True)
     if shutil.which("magic") is None:
         raise PathError("magic is not on PATH")
-    entry = kits.kit(kit_name)
     rcfile = pathlib.Path(entry["magicrc"])
     source = rcfile.parent / f"{entry['pdk']}.tech"
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     tech = folder / f"{entry['pdk']}.tech"
-    tech.write_text(tech_variant(source, keys))
+    tech.write_text(tech_variant(source, keys, TECH_BLOCKS[kit_name]))
     output = folder / "path_flat.spice"
     output.unlink(missing_ok=True)
     script = folder / "extract.tcl"
@@ -467,8 +552,7 @@ def extract_variant(kit_name, gds, cell, folder, keys):
 
 def layer_runs(kit_name, gds, cell, build, jobs):
     """Netlists of the base extraction and of each shorting step."""
-    if kit_name not in LAYER_STEPS:
-        raise PathError(f"no layer classes for kit '{kit_name}'")
+    kit_entry(kit_name, split=True)
     gds = pathlib.Path(gds)
     if not gds.is_file():
         raise PathError(f"{gds}: no layout")
@@ -524,16 +608,19 @@ def study(netlist_path, kit_name="sky130", corner_name="tt", layout=None, layout
           schematic=None, cell_name=None, nets=NETS, prefix="", build=BUILD, jobs=2,
           agreement=0.02):
     """Every figure of the split, as a dict."""
+    kit_entry(kit_name, split=bool(layout))
     corner = corner_by_name(kit_name, corner_name)
     build = pathlib.Path(build)
 
     # nets first, so that a wrong netlist fails before any run
     netlist = read_netlist(netlist_path)
     cell = netlist.top(cell_name)
-    finger = drawn_finger(cell, resolve_nets(netlist, cell, nets, prefix))
+    resolved = resolve_nets(netlist, cell, nets, prefix)
+    check_devices(netlist, cell, resolved, kit_name)
+    finger = drawn_finger(cell, resolved, kit_name)
     if schematic:
         plan = read_netlist(schematic)
-        resolve_nets(plan, plan.top(), nets, prefix)
+        check_devices(plan, plan.top(), resolve_nets(plan, plan.top(), nets, prefix), kit_name)
 
     cases = {
         "extracted": (netlist_path, cell_name, False),
@@ -615,6 +702,10 @@ def model_parts(kit_name, corner_name, finger=None):
 # Report
 # ----------------------------------------------------------------
 
+# Layer classes that the report has rows for
+REPORTED = {"contacts", "diffusion", "li", "straps", "upper", "rest"}
+
+
 def report_lines(figures, kit_name, corner_name):
     part = figures["model"]
     dash = "-"
@@ -634,12 +725,22 @@ def report_lines(figures, kit_name, corner_name):
     if "layers" in figures:
         layers = dict(figures["layers"])
         about = figures["layer_about"]
+        unknown = set(layers) - REPORTED
+        if unknown:
+            raise PathError(f"layer classes {', '.join(sorted(unknown))} have no row in the report")
+        if "diffusion" in layers:
+            lines += [
+                row("diffusion contacts and diffusion", layers["contacts"] + layers["diffusion"],
+                    part["contact_ohm"] + part["diffusion_ohm"]),
+                row("  " + about["contacts"], layers["contacts"], part["contact_ohm"]),
+                row("  " + about["diffusion"], layers["diffusion"], part["diffusion_ohm"]),
+            ]
+        else:
+            lines.append(row(about["contacts"], layers["contacts"],
+                             part["contact_ohm"] + part["diffusion_ohm"]))
+        if "li" in layers:
+            lines.append(row(about["li"], layers["li"], 0.0))
         lines += [
-            row("diffusion contacts and diffusion", layers["contacts"] + layers["diffusion"],
-                part["contact_ohm"] + part["diffusion_ohm"]),
-            row("  " + about["contacts"], layers["contacts"], part["contact_ohm"]),
-            row("  " + about["diffusion"], layers["diffusion"], part["diffusion_ohm"]),
-            row(about["li"], layers["li"], 0.0),
             row("straps", layers["straps"] + layers["upper"], part["strap_ohm"]),
             row("  " + about["straps"], layers["straps"], part["strap_ohm"]),
             row("  " + about["upper"], layers["upper"], 0.0),
@@ -695,8 +796,11 @@ def gate_lines(kit_name, edges, finger=None):
 
 
 # Worst last-stage edge of the clock bench on the extracted clock_gen,
-# the clock_gen block report, section 4
-EDGES_PS = {"tt": 137.5, "ss_hot": 166.0, "ff_cold": 116.2}
+# the clock_gen block report, section 4. SG13G2 has no drawn clock_gen
+# and no gate poly rules yet, so its gate table is left out.
+EDGES_PS = {
+    "sky130": {"tt": 137.5, "ss_hot": 166.0, "ff_cold": 116.2},
+}
 
 
 def parse_edges(text):
@@ -718,7 +822,7 @@ def main(argv=None):
     parser.add_argument("--layout-cell", help="top cell of the GDS, default the netlist's")
     parser.add_argument("--schematic", help="schematic netlist, for the schematic's channel")
     parser.add_argument("--cell", help="top subcircuit of the netlist, default the only one")
-    parser.add_argument("--kit", default="sky130")
+    parser.add_argument("--kit", default="sky130", help="kit of the netlist's devices")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--prefix", default="", help="net prefix tried after each bare net name")
     parser.add_argument("--start", default=NETS["start"])
@@ -726,8 +830,7 @@ def main(argv=None):
     parser.add_argument("--on", default=NETS["on"])
     parser.add_argument("--off", default=",".join(NETS["off"]))
     parser.add_argument("--body", default=NETS["body"])
-    parser.add_argument("--edges", default=",".join(f"{name}={value:g}" for name, value in EDGES_PS.items()),
-                        help="last-stage edges in ps, CORNER=PS,...")
+    parser.add_argument("--edges", help="last-stage edges in ps, CORNER=PS,..., default the kit's own")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default=str(BUILD))
     args = parser.parse_args(argv)
@@ -739,11 +842,14 @@ def main(argv=None):
     try:
         if args.jobs < 1:
             raise PathError("--jobs must be at least 1")
-        edges = parse_edges(args.edges)
+        edges = parse_edges(args.edges) if args.edges is not None else EDGES_PS.get(args.kit)
         figures = study(args.netlist, args.kit, args.corner, args.layout, args.layout_cell,
                         args.schematic, args.cell, nets, args.prefix, args.out, args.jobs)
-        lines = report_lines(figures, args.kit, args.corner) \
-            + gate_lines(args.kit, edges, figures["finger"])
+        lines = report_lines(figures, args.kit, args.corner)
+        if edges:
+            lines += gate_lines(args.kit, edges, figures["finger"])
+        else:
+            lines += ["", f"finger gate RC: not run, no last-stage edges for {args.kit}"]
     except (PathError, model.ModelError, sim.SimError, KeyError, RuntimeError) as error:
         print(f"pathsplit: {error.args[0] if error.args else error}", file=sys.stderr)
         return 1

@@ -32,8 +32,10 @@ LIMITS = REPO / "signoff" / "megquad_sg13g2.limits.toml"
 DECKS = {name: REPO / "benches" / f"{name}.sp"
          for name in ("clock", "sparam_tx", "sparam_ant", "phase")}
 
-# Switch fingers keep the kit table's finger width
-FINGER_UM = kits.SWITCH[KIT]["finger_um"]
+# The study's switch fingers, 2.5 um wide. The drawn quads split the
+# chosen 45 um into fingers of 7.5 um, which ran faster after extraction
+# and lost less.
+FINGER_UM = 2.5
 
 # Edge rule of the last stage at the slow corner, as a share of T_m/4
 EDGE_SHARE  = 0.40
@@ -128,27 +130,27 @@ deck = "{deck}"
 
 
 # Ideal phases in place of the divider, for the runs that judge the
-# chain and the quads apart from the divider. They rise with CKP as the
-# gated phases do, one slot apart, with the input clock's edges, and
-# draw nothing from VDD. M and S stay nets, so the benches' .ic holds.
-IDEAL_DIVIDER = """\
-.subckt divider CKP CKN ip qp in qn M S VDD VSS
-* ideal phases of the study, not a drawn cell
-Vip ip VSS pulse(0 {vdd} {tin/2-tedge/2} {tedge} {tedge} {tin/2-tedge} {2*tin})
-Vqp qp VSS pulse(0 {vdd} {tin-tedge/2} {tedge} {tedge} {tin/2-tedge} {2*tin})
-Vin in VSS pulse(0 {vdd} {3*tin/2-tedge/2} {tedge} {tedge} {tin/2-tedge} {2*tin})
-Vqn qn VSS pulse(0 {vdd} {2*tin-tedge/2} {tedge} {tedge} {tin/2-tedge} {2*tin})
-RM M VSS 1k
-RS S VSS 1k
-.ends divider
-"""
+# chain and the quads apart from the divider: the subcircuit that the
+# benches of the SG13G2 switch quads include
+IDEAL_DIVIDER_FILE = REPO / "benches" / "ideal_divider.inc"
+
+
+def divider_span(text):
+    """Start and end of the divider subcircuit in a netlist."""
+    start = text.index(".subckt divider ")
+    return start, text.index(".ends divider", start) + len(".ends divider\n")
+
+
+def ideal_divider_text():
+    text = IDEAL_DIVIDER_FILE.read_text()
+    start, stop = divider_span(text)
+    return text[start:stop]
 
 
 def ideal_divider(text):
     """A gyrator_core netlist with the divider swapped for ideal phases."""
-    start = text.index(".subckt divider ")
-    stop = text.index(".ends divider", start) + len(".ends divider\n")
-    return text[:start] + IDEAL_DIVIDER + text[stop:]
+    start, stop = divider_span(text)
+    return text[:start] + ideal_divider_text() + text[stop:]
 
 
 # Ideal phases at the switch gates in place of the whole clock

@@ -6,10 +6,11 @@ import importlib.util
 import io
 import os
 import pathlib
+import tempfile
 import tomllib
 import types
 
-from megquad import kits
+from megquad import kits, netlist
 
 REPO    = pathlib.Path(__file__).resolve().parent.parent
 CONFIGS = {"sky130": REPO / "signoff" / "megquad_sky130.toml",
@@ -21,9 +22,26 @@ def spice_settings(kit_name):
     return tomllib.loads(CONFIGS[kit_name].read_text()).get("spice", {})
 
 
+_RENDERED = {}
+
+
+def rendered(path):
+    """A netlist under build/KIT/netlist, rendered afresh into a folder of
+    the test session, because the unit tests run before make builds."""
+    parts = pathlib.Path(path).parts
+    if len(parts) != 4 or parts[2] != "netlist" or not parts[3].endswith(".spice"):
+        raise ValueError(f"{path}: not a rendered netlist of build/KIT/netlist")
+    if path not in _RENDERED:
+        folder = tempfile.mkdtemp(prefix="megquad_views_")
+        _RENDERED[path] = netlist.write_block(pathlib.Path(parts[3]).stem, parts[1], folder)
+    return _RENDERED[path]
+
+
 def configured_includes(kit_name):
-    """The [spice] include files that a kit's configuration names."""
-    return [REPO / path for path in spice_settings(kit_name).get("include", [])]
+    """The [spice] include files that a kit's configuration names, with
+    the views that make builds rendered for the test."""
+    return [rendered(path) if path.startswith("build/") else REPO / path
+            for path in spice_settings(kit_name).get("include", [])]
 
 
 def assembled(deck, kit_name, vdd, cells, models=None, temp=27):

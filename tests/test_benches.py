@@ -171,9 +171,20 @@ def test_deck_step_by_count(name):
 # Kit includes
 # ----------------------------------------------------------------
 
+# What a kit whose gyrator_core is not drawn adds, for the benches of its
+# switch quads
+STAND_IN = [REPO / "benches" / "ideal_divider.inc", "clock_gen_stand_in.spice"]
+
+
 @pytest.mark.parametrize("kit_name", KITS)
 def test_configuration_names_the_kit_include(kit_name):
-    assert configured_includes(kit_name) == [REPO / kits.operating_point(kit_name)["bench_include"]]
+    includes = configured_includes(kit_name)
+    assert includes[0] == REPO / kits.operating_point(kit_name)["bench_include"]
+    if kit_name == "sky130":
+        assert includes[1:] == []
+    else:
+        assert includes[1] == STAND_IN[0] and includes[2].name == STAND_IN[1]
+        assert len(includes) == 3
 
 
 @pytest.mark.parametrize("kit_name", KITS)
@@ -195,7 +206,8 @@ def test_include_holds_the_kit_facts(kit_name):
 def test_only_the_kit_includes_differ():
     """One deck a bench for both kits: no kit folder of decks is left."""
     assert not (BENCHES / "sg13g2").exists()
-    assert sorted(path.name for path in BENCHES.glob("*.inc")) == ["kit_sg13g2.inc", "kit_sky130.inc"]
+    assert sorted(path.name for path in BENCHES.glob("*.inc")) == [
+        "ideal_divider.inc", "kit_sg13g2.inc", "kit_sky130.inc"]
 
 
 # ----------------------------------------------------------------

@@ -310,3 +310,149 @@ def test_contacts_keep_the_tap_pitch():
         assert steps == {geometry.TAP_PITCH}
         assert xs[0] - geometry.RING < geometry.TAP_PITCH
         assert geo.width - geometry.RING - xs[-1] < geometry.TAP_PITCH
+
+
+# ----------------------------------------------------------------
+# SG13G2
+# ----------------------------------------------------------------
+
+IHP = "ihp-sg13g2"
+
+
+def ihp_lines(cell, word):
+    text = layout.cell_script(cell, IHP)
+    return [line.split() for line in text.splitlines() if line.strip().startswith(word + " ")]
+
+
+def ihp_boxes(cell, layer):
+    return [tuple(float(value) for value in fields[2:6]) for fields in ihp_lines(cell, "rect")
+            if fields[1] == layer]
+
+
+def test_sg13g2_switch_comes_from_the_kit_generator():
+    text = layout.cell_script("switch_fet", IHP)
+    size = kits.switch_size(IHP)
+    assert "sg13g2::sg13_lv_nmos_draw" in text
+    assert f"nf {size['fingers']}" in text and f"w {size['finger_um']:g}" in text
+    # the straps draw the vias, the generator only the contacts
+    assert "viasrc 0 viadrn 0 viagate 0" in text
+    assert "sky130" not in text
+
+
+def test_sg13g2_generator_pads_are_checked_at_both_ends():
+    geo = geometry.SwitchGeometry(IHP)
+    text = layout.cell_script("switch_fet", IHP)
+    drawn = pad_list(text, 0)
+    assert len(drawn) == 2 * geo.fingers
+    assert sorted({x for x, _ in drawn}) == pytest.approx(sorted(geo.gates))
+    assert {round(y, 3) for _, y in drawn} == {-geo.pad_row, geo.pad_row}
+    assert geo.added_pads == []
+    assert "straps add one there" not in text
+    # no li or mcon on a kit without them
+    assert not ihp_boxes("switch_fet", "li") and not ihp_boxes("switch_fet", "mcon")
+
+
+def test_sg13g2_vias_sit_on_the_half_towards_each_spine():
+    """Source stripes take their via1 only above the middle and drain
+    stripes only below it, so the metal2 of the two terminals never runs
+    side by side along a finger."""
+    geo = geometry.SwitchGeometry(IHP)
+    vias = ihp_boxes("switch_fet", "via1")
+    risers = [box for box in ihp_boxes("switch_fet", "m2")
+              if box[2] - box[0] == pytest.approx(2 * geometry.STRIPE_HALF)]
+    assert len(vias) == len(risers) == len(geo.stripes)
+    for index, (via, riser) in enumerate(zip(vias, risers)):
+        x = geo.stripes[index]
+        assert (via[0] + via[2]) / 2 == pytest.approx(x)
+        if index % 2 == 0:
+            assert via[1] == pytest.approx(geo.via_gap) and via[3] == pytest.approx(geo.via_half)
+            assert riser[1] == pytest.approx(geo.via_gap) and riser[3] == pytest.approx(geo.spine_high)
+        else:
+            assert via[3] == pytest.approx(-geo.via_gap) and via[1] == pytest.approx(-geo.via_half)
+            assert riser[3] == pytest.approx(-geo.via_gap) and riser[1] == pytest.approx(-geo.spine_high)
+    assert geo.via_half < geo.half_finger
+
+
+def test_sg13g2_frame_clears_the_widened_stripe():
+    geo = geometry.SwitchGeometry(IHP)
+    rules = geometry.KIT_GEOMETRY[IHP]
+    widened = geo.stripe_edge + rules["m1_grow"]
+    assert geo.frame_in - widened == pytest.approx(rules["m1_space"])
+
+
+def test_sg13g2_line_tracks_keep_their_gap_on_every_metal():
+    """The metal5 rails of L+ and L- stand as far apart as those below."""
+    geo = geometry.SwitchGeometry(IHP)
+    rules = geometry.KIT_GEOMETRY[IHP]
+    assert geo.m5_track_low >= geo.track_low
+    assert 2 * geo.track_low == pytest.approx(rules["line_gap"])
+    tracks = [box for box in ihp_boxes("switch_quad", "m5") if box[1] * box[3] > 0
+              and min(abs(box[1]), abs(box[3])) < geo.channel]
+    assert tracks
+    assert min(min(abs(box[1]), abs(box[3])) for box in tracks) == pytest.approx(geo.track_low)
+
+
+def test_sg13g2_ring_contacts_land_on_metal1():
+    geo = geometry.SwitchGeometry(IHP)
+    ring = ihp_boxes("switch_quads", "psc")
+    metal = ihp_boxes("switch_quads", "m1")
+    assert ring
+    assert not ihp_boxes("switch_quads", "li") and not ihp_boxes("switch_quads", "mcon")
+    for box in ring:
+        assert any(inside(box, strip) for strip in metal)
+    # every contact on the ring, none in a row along the line channel
+    for box in ring:
+        x, y = centre(box)
+        assert (x < geometry.RING or x > geo.width - geometry.RING
+                or y > geo.ring_top - geometry.RING or y < geo.ring_bottom + geometry.RING)
+
+
+def test_sg13g2_every_switch_lies_near_the_ring():
+    """The kit's latch-up rule wants every n-diffusion within 20 um of a
+    substrate tie. Without a channel row, the farthest switch diffusion
+    lies about 9 um from the ring."""
+    geo = geometry.SwitchGeometry(IHP)
+    ring_inner_top = geo.ring_top - geometry.RING
+    ring_inner_bottom = geo.ring_bottom + geometry.RING
+    for centre_y in (geo.center, -geo.center):
+        low, high = centre_y - geo.half_finger, centre_y + geo.half_finger
+        assert min(ring_inner_top - high, low - ring_inner_bottom) < 10.0
+
+
+def test_no_clock_layout_for_sg13g2_yet():
+    with pytest.raises(NotImplementedError, match=IHP):
+        geometry.ClockGeometry(IHP)
+    assert not geometry.has_clock_layout(IHP)
+    assert geometry.has_clock_layout("sky130")
+
+
+def test_sg13g2_quads_build_with_split_vias(tmp_path):
+    """The Magic build of the SG13G2 quads: every finger has a gate cut
+    at both ends, and each stripe's via1 cuts lie on one half."""
+    import klayout.db as db
+    geo = geometry.SwitchGeometry(IHP)
+    gds = layout.build("switch_pair", IHP, tmp_path)
+    drawing = db.Layout()
+    drawing.read(str(gds))
+    cell = drawing.cell("switch_fet")
+
+    def region(layer, datatype):
+        return db.Region(cell.begin_shapes_rec(drawing.layer(layer, datatype))).merged()
+
+    activ, poly, cont, via1 = region(1, 0), region(5, 0), region(6, 0), region(19, 0)
+    scale = drawing.dbu
+    gate_cuts = (cont & poly) - activ
+    ends = collections.defaultdict(list)
+    for shape in gate_cuts.each():
+        middle = shape.bbox().center()
+        ends[round(middle.x * scale, 3)].append(middle.y * scale)
+    assert sorted(ends) == pytest.approx(geo.gates)
+    for ys in ends.values():
+        assert len(ys) == 2 and min(ys) < -geo.half_finger and max(ys) > geo.half_finger
+    columns = collections.defaultdict(set)
+    for shape in via1.each():
+        middle = shape.bbox().center()
+        columns[round(middle.x * scale, 3)].add(middle.y > 0)
+    assert sorted(columns) == pytest.approx(geo.stripes)
+    for index, x in enumerate(sorted(columns)):
+        assert columns[x] == {index % 2 == 0}

@@ -115,10 +115,11 @@ def test_sky130_benches_of_the_sampled_rows(capsys):
     assert capsys.readouterr().out.split() == ["clock", "sparam_tx"]
 
 
-def test_kit_without_benches_fails(capsys):
+def test_kit_without_a_sampled_bench_fails(capsys):
+    """SG13G2 runs sparam_tx on its quads but has no clock bench yet."""
     assert cli.main(["mc", "benches", "--kit", "sg13g2"]) == 1
     error = capsys.readouterr().err
-    assert "no [[bench]] clock or sparam_tx" in error and "no [[cell]]" in error
+    assert "no [[bench]] clock," in error and "sparam_tx" not in error
 
 
 def test_unknown_kit_fails(capsys):

@@ -106,6 +106,45 @@ def test_synthetic_layer_split_by_hand(tmp_path, monkeypatch):
     assert any(line.startswith("diffusion contacts and diffusion") for line in lines)
 
 
+def test_synthetic_layer_split_sg13g2(tmp_path, monkeypatch):
+    # SG13G2 has no li or diffusion class, so both stay in the rest:
+    # 0.1 + 0.8/2 beside the 1 milliohm left of the shorted classes.
+    names = [name for name, _, _ in pathsplit.LAYER_STEPS["ihp-sg13g2"]]
+    assert names == ["upper", "straps", "contacts"]
+
+    def layer_runs(kit_name, gds, cell, build, jobs):
+        assert kit_name == "ihp-sg13g2"
+        steps, zeroed = [("base", "as extracted", ())], ()
+        for name, about, _ in pathsplit.LAYER_STEPS[kit_name]:
+            zeroed = zeroed + (name,)
+            steps.append((name, about, zeroed))
+        return [(name, about, write(tmp_path, f"{name}.spice",
+                                    synthetic(classes).replace("pathcell", "path_flat")))
+                for name, about, classes in steps]
+
+    monkeypatch.setattr(pathsplit, "layer_runs", layer_runs)
+    netlist = write(tmp_path, "path.spice", synthetic())
+    figures = pathsplit.study(netlist, "ihp-sg13g2", nets=NETS, layout="unused.gds",
+                              build=tmp_path / "run", jobs=2)
+    parts = dict(figures["layers"])
+    for name in names:
+        assert parts[name] == pytest.approx(BY_HAND[name], abs=2e-3), name
+    assert parts["rest"] == pytest.approx(BY_HAND["li"] + BY_HAND["diffusion"], abs=5e-3)
+    assert sum(parts.values()) == pytest.approx(figures["wiring_ohm"], rel=1e-6)
+
+    lines = pathsplit.report_lines(figures, "ihp-sg13g2", "tt")
+    labels = [line[:44].strip() for line in lines]
+    assert "diffusion contacts" in labels
+    assert "metal1, metal2, via1" in labels
+    assert not any("diffusion" in label and label != "diffusion contacts" for label in labels)
+    assert not any("local interconnect" in line for line in lines)
+
+    # a class that the report has no row for
+    figures["layers"] = figures["layers"] + [("nokit_layer", 0.1)]
+    with pytest.raises(pathsplit.PathError, match="nokit_layer have no row"):
+        pathsplit.report_lines(figures, "ihp-sg13g2", "tt")
+
+
 def test_telescope_keeps_the_order():
     parts = pathsplit.telescope([("base", 5.0), ("upper", 4.0), ("straps", 1.5)])
     assert parts == [("upper", 1.0), ("straps", 2.5), ("rest", 1.5)]
@@ -149,6 +188,57 @@ def test_kit_device_channel_against_the_device_table(tmp_path, kit_finger_run):
     assert figures["finger"] == {"fingers": 1, "finger_um": 10.0}
     r_on = sim.device("sky130", "tt")["r_on_ohm_um"]
     assert figures["channel_ohm"] == pytest.approx(r_on / 10, rel=0.05)
+
+
+SG13G2_FINGER = "\n".join([
+    ".subckt onefinger A B G VSS",
+    "R1 A A__d 1",
+    "X1 A__d G B__s VSS sg13_lv_nmos w=2.5u l=0.13u",
+    "R2 B__s B 1",
+    ".ends onefinger",
+    "",
+])
+
+
+@early("sg13g2_finger_run")
+def sg13g2_finger_run(folder):
+    netlist = write(folder, "finger.spice", SG13G2_FINGER)
+    return pathsplit.study(netlist, "ihp-sg13g2", nets=dict(NETS, off=()), build=folder / "run", jobs=2)
+
+
+def test_sg13g2_device_channel_against_the_device_table(sg13g2_finger_run):
+    # the kit's cards give w in metres, with the u suffix
+    figures = sg13g2_finger_run
+    assert figures["wiring_ohm"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["finger"] == {"fingers": 1, "finger_um": pytest.approx(2.5)}
+    r_on = sim.device("ihp-sg13g2", "tt")["r_on_ohm_um"]
+    assert figures["channel_ohm"] == pytest.approx(r_on / 2.5, rel=0.05)
+
+
+@pytest.mark.parametrize("text, kit_name, message", [
+    (SG13G2_FINGER.replace("w=2.5u", "w=5u ng=2"), "ihp-sg13g2", "has ng=2"),
+    (SG13G2_FINGER, "sky130", "is a sg13_lv_nmos, not a transistor of sky130"),
+    (ONE_FINGER, "ihp-sg13g2", "is a sky130_fd_pr__nfet_01v8, not a transistor of ihp-sg13g2"),
+])
+def test_device_of_another_kit_or_fingering_fails(tmp_path, text, kit_name, message):
+    netlist = write(tmp_path, "finger.spice", text)
+    with pytest.raises(pathsplit.PathError, match=message):
+        pathsplit.study(netlist, kit_name, nets=dict(NETS, off=()), build=tmp_path / "run")
+
+
+def test_unknown_kit_fails(tmp_path, capsys):
+    netlist = write(tmp_path, "path.spice", synthetic())
+    with pytest.raises(pathsplit.PathError, match="unknown kit 'nokit'"):
+        pathsplit.study(netlist, "nokit", nets=NETS, build=tmp_path / "run")
+    with pytest.raises(pathsplit.PathError, match="unknown kit 'nokit'"):
+        pathsplit.layer_runs("nokit", "unused.gds", "pathcell", tmp_path / "run", 1)
+    with pytest.raises(pathsplit.PathError, match="unknown kit 'nokit'"):
+        pathsplit.extract_variant("nokit", "unused.gds", "pathcell", tmp_path / "run", ())
+    arguments = [str(netlist), "--start", "A", "--end", "B", "--on", "G", "--off", "H", "--body", "VSS",
+                 "--out", str(tmp_path / "run")]
+    assert pathsplit.main(arguments + ["--kit", "nokit"]) == 1
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
+    assert not (tmp_path / "run").exists()
 
 
 def test_fingers_of_unequal_width_fail(tmp_path):
@@ -231,13 +321,79 @@ def test_off_gate_is_not_shorted(tmp_path):
 
 def test_tech_variant_sets_only_its_keys(tmp_path):
     source = pathlib.Path(kits.kit("sky130")["magicrc"]).parent / "sky130A.tech"
-    text = pathsplit.tech_variant(source, ("(allli)/locali", "mcon"))
+    text = pathsplit.tech_variant(source, ("(allli)/locali", "mcon"), pathsplit.TECH_BLOCKS["sky130"])
     original = source.read_text().split("\n")
     changed = [(old, new) for old, new in zip(original, text.split("\n")) if old != new]
     assert [new.split()[:3] for _, new in changed] == [["resist", "(allli)/locali", "1"],
                                                        ["contact", "mcon", "1"]]
     with pytest.raises(pathsplit.PathError, match="no nokit_layer"):
-        pathsplit.tech_variant(source, ("nokit_layer",))
+        pathsplit.tech_variant(source, ("nokit_layer",), pathsplit.TECH_BLOCKS["sky130"])
+
+
+# Typical values of the SG13G2 classes in milliohm, per square or per cut
+SG13G2_TYPICAL = {
+    "(allm1)/metal1": 110, "(allm2)/metal2": 88, "(allm3)/metal3": 88, "(allm4)/metal4": 88,
+    "(allm5)/metal5": 88, "(allm6)/metal6": 18, "(allm7)/metal7": 11, "alldiffcont": 17000,
+    "via1": 9000, "via2": 9000, "via3": 9000, "via4": 9000, "via5": 2200, "via6": 1100,
+}
+SG13G2_TECH = ("ihp-sg13g2.tech", "ihp-sg13g2-cifout.tech", "ihp-sg13g2-cifin.tech",
+               "ihp-sg13g2-drc.tech", "ihp-sg13g2-extract.tech")
+
+
+def sg13g2_source():
+    return pathlib.Path(kits.kit("ihp-sg13g2")["magicrc"]).parent / "ihp-sg13g2.tech"
+
+
+def test_sg13g2_layer_classes_in_the_tech_file():
+    # The keys live in the included extract file. Only the default
+    # style's typical block is shorted, and the corner blocks keep theirs.
+    keys = [key for _, _, step in pathsplit.LAYER_STEPS["ihp-sg13g2"] for key in step]
+    assert sorted(keys) == sorted(SG13G2_TYPICAL)
+    source = sg13g2_source()
+    rules = [line.split()[:2] for line in source.read_text().split("\n")]
+    assert not [rule for rule in rules if rule[:1] in (["resist"], ["contact"]) and rule[1:] and rule[1] in keys]
+    original = pathsplit.tech_text(source)
+    text = pathsplit.tech_variant(source, keys, pathsplit.TECH_BLOCKS["ihp-sg13g2"]).split("\n")
+    assert len(text) == len(original)
+    assert not [line for line in text if line.strip().startswith("include")]
+    changed = [(old.split(), new.split()) for old, new in zip(original, text) if old != new]
+    assert {old[1]: int(old[2]) for old, _ in changed} == SG13G2_TYPICAL
+    assert all(new[:2] == old[:2] and new[2] == "1" for old, new in changed)
+    assert len(changed) == len(keys)
+    assert " resist (allm1)/metal1           135" in text
+
+
+def sg13g2_copy(folder):
+    for name in SG13G2_TECH:
+        (folder / name).write_text((sg13g2_source().parent / name).read_text())
+    return folder / "ihp-sg13g2.tech"
+
+
+@pytest.mark.parametrize("edit, message", [
+    # the typical via1 dropped, so that only the corner blocks hold one
+    ((" contact via1           9000\n", ""), r"no via1 in 'variants \(\),\(lvs\)'"),
+    ((" contact via1           9000\n", " contact via1           9k\n"), "no via1"),
+    (("variants (),(lvs)\n", "variants (lvs)\n"), r"no \(allm1\)/metal1, \(allm2\)/metal2, via1"),
+])
+def test_tech_file_missing_a_key_fails(tmp_path, edit, message):
+    source = sg13g2_copy(tmp_path)
+    keys = pathsplit.LAYER_STEPS["ihp-sg13g2"][1][2]
+    pathsplit.tech_variant(source, keys, pathsplit.TECH_BLOCKS["ihp-sg13g2"])
+    extract = tmp_path / "ihp-sg13g2-extract.tech"
+    before = extract.read_text()
+    assert before.count(edit[0]) == 1
+    extract.write_text(before.replace(*edit))
+    with pytest.raises(pathsplit.PathError, match=message):
+        pathsplit.tech_variant(source, keys, pathsplit.TECH_BLOCKS["ihp-sg13g2"])
+
+
+def test_tech_file_missing_an_include_fails(tmp_path):
+    source = sg13g2_copy(tmp_path)
+    (tmp_path / "ihp-sg13g2-extract.tech").unlink()
+    with pytest.raises(pathsplit.PathError, match="included file 'ihp-sg13g2-extract' is not beside it"):
+        pathsplit.tech_variant(source, ("via1",), pathsplit.TECH_BLOCKS["ihp-sg13g2"])
+    with pytest.raises(pathsplit.PathError, match="no tech file"):
+        pathsplit.tech_variant(tmp_path / "none.tech", ("via1",), pathsplit.TECH_BLOCKS["ihp-sg13g2"])
 
 
 def one_finger(folder):
@@ -286,6 +442,55 @@ def test_magic_variants_of_one_finger(tmp_path):
     # 12.8 ohm/sq over 3.645/0.17 squares of li, and one 185 ohm cut
     assert ohm["base"] - ohm["li"] == pytest.approx(12.8 * 3.645 / 0.17, rel=0.02)
     assert ohm["base"] - ohm["contacts"] == pytest.approx(185.0, rel=0.02)
+
+
+def sg13g2_finger(folder):
+    """GDS of one SG13G2 nfet, W 1 um and L 0.13 um, whose source runs
+    through one Cont cut and a Metal1 strip 0.16 um wide to the label
+    A. The strip reaches 3.645 um from the label to the cut's centre.
+    A cell below repeats the drain's Metal1 with a label of its own
+    (D0), as the switch_fet cells carry them."""
+    import klayout.db as db
+    drawing = db.Layout()
+    drawing.dbu = 0.001
+    top = drawing.create_cell("finger")
+    below = drawing.create_cell("finger_label")
+    top.insert(db.CellInstArray(below.cell_index(), db.Trans()))
+
+    def box(cell, layer, x0, y0, x1, y1):
+        cell.shapes(drawing.layer(*layer)).insert(db.Box(*(round(value * 1000) for value in (x0, y0, x1, y1))))
+
+    def text(cell, layer, name, x, y):
+        cell.shapes(drawing.layer(*layer)).insert(db.Text(name, db.Trans(db.Vector(round(x * 1000), round(y * 1000)))))
+
+    box(below, (8, 0), 0.70, 0.37, 0.96, 0.63)
+    text(below, (8, 25), "D0", 0.83, 0.45)
+    box(top, (1, 0), 0, 0, 1.08, 1.0)
+    box(top, (5, 0), 0.475, -0.18, 0.605, 1.18)
+    box(top, (6, 0), 0.17, 0.42, 0.33, 0.58)
+    box(top, (6, 0), 0.75, 0.42, 0.91, 0.58)
+    box(top, (8, 0), -3.4, 0.42, 0.38, 0.58)
+    box(top, (8, 0), 0.70, 0.37, 0.96, 0.63)
+    text(top, (8, 25), "A", -3.395, 0.5)
+    text(top, (8, 25), "B", 0.83, 0.5)
+    text(top, (5, 0), "G", 0.54, 1.1)
+    path = pathlib.Path(folder) / "finger.gds"
+    drawing.write(str(path))
+    return path
+
+
+def test_magic_variants_of_one_sg13g2_finger(tmp_path):
+    gds = sg13g2_finger(tmp_path)
+    paths = {name: pathsplit.extract_variant("ihp-sg13g2", gds, "finger", tmp_path / name, keys)
+             for name, keys in (("base", ()), ("straps", ("(allm1)/metal1",)), ("contacts", ("alldiffcont",)))}
+    ohm = {name: source_ohm(path) for name, path in paths.items()}
+
+    # the label of the cell below is no port of the flattened cell
+    assert sorted(pathsplit.read_netlist(paths["base"]).top().ports) == ["A", "B", "G"]
+
+    # 110 milliohm/sq over 3.645/0.16 squares of Metal1, and one 17 ohm cut
+    assert ohm["base"] - ohm["straps"] == pytest.approx(0.110 * 3.645 / 0.16, rel=0.02)
+    assert ohm["base"] - ohm["contacts"] == pytest.approx(17.0, rel=0.02)
 
 
 def test_missing_or_wrong_layout_fails(tmp_path):
@@ -528,8 +733,21 @@ def test_gate_table_rows():
     assert (rows[-1][1], rows[-1][2]) == ("2.5", "2")
 
 
-@pytest.mark.parametrize("text", ["tt", "tt=", "=137.5", "tt=fast", "tt=137.5;ss_hot=166"])
+@pytest.mark.parametrize("text", ["", "tt", "tt=", "=137.5", "tt=fast", "tt=137.5;ss_hot=166"])
 def test_garbled_edges_fail(text):
     assert pathsplit.parse_edges("tt=137.5, ss_hot=166") == {"tt": 137.5, "ss_hot": 166.0}
     with pytest.raises(pathsplit.PathError, match="--edges"):
         pathsplit.parse_edges(text)
+
+
+def test_sg13g2_report_leaves_out_the_gate_table(tmp_path, capsys):
+    # SG13G2 has neither last-stage edges nor gate poly rules
+    netlist = write(tmp_path, "path.spice", synthetic())
+    arguments = [str(netlist), "--kit", "ihp-sg13g2", "--start", "A", "--end", "B", "--on", "G",
+                 "--off", "H", "--body", "VSS", "--out", str(tmp_path / "run"), "--jobs", "1"]
+    assert pathsplit.main(arguments) == 0
+    printed = capsys.readouterr().out
+    assert "switch path, ihp-sg13g2 tt" in printed
+    assert "finger gate RC: not run, no last-stage edges for ihp-sg13g2" in printed
+    assert pathsplit.main(arguments + ["--edges", "tt=100"]) == 1
+    assert "no gate poly rules for kit 'ihp-sg13g2'" in capsys.readouterr().err

@@ -155,7 +155,7 @@ def test_ideal_divider_replaces_only_the_divider():
     swapped = study.ideal_divider(text)
     assert swapped.count(".subckt divider ") == 1
     assert "XMASTER" not in swapped and "Vip ip VSS pulse" in swapped
-    assert swapped.replace(study.IDEAL_DIVIDER, "") == \
+    assert swapped.replace(study.ideal_divider_text(), "") == \
         text[:text.index(".subckt divider ")] + text[text.index(".ends divider\n") + len(".ends divider\n"):]
 
 
@@ -238,7 +238,9 @@ def test_kit_point_is_the_kit_table():
     point = study.kit_point()
     assert (point.width_um, point.stages, point.taper) == (45.0, 4, 2.14)
     assert (point.unit_um, point.latch_um, point.nor_um) == (5.0, 8.0, 2.0)
-    assert point.switch() == kits.SWITCH[study.KIT]
+    # the same width, which the drawn quads split into longer fingers
+    assert point.switch() == {"fingers": 18, "finger_um": 2.5}
+    assert kits.switch_size(study.KIT)["width_um"] == point.width_um
     table = point.clock()
     for key in ("inverter", "latch", "nor", "feedback", "stages", "taper"):
         assert table[key] == kits.CLOCK[study.KIT][key]
@@ -363,7 +365,7 @@ def test_kit_table_holds_the_chosen_point():
     point = study.Point(entry["width_um"], entry["stages"], entry["taper"], entry["unit_um"],
                         entry["latch_um"], entry["nor_um"])
     assert point.name == name
-    assert kits.switch_size(study.KIT) == kits.switch_size(study.KIT, point.switch())
+    assert kits.switch_size(study.KIT)["width_um"] == kits.switch_size(study.KIT, point.switch())["width_um"]
     assert kits.clock_size(study.KIT) == kits.clock_size(study.KIT, point.clock())
 
 

@@ -11,27 +11,34 @@ GRID = 0.005
 # Kit geometry
 # ----------------------------------------------------------------
 
-# What the kit's MOS generators draw at l 0.15 with guard 0 (finger
-# pitch, diffusion past the outer stripe, stripe offset of a one-finger
-# device, gate contact centre past the diffusion, and the shift of a
-# one-finger device drawn with a single gate contact), then where the
-# switch's gate bars sit, the poly, cut and li sizes of a gate pad, and
-# the spacing rules its straps are drawn to.
+# What the kit's MOS generators draw (finger pitch, diffusion past the
+# outer stripe, gate contact centre past the diffusion, and, for the
+# clock devices at l 0.15, the stripe offset and pad shift of a
+# one-finger device), then where the switch's gate bars sit, the poly,
+# cut and li sizes of a gate pad, and the spacing rules its straps are
+# drawn to.
+# The SKY130 generator contacts the fingers of a multi-finger device at
+# alternate ends, so the straps add a pad row at the other end. The
+# SG13G2 generator contacts every finger at both ends and draws the via1
+# column of every stripe itself, so its straps start on metal2.
 # Every device script checks the generator's drawing against the
-# straps (diffusion edge of the switch, gate box of each clock device,
-# resistor length).
+# straps (diffusion edge and gate contacts of the switch, gate box of
+# each clock device, resistor length).
 # The full rule deck rebuilds the resistor implant at least 1.27 um wide
 # and keeps it 0.525 um from n+ diffusion, which puts n-diffusion
 # 0.785 um from the resistor poly.
 KIT_GEOMETRY = {
     "sky130": {
         # MOS generators
+        "namespace":      "sky130",
         "pitch":          0.48,
         "diff_end":       0.145,
         "contact":        0.22,
         "pad":            {"nfet": 0.275, "pfet": 0.32},
         "pad_shift":      {"nfet": 0.155, "pfet": 0.18},
         "gate_end":       0.13,
+        "gate_ends":      "alternate",
+        "generator_extra": "",
 
         # switch and its straps
         "switch_device":  "sky130_fd_pr__nfet_01v8",
@@ -42,8 +49,16 @@ KIT_GEOMETRY = {
         "poly_space":     0.21,
         "via1_pitch":     0.32,
         "m1_space":       0.14,
+        "m1_grow":        0.0,
         "m3_space":       0.30,
         "m5_space":       1.60,
+        "m5_width":       1.60,
+        "split_vias":     False,
+        "line_gap":       0.40,
+
+        # substrate contacts on li, and a tap row along the line channel
+        "tap_li":         True,
+        "channel_taps":   True,
 
         # feedback resistor and wells of the clock generator
         "resistor":       "sky130_fd_pr__res_xhigh_po_0p35",
@@ -54,6 +69,40 @@ KIT_GEOMETRY = {
         "nwell_over":     0.18,
         "diff_space":     0.27,
         "res_ndiff":      0.785,
+    },
+    # The GDS widens the metal1 of a stripe to 0.30 um round its 0.16 um
+    # contacts, 0.02 um past the 0.26 um drawn in Magic. The generator's
+    # gate pads are metal1 from 0.115 um past the finger end, 0.185 um
+    # from the end of the stripe's metal1, where M1.b asks for 0.18 um.
+    # At 6 GHz the metal of the fingers couples port to line across every
+    # switch. Each stripe therefore takes its via1 cuts on the half towards
+    # its own spine (split_vias), so the metal2 of source and drain never
+    # runs side by side along a finger, and the two line tracks stand 2 um
+    # apart on every metal (the SG13G2 switch quads report, section 2,
+    # gives the loss of each step). Every switch lies within 10 um of the
+    # guard ring, so no tap row runs along the line channel.
+    "ihp-sg13g2": {
+        "namespace":      "sg13g2",
+        "pitch":          0.51,
+        "diff_end":       0.15,
+        "pad":            {"nfet": 0.22},
+        "gate_ends":      "both",
+        "generator_extra": "viasrc 0 viadrn 0 viagate 0",
+
+        "switch_device":  "sg13_lv_nmos",
+        "pad_gap":        0.115,
+        "pad_cut":        0.16,
+        "m1_space":       0.18,
+        "m1_grow":        0.02,
+        "m5_space":       0.40,
+        "m5_width":       0.20,
+        "split_vias":     True,
+        "via_end":        0.18,
+        "via_gap":        0.00,
+        "line_gap":       2.00,
+
+        "tap_li":         False,
+        "channel_taps":   False,
     },
 }
 
@@ -69,7 +118,6 @@ SPINE_OFFSET  = 0.60
 SPINE         = 0.50
 BUS           = 2.50
 LINE_TRACK    = 2.50
-LINE_GAP      = 0.40
 DROP_WIDTH    = 2.80
 DROP_GAP      = 0.30
 QUAD_GAP      = 2.00
@@ -136,12 +184,17 @@ def um(value):
 # ----------------------------------------------------------------
 
 
+def has_clock_layout(kit_name):
+    """Whether the clock generator of a kit is drawn."""
+    return kit_name in kits.CLOCK and "resistor" in KIT_GEOMETRY.get(kit_name, {})
+
+
 def natural_pair_width(kit_name):
     """Least pitch of the pair columns: both gate frames and their gap."""
     rules = KIT_GEOMETRY[kit_name]
     fingers = kits.switch_size(kit_name)["fingers"]
     stripe_edge = snap(fingers / 2 * rules["pitch"]) + STRIPE_HALF
-    frame_out = snap(snap(stripe_edge + rules["m1_space"]) + FRAME_WIDTH)
+    frame_out = snap(snap(stripe_edge + rules["m1_grow"] + rules["m1_space"]) + FRAME_WIDTH)
     return snap(2 * frame_out + FRAME_GAP)
 
 
@@ -168,31 +221,45 @@ class SwitchGeometry:
         self.stripes = [snap((k - self.fingers / 2) * pitch) for k in range(self.fingers + 1)]
         self.stripe_edge = self.stripes[-1] + STRIPE_HALF
         self.diff_edge = snap(self.stripes[-1] + rules["diff_end"])
-        via_count = math.floor(self.finger / rules["via1_pitch"] + 1e-9)
-        if via_count < 1:
-            raise ValueError("finger too short for a via1 column")
-        self.via_half = snap(via_count * rules["via1_pitch"] / 2)
-        # The generator contacts each finger at one end only, even fingers
-        # at the bottom. A second pad row beyond its own gives every finger
-        # a contact at both ends, fed by a poly line between two pads.
+        self.namespace = rules["namespace"]
+        self.generator_extra = rules["generator_extra"]
+        self.split_vias = rules["split_vias"]
+        if self.split_vias:
+            self.via_gap = rules["via_gap"]
+            self.via_half = snap(self.half_finger - rules["via_end"])
+        else:
+            via_count = math.floor(self.finger / rules["via1_pitch"] + 1e-9)
+            if via_count < 1:
+                raise ValueError("finger too short for a via1 column")
+            self.via_half = snap(via_count * rules["via1_pitch"] / 2)
+        # The SKY130 generator contacts each finger at one end only, even
+        # fingers at the bottom. A second pad row beyond its own gives
+        # every finger a contact at both ends, fed by a poly line between
+        # two pads. The SG13G2 generator draws both rows itself.
         self.gates = [snap((k - (self.fingers - 1) / 2) * pitch) for k in range(self.fingers)]
         self.pad_row = snap(self.half_finger + rules["pad"]["nfet"])
-        self.outer_row = snap(self.pad_row + rules["pad_poly"] + rules["poly_space"])
-        self.pad_poly = rules["pad_poly"]
         self.pad_cut = rules["pad_cut"]
-        self.pad_li = rules["pad_li"]
-        ends = [1 if k % 2 else -1 for k in range(self.fingers)]
-        self.generator_pads = [(x, end * self.pad_row) for x, end in zip(self.gates, ends)]
-        self.added_pads = [(x, -end * self.outer_row) for x, end in zip(self.gates, ends)]
         self.gate_low = snap(self.half_finger + rules["pad_gap"])
-        self.gate_high = snap(self.gate_low + self.outer_row - self.pad_row + GATE_BAR)
-        self.frame_in = snap(self.stripe_edge + rules["m1_space"])
+        if rules["gate_ends"] == "both":
+            self.generator_pads = [(x, end * self.pad_row) for x in self.gates for end in (-1, 1)]
+            self.added_pads = []
+            self.outer_row = self.pad_row
+            self.gate_high = snap(self.gate_low + GATE_BAR)
+        else:
+            self.outer_row = snap(self.pad_row + rules["pad_poly"] + rules["poly_space"])
+            self.pad_poly = rules["pad_poly"]
+            self.pad_li = rules["pad_li"]
+            ends = [1 if k % 2 else -1 for k in range(self.fingers)]
+            self.generator_pads = [(x, end * self.pad_row) for x, end in zip(self.gates, ends)]
+            self.added_pads = [(x, -end * self.outer_row) for x, end in zip(self.gates, ends)]
+            self.gate_high = snap(self.gate_low + self.outer_row - self.pad_row + GATE_BAR)
+        self.frame_in = snap(self.stripe_edge + rules["m1_grow"] + rules["m1_space"])
         self.frame_out = snap(self.frame_in + FRAME_WIDTH)
         self.spine_low = snap(self.half_finger + SPINE_OFFSET)
         self.spine_high = snap(self.spine_low + SPINE)
 
         # pair, origin at the channel centre
-        self.track_low = LINE_GAP / 2
+        self.track_low = snap(rules["line_gap"] / 2)
         self.channel = snap(self.track_low + LINE_TRACK)
         self.center = snap(self.channel + SPINE + self.spine_low)
         self.bus_low = snap(self.center + self.spine_low)
@@ -200,13 +267,13 @@ class SwitchGeometry:
         # The pairs sit at half the buffer pitch of the clock generator, so
         # that the four phase routes of gyrator_core come out equal.
         self.pair_width = natural_pair_width(kit_name)
-        if kit_name in kits.CLOCK:
+        if has_clock_layout(kit_name):
             self.pair_width = snap(ClockGeometry(kit_name).slice_pitch / 2)
 
         # quad, origin at its port edge and channel centre
         self.quad_width = snap(len(COLUMNS) * self.pair_width)
-        self.m5_track_low = snap(rules["m5_space"] / 2)
-        if self.channel - self.m5_track_low < 1.6:
+        self.m5_track_low = snap(max(rules["m5_space"] / 2, self.track_low))
+        if self.channel - self.m5_track_low < rules["m5_width"]:
             raise ValueError("line track too narrow for metal5")
 
         # block, origin at the lower left of the guard ring
@@ -280,7 +347,7 @@ class ClockGeometry:
     """Every coordinate of the clock generator, from the kit's sizes."""
 
     def __init__(self, kit_name):
-        if kit_name not in KIT_GEOMETRY:
+        if not has_clock_layout(kit_name):
             raise NotImplementedError(f"no clock layout for kit '{kit_name}'")
         self.rules = rules = KIT_GEOMETRY[kit_name]
         kit = kits.operating_point(kit_name)

@@ -3,7 +3,11 @@
 # ----------------------------------------------------------------
 from megquad.layout.geometry import VIA_INSET, um
 
+# The SG13G2 startup file reports boxes in microns, so every script
+# asks for internal units, which magic::i2u converts.
 PRELUDE = """\
+units internal
+
 proc box_um {x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
 }

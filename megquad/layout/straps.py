@@ -52,13 +52,14 @@ def contact_centres(low, high, anchor):
     return [snap(anchor + index * TAP_PITCH) for index in range(first, last + 1)]
 
 
-def draw_ring(script, x0, y0, x1, y1, anchor=None):
+def draw_ring(script, x0, y0, x1, y1, anchor=None, li=True):
     """Substrate tap ring, psd and metal1 continuous on every side.
 
-    Each contact is one licon and mcon cut on its own li patch, on the tap
-    pitch from anchor. Contacts are kept sparse because a continuous contact
-    row gives the extracted VSS net thousands of resistors, which set the
-    run time of every extracted bench.
+    Each contact is one cut on the tap pitch from anchor: on SKY130 a
+    licon and an mcon on their own li patch (li true), on SG13G2 one
+    contact straight to metal1. Contacts are kept sparse because a
+    continuous contact row gives the extracted VSS net thousands of
+    resistors, which set the run time of every extracted bench.
     """
     anchor = anchor or ((x0 + x1) / 2, (y0 + y1) / 2)
     sides = [
@@ -82,9 +83,11 @@ def draw_ring(script, x0, y0, x1, y1, anchor=None):
             points = [(cx, y) for y in contact_centres(bottom + RING + 0.2 + half,
                                                        top - RING - 0.2 - half, anchor[1])]
         for x, y in points:
-            script.rect("li", x - grow, y - grow, x + grow, y + grow)
+            if li:
+                script.rect("li", x - grow, y - grow, x + grow, y + grow)
             script.rect("psc", x - half, y - half, x + half, y + half)
-            script.rect("mcon", x - half, y - half, x + half, y + half)
+            if li:
+                script.rect("mcon", x - half, y - half, x + half, y + half)
 
 
 # ----------------------------------------------------------------

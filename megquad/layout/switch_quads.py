@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------
 from megquad import kits
 from megquad.layout import switch_quad
-from megquad.layout.geometry import RING, TAP_CUT, snap
+from megquad.layout.geometry import KIT_GEOMETRY, RING, TAP_CUT, snap
 from megquad.layout.straps import bus_stack, contact_centres, draw_ring
 
 # Pins of the top cell in schematic order
@@ -102,15 +102,18 @@ def draw(geo, script):
                 script.rect("via1", x0, low + 0.05, x1, high - 0.05)
 
     # Side contacts are counted from y = 0, where the channel row's li ends
+    rules = KIT_GEOMETRY[script.kit_name]
     script.comment("substrate ring")
-    draw_ring(script, 0, ring_bottom, geo.width, ring_top, anchor=(geo.width / 2, 0))
+    draw_ring(script, 0, ring_bottom, geo.width, ring_top, anchor=(geo.width / 2, 0),
+              li=rules["tap_li"])
 
-    script.comment("channel tap row")
-    half = TAP_CUT / 2
-    script.rect("psd", RING, -0.2, geo.width - RING, 0.2)
-    script.rect("li", 0, -half, geo.width, half)
-    for x in contact_centres(RING + 0.3 + half, geo.width - RING - 0.3 - half, geo.width / 2):
-        script.rect("psc", x - half, -half, x + half, half)
+    if rules["channel_taps"]:
+        script.comment("channel tap row")
+        half = TAP_CUT / 2
+        script.rect("psd", RING, -0.2, geo.width - RING, 0.2)
+        script.rect("li", 0, -half, geo.width, half)
+        for x in contact_centres(RING + 0.3 + half, geo.width - RING - 0.3 - half, geo.width / 2):
+            script.rect("psc", x - half, -half, x + half, half)
 
     script.comment("pins")
     for index, (name, box) in enumerate(pin_boxes(geo).items(), start=1):
