@@ -203,10 +203,16 @@ figures of the fixes name their runs in section 4.
        the common mode, the S-parameter transients last 4 T_m, read over
        T_m 3 to 4, and the clock bench 2.25 T_m, read over T_m 1 to 2,
        each the shortest run that settles on the extracted core at tt,
-       ss_hot and ff_cold. The SKY130 sign-off took 20.8 minutes on two
-       cores in the CI run of commit bd9942a, within its 25; the figures
-       are in section 2 and in ``doc/gyrator_core_sky130.rst``, section
-       7.
+       ss_hot and ff_cold. The SKY130 sign-off took 19.3 minutes on
+       two cores in the CI run of commit 6bd9f6a, within its 25; the
+       figures are in section 2 and in gyrator_core on SKY130: block
+       report, section 7. The SG13G2 switch quads are drawn in 6 fingers
+       of 7.5 um in place of the study's 18 of 2.5 um, which made an
+       extracted run 3.3 times faster at the same width (1.59 s per T_m
+       in sparam_tx, against 4.58 s on the SKY130 core). Their sign-off
+       took 5.3 minutes on two cores in the same CI run, within the 15
+       that they may take before the SG13G2 clock generator joins them
+       (switch_quads on SG13G2: block report, section 7).
      - The CI log of a clean clone (section 2).
    * - 12
      - high
@@ -221,9 +227,14 @@ figures of the fixes name their runs in section 4.
        at ff_cold, 14.43 mW with the smallest divider, which then runs
        at ff_cold alone). Narrower switches miss the phase gains (40 um)
        and the isolation (30 um) as well. The point is in the kit table.
+       Drawn and extracted at 45 um, with the study's chain driving their
+       phases, the quads lose 3.738 dB at ss_hot against 3.062 dB on
+       their schematic, and hold the isolation at 17.63 dB or more at
+       every corner (switch_quads on SG13G2: block report, section 4).
      - ``tests/test_study.py`` holds the choice in both orders of two
-       points and the kit table at the chosen point;
-       ``megquad_sg13g2:spec:*`` in ``signoff/pending``.
+       points and the kit table at the chosen point; the rows
+       ``megquad_sg13g2:spec:il_tx_ant``, ``il_ant_rx``, ``duty_*``,
+       ``power``, ``phase_*`` and ``area`` in ``signoff/pending``.
    * - 13
      - high
      - Without the drawn switch's series resistance the model check is
@@ -301,12 +312,12 @@ figures of the fixes name their runs in section 4.
 2. CI time and budget
 =====================
 
-``.ci/run`` ran on a clean clone of commit bd9942a with an empty HOME,
-held to two cores with ``taskset -c 0,1`` and nothing else running, in
-1398 s, with ``gyrator_core`` as the only SKY130 cell and no SG13G2
-cell. The steps took the times below, as printed by pytest and
-``signoff``. The spec step is timed from the start of the run, with
-drc, lvs and pex inside it.
+``.ci/run`` ran on a clean clone of commit 6bd9f6a with an empty HOME,
+held to two cores with ``taskset -c 0,1`` while other runs used other
+cores, in 1614 s, with ``gyrator_core`` as the only SKY130 cell and
+``switch_quads`` as the only SG13G2 cell. The steps took the times
+below, as printed by pytest and ``signoff``. Each spec step is timed
+from the start of its run, with drc, lvs and pex inside it.
 
 .. list-table::
    :header-rows: 1
@@ -314,28 +325,36 @@ drc, lvs and pex inside it.
 
    * - Step
      - Time
-   * - unit tests (608)
-     - 130.7 s
+   * - unit tests (669)
+     - 124.1 s
    * - drc, lvs and pex of gyrator_core
-     - 51 s, within spec
-   * - spec, 30 S-parameter runs, 5 phase runs and 25 clock runs, all
-       on the extracted core
-     - 924 s
-   * - faults, 15 S-parameter runs and 5 clock runs on the extracted
-       core, four fault builds, and one own test
-     - 325 s
+     - 39 s, within spec
+   * - SKY130 spec, 30 S-parameter runs, 5 phase runs and 25 clock
+       runs, all on the extracted core
+     - 826 s
+   * - SKY130 faults, 15 S-parameter runs and 5 clock runs on the
+       extracted core, four fault builds, and one own test
+     - 329 s
    * - SKY130 sign-off, spec and faults
-     - 1249 s, 20.8 minutes
-   * - SG13G2 sign-off, no cell yet
-     - 0 s
+     - 1155 s, 19.3 minutes
+   * - drc, lvs and pex of the SG13G2 switch_quads
+     - 35 s, within spec
+   * - SG13G2 spec, 30 S-parameter runs on the extracted quads with the
+       stand-in clock generator
+     - 213 s
+   * - SG13G2 faults, 15 S-parameter runs and three fault builds
+     - 103 s
+   * - SG13G2 sign-off, spec and faults
+     - 316 s, 5.3 minutes
 
-The SKY130 sign-off took 20.8 minutes, within the 25 minutes per kit
-that the megquad architecture, section 9, sets. The CI run of commit
-77371e4 took 1337 s for the sign-off (976 s of spec and 361 s of faults)
-and 1534 s in all, with 585 T_m of simulation against 495 T_m now. The
-machine ran slower than on that day: the clock bench, unchanged, took
-12.6 s per extracted run at tt (section 2.1) against 9.3 s in the timing
-runs of commit 77371e4.
+The SKY130 sign-off took 19.3 minutes, within the 25 minutes per kit
+that the megquad architecture, section 9, sets, and the SG13G2 switch
+quads 5.3 minutes, within the 15 that they may take before the SG13G2
+clock generator joins them. The CI run of commit bd9942a took 1249 s
+for the SKY130 sign-off (924 s of spec and 325 s of faults) and 1398 s
+in all, on the same benches and counts. The CI run of commit 77371e4
+took 1337 s for the sign-off and 1534 s in all, with 585 T_m of
+simulation against 495 T_m now.
 
 2.1 Cost of each bench
 ----------------------
@@ -494,7 +513,7 @@ cores.
      - 3851 s, 64.2 min
 
 The SKY130 simulation adds up to 1186 s against the 1249 s that
-``signoff`` printed, the rest being drc, lvs, pex, the four fault
+``signoff`` printed in the CI run of commit bd9942a, the rest being drc, lvs, pex, the four fault
 builds with their extractions and the own test of double_ron. The spec
 step alone is counted at 880 s of simulation and 51 s of drc, lvs and
 pex, 931 s against the 924 s printed.
@@ -509,6 +528,15 @@ network is to be drawn for few extracted paths (the megquad
 architecture, section 9), the lever that merging whole nets put at up
 to 2.5 times on SKY130. The SG13G2 budget is therefore open until its
 extracted core is timed.
+
+The SG13G2 switch quads, extracted alone, cost 1.59 s per T_m in
+sparam_tx with the stand-in chain, 3.8 times their schematic
+(switch_quads on SG13G2: block report, section 7). Their 45 runs of
+8 T_m come to 573 core-s, 286 s on two cores, against the 316 s that
+``signoff`` printed with drc, lvs, pex and the fault builds. The clock
+generator, its benches and its share of the extracted core are still
+to come, so the whole-core figures of the table above stand as the
+estimate.
 
 The levers applied and the attempts are in ``doc/gyrator_core_sky130.rst``,
 section 7. Before this core was signed off in its budget, commit d9e5b72 took 1579 s for the sign-off,
@@ -592,7 +620,7 @@ Figures quoted in this document come from the runs below.
      - the same test, ``no_device_noise.sp``
    * - fault figures 2.92, 13.15 and 2.904 dB in finding 3, the
        common-mode levels of findings 1 and 24, the ratios of findings
-       5 and 13, and the times of section 2
+       5 and 13, and the costs of section 2.2
      - ``bash .ci/run`` on a clean clone of commit bd9942a with an empty
        HOME and ``taskset -c 0,1``, ``signoff run
        signoff/megquad_sky130.toml`` on gyrator_core with its faults;
@@ -627,8 +655,14 @@ Figures quoted in this document come from the runs below.
      - the layout trials of ``doc/switch_quads_sky130.rst``, section 6
    * - finding 11, 1.30 to 1.40 times
      - the moat runs of ``doc/gyrator_core_sky130.rst``, section 7
-   * - CI times, finding 11 and section 2
-     - ``bash .ci/run`` on clean clones of commits a2a2a41 and 1123adc,
+   * - finding 11 and section 2.2, 3.3 times and 1.59 s per T_m on the
+       SG13G2 quads
+     - the timing runs of switch_quads on SG13G2: block report,
+       section 7
+   * - CI times, finding 11 and section 2, and the SG13G2 figures of
+       finding 12
+     - ``bash .ci/run`` on a clean clone of commit 6bd9f6a with an empty
+       HOME and ``taskset -c 0,1``; on clean clones of commits a2a2a41 and 1123adc,
        one after the other, and of 77371e4, da77845,
        5baf7d4, a4ea281, 3dc277c, 7b7cfc2, 25d19eb and dd427d3 with an
        empty HOME and ``taskset -c 0,1`` (cores 2 and 3 for the last),

@@ -243,9 +243,12 @@ shared by two fingers carries both their currents.
 The contact count of 29 is checked against the licon cuts of the drawn
 finger in the GDS. The 20 fingers of 5 um drawn before held 14 contacts
 a strip and gave 3.188 ohm (2.577 in contacts, 0.396 in diffusion and
-0.216 in the stripe). SG13G2 has no drawn finger yet. Its term, 23.6
-ohm um at 18 fingers from 7 contacts of 17 ohm in each strip of a
-2.5 um finger, uses the kit's contact rules alone.
+0.216 in the stripe). The SG13G2 term uses the kit's contact rules
+alone, 0.472 ohm a switch at 6 fingers of 7.5 um (``python3 -m megquad
+model --kit ihp-sg13g2``), because its drawn finger takes via1 on one
+half of each stripe, which the strap term does not describe. Its
+extracted straps and buses add 2.22 ohm to the switch path
+(switch_quads on SG13G2: block report, section 5).
 
 The gate of each finger is a poly line of 48.2 ohm/sq (the kit's
 extraction value, 55.8 at the high and 42.2 at the low resistor corner)

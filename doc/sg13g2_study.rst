@@ -430,6 +430,9 @@ measured yet.
 No point meets every row. The chosen point is 45 um (18 fingers of
 2.5 um), a chain of four stages of taper 2.14 from a unit inverter of
 5 um, latches of 8 um and NOR gates of 2 um, now held in the kit table.
+The drawn switch quads split the 45 um into 6 fingers of 7.5 um, which
+lost less after extraction and ran faster (switch_quads on SG13G2: block
+report, section 2).
 It misses the fewest rows of the seven widths, seven, as do the widths
 from 50 to 70 um, and its margins are the largest of those. It misses
 the rows below.
@@ -471,7 +474,10 @@ cross-coupled keepers behind buffered outputs, which must run in order
 at ss_hot. It also widens the phases at the NOR gates against the
 narrowing at tt and fs, and takes the loss at ss_hot with 30 ps edges
 and a duty of 26 to 27% from a chain whose power is recovered from the
-divider and the taper.
+divider and the taper. Drawn and extracted, the quads at this width lose
+3.738 dB at ss_hot with this study's chain, 0.68 dB more than their
+schematic, so the loss floor of that attempt starts from the extracted
+figures of switch_quads on SG13G2: block report, section 4.
 
 9. Runs
 =======

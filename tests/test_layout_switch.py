@@ -149,24 +149,36 @@ def test_generator_pads_unlike_the_straps_fail(monkeypatch, tmp_path, garble, me
         layout.run_magic("sky130", "switch_fet", script, tmp_path, tmp_path / "switch_fet.log")
 
 
-def test_every_finger_is_contacted_at_both_ends(tmp_path):
+def built_switch(kit_name, folder):
+    """Merged regions of the switch_fet cell of a Magic build, by GDS
+    layer and datatype, and the database unit."""
     import klayout.db as db
-    geo = geometry.SwitchGeometry("sky130")
-    gds = layout.build("switch_pair", "sky130", tmp_path)
+    gds = layout.build("switch_pair", kit_name, folder)
     drawing = db.Layout()
     drawing.read(str(gds))
     cell = drawing.cell("switch_fet")
 
     def region(layer, datatype):
         return db.Region(cell.begin_shapes_rec(drawing.layer(layer, datatype))).merged()
+    return region, drawing.dbu
 
+
+def centres_by_x(region, scale):
+    """Centre y of every shape, grouped by its centre x, in um."""
+    found = collections.defaultdict(list)
+    for shape in region.each():
+        middle = shape.bbox().center()
+        found[round(middle.x * scale, 3)].append(middle.y * scale)
+    return found
+
+
+def test_every_finger_is_contacted_at_both_ends(tmp_path):
+    import klayout.db as db
+    geo = geometry.SwitchGeometry("sky130")
+    region, scale = built_switch("sky130", tmp_path)
     diffusion, poly, licon, mcon = region(65, 20), region(66, 20), region(66, 44), region(67, 44)
     gate_cuts = (licon & poly) - diffusion
-    scale = drawing.dbu
-    ends = collections.defaultdict(list)
-    for shape in gate_cuts.each():
-        centre = shape.bbox().center()
-        ends[round(centre.x * scale, 3)].append(centre.y * scale)
+    ends = centres_by_x(gate_cuts, scale)
     assert sorted(ends) == pytest.approx(geo.gates)
     for x, ys in ends.items():
         assert len(ys) == 2 and min(ys) < -geo.half_finger and max(ys) > geo.half_finger
@@ -429,30 +441,14 @@ def test_no_clock_layout_for_sg13g2_yet():
 def test_sg13g2_quads_build_with_split_vias(tmp_path):
     """The Magic build of the SG13G2 quads: every finger has a gate cut
     at both ends, and each stripe's via1 cuts lie on one half."""
-    import klayout.db as db
     geo = geometry.SwitchGeometry(IHP)
-    gds = layout.build("switch_pair", IHP, tmp_path)
-    drawing = db.Layout()
-    drawing.read(str(gds))
-    cell = drawing.cell("switch_fet")
-
-    def region(layer, datatype):
-        return db.Region(cell.begin_shapes_rec(drawing.layer(layer, datatype))).merged()
-
+    region, scale = built_switch(IHP, tmp_path)
     activ, poly, cont, via1 = region(1, 0), region(5, 0), region(6, 0), region(19, 0)
-    scale = drawing.dbu
-    gate_cuts = (cont & poly) - activ
-    ends = collections.defaultdict(list)
-    for shape in gate_cuts.each():
-        middle = shape.bbox().center()
-        ends[round(middle.x * scale, 3)].append(middle.y * scale)
+    ends = centres_by_x((cont & poly) - activ, scale)
     assert sorted(ends) == pytest.approx(geo.gates)
     for ys in ends.values():
         assert len(ys) == 2 and min(ys) < -geo.half_finger and max(ys) > geo.half_finger
-    columns = collections.defaultdict(set)
-    for shape in via1.each():
-        middle = shape.bbox().center()
-        columns[round(middle.x * scale, 3)].add(middle.y > 0)
+    columns = centres_by_x(via1, scale)
     assert sorted(columns) == pytest.approx(geo.stripes)
     for index, x in enumerate(sorted(columns)):
-        assert columns[x] == {index % 2 == 0}
+        assert {y > 0 for y in columns[x]} == {index % 2 == 0}

@@ -78,7 +78,7 @@ KIT_GEOMETRY = {
     # switch. Each stripe therefore takes its via1 cuts on the half towards
     # its own spine (split_vias), so the metal2 of source and drain never
     # runs side by side along a finger, and the two line tracks stand 2 um
-    # apart on every metal (the SG13G2 switch quads report, section 2,
+    # apart on every metal (switch_quads on SG13G2: block report, section 2,
     # gives the loss of each step). Every switch lies within 10 um of the
     # guard ring, so no tap row runs along the line channel.
     "ihp-sg13g2": {
