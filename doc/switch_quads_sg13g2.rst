@@ -199,8 +199,11 @@ each run's deck from the core's deck with its device under test
 swapped: ``switch_quads`` on the RF pins, and a ``clock_gen`` on CKP and
 CKN that drives the four phases, with the divider state set on that
 clock_gen. It adds signoff's header and cells, runs ngspice, and runs the
-deck's own post script, ``benches/sparam.py``. No deck is copied, and
-the swap fails unless each core line stands in the deck exactly once.
+deck's own post script, ``benches/sparam.py``. No deck is copied. The
+swap fails unless each core line stands in the deck exactly once, and the
+run fails before ngspice starts unless the header's includes and the
+cells define switch_quads and clock_gen once each, because ngspice keeps
+the first of two subcircuits of one name with a warning only.
 
 The stand-in ``clock_gen`` is the study's chain, rendered from the cell
 templates at the kit table's point into

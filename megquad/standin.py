@@ -38,6 +38,14 @@ POSTS = {
     "sparam_ant": ("benches/sparam.py", "ant"),
 }
 
+# Subcircuits that the swapped deck instantiates, each of which the
+# header's includes and the cells must define exactly once between them,
+# because ngspice keeps the first of two definitions with a warning only
+DEFINED = ("switch_quads", "clock_gen")
+
+INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+
 PRINTED = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?)\s*$",
                      re.IGNORECASE)
 
@@ -66,6 +74,34 @@ def run_text(deck, header, netlist, name="deck"):
         raise BenchError(f"{name}: the deck has no title line")
     body = quads_deck("\n".join(lines[1:]), name)
     return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', body])
+
+
+def definitions(paths, depth=0):
+    """How many times each subcircuit of DEFINED is defined in the given
+    files and in the files that their .include lines name."""
+    if depth > 4:
+        raise BenchError(f"includes nest more than 4 deep below {paths[0]}")
+    counts = dict.fromkeys(DEFINED, 0)
+    for path in paths:
+        path = pathlib.Path(path)
+        if not path.is_file():
+            raise BenchError(f"no file {path}")
+        lines = path.read_text().splitlines()
+        for line in lines:
+            match = SUBCKT.match(line)
+            if match and match.group(1).lower() in counts:
+                counts[match.group(1).lower()] += 1
+        included = [INCLUDE.match(line).group(1) for line in lines if INCLUDE.match(line)]
+        for name, count in definitions([path.parent / item for item in included], depth + 1).items():
+            counts[name] += count
+    return counts
+
+
+def check_definitions(header, netlist):
+    for name, count in definitions([header, netlist]).items():
+        if count != 1:
+            raise BenchError(f"{name} is defined {count} times by the header's includes and the "
+                             f"cells, expected once")
 
 
 def printed(log):
@@ -99,6 +135,7 @@ def run(bench, kit_name, folder, header, netlist):
     deck = REPO / "benches" / f"{bench}.sp"
     if not deck.is_file():
         raise BenchError(f"no deck {deck}")
+    check_definitions(header, netlist)
     folder = pathlib.Path(folder)
     (folder / "run.sp").write_text(run_text(deck.read_text(), header, netlist, deck.name))
 

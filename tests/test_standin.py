@@ -159,7 +159,32 @@ def test_quads_form_writes_its_deck_and_log(quads_forms):
 
 
 def test_quads_form_without_the_quads_fails(tmp_path):
-    """Cells that lack switch_quads stop ngspice, and the command says so."""
+    """Cells that lack switch_quads fail before ngspice runs."""
     result = quads_run(tmp_path, netlist=CASES / "stub_core.sp")
     assert result.returncode == 1
-    assert "quads: sparam_tx: ngspice failed" in result.stderr
+    assert "quads: switch_quads is defined 0 times" in result.stderr
+    assert not (tmp_path / "run.sp").exists()
+
+
+def test_a_clock_gen_in_the_cells_and_the_includes_fails(tmp_path):
+    """ngspice would keep the first of the two with a warning only."""
+    header = tmp_path / "header.spice"
+    header.write_text("".join(f'.include "{path}"\n' for path in configured_includes(KIT)))
+    with pytest.raises(standin.BenchError, match="clock_gen is defined 2 times"):
+        standin.check_definitions(header, CASES / "stub_quads.sp")
+
+
+def test_the_sign_off_includes_and_quads_define_each_once(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("".join(f'.include "{path}"\n' for path in configured_includes(KIT)))
+    quads = tmp_path / "cells.spice"
+    quads.write_text(".subckt switch_quads a b\nR1 a b 1\n.ends switch_quads\n")
+    standin.check_definitions(header, quads)
+    assert standin.definitions([header, quads]) == {"switch_quads": 1, "clock_gen": 1}
+
+
+def test_an_include_that_is_missing_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text('.include "absent.spice"\n')
+    with pytest.raises(standin.BenchError, match="no file"):
+        standin.definitions([header])
