@@ -12,11 +12,12 @@ pair is driven by one of the four 25% phases, as on SKY130. Both the
 netlist and the layout read the phase of every pair from the phase map
 in ``megquad/kits.py``, and every phase drives exactly four switch gates.
 
-Each switch is an ``sg13_lv_nmos`` of L = 0.13 um and W = 45 um, the
-width that the SG13G2 schematic study chose (gyrator_core on SG13G2: schematic study, section 8),
-with its body on VSS. The study's schematic split the width into 18
-fingers of 2.5 um. The drawn switch has 6 fingers of 7.5 um, which lost
-less after extraction and ran 3.3 times faster (sections 2 and 7). The
+Each switch is an ``sg13_lv_nmos`` of L = 0.13 um and W = 45 um, with
+its body on VSS. The width is the one that the SG13G2 schematic study
+chose (gyrator_core on SG13G2: schematic study, section 8), whose
+schematic split it into 18 fingers of 2.5 um. The drawn switch has 6
+fingers of 7.5 um, which lost less after extraction and ran 3.3 times
+faster (sections 2 and 7). The
 gate of every finger is contacted at both ends. The block is signed off
 alone until the SG13G2 clock generator is drawn, and its figures are
 judged with the study's buffer chain driving the phases.
@@ -131,8 +132,8 @@ Splitting the via columns keeps the metal2 of source and drain from
 running side by side along a finger, and it took the coupling across
 each switch from 17.5 to 8.0 fF. The wider gap on every metal took the
 capacitance between L1P and L1N from 27.0 to 12.3 fF, and the six
-fingers to 5.0 fF. Other finger splits of the
-same 45 um, drawn like the last step, read as below at tt and ss_hot.
+fingers to 5.0 fF. Other finger splits of the same 45 um, drawn like
+the last step, read as below at tt and ss_hot.
 
 .. list-table::
    :header-rows: 1
@@ -209,9 +210,9 @@ The stand-in ``clock_gen`` is the study's chain, rendered from the cell
 templates at the kit table's point into
 ``build/ihp-sg13g2/netlist/clock_gen_stand_in.spice``. It has four
 stages of taper 2.14 from an inverter of 5 um, with rhigh feedback on
-the second and fourth. The divider is
-replaced by the ideal phases of ``benches/ideal_divider.inc``, which rise
-with CKP one slot apart with the input clock's edges, as in the study.
+the second and fourth. The divider is replaced by the ideal phases of
+``benches/ideal_divider.inc``, which rise with CKP one slot apart with
+the input clock's edges, as in the study.
 The phases at the switch gates therefore carry the edges and the duty
 that the study's chain gives at each corner, into the extracted gate
 load. Both are bench parts, never a cell. A test runs the core's deck on
