@@ -19,8 +19,9 @@ GRID = 0.005
 # drawn to.
 # The SKY130 generator contacts the fingers of a multi-finger device at
 # alternate ends, so the straps add a pad row at the other end. The
-# SG13G2 generator contacts every finger at both ends and draws the via1
-# column of every stripe itself, so its straps start on metal2.
+# SG13G2 generator contacts every finger at both ends and is asked for no
+# vias, so the straps draw the via1 of every stripe on the stripe's
+# metal1.
 # Every device script checks the generator's drawing against the
 # straps (diffusion edge and gate contacts of the switch, gate box of
 # each clock device, resistor length).
@@ -50,7 +51,6 @@ KIT_GEOMETRY = {
         "via1_pitch":     0.32,
         "m1_space":       0.14,
         "m1_grow":        0.0,
-        "m3_space":       0.30,
         "m5_space":       1.60,
         "m5_width":       1.60,
         "split_vias":     False,
@@ -91,7 +91,6 @@ KIT_GEOMETRY = {
 
         "switch_device":  "sg13_lv_nmos",
         "pad_gap":        0.115,
-        "pad_cut":        0.16,
         "m1_space":       0.18,
         "m1_grow":        0.02,
         "m5_space":       0.40,
@@ -238,7 +237,6 @@ class SwitchGeometry:
         # two pads. The SG13G2 generator draws both rows itself.
         self.gates = [snap((k - (self.fingers - 1) / 2) * pitch) for k in range(self.fingers)]
         self.pad_row = snap(self.half_finger + rules["pad"]["nfet"])
-        self.pad_cut = rules["pad_cut"]
         self.gate_low = snap(self.half_finger + rules["pad_gap"])
         if rules["gate_ends"] == "both":
             self.generator_pads = [(x, end * self.pad_row) for x in self.gates for end in (-1, 1)]
@@ -247,6 +245,7 @@ class SwitchGeometry:
             self.gate_high = snap(self.gate_low + GATE_BAR)
         else:
             self.outer_row = snap(self.pad_row + rules["pad_poly"] + rules["poly_space"])
+            self.pad_cut = rules["pad_cut"]
             self.pad_poly = rules["pad_poly"]
             self.pad_li = rules["pad_li"]
             ends = [1 if k % 2 else -1 for k in range(self.fingers)]
