@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------
 
 PYTHON  ?= python3
-SOURCES := $(wildcard megquad/*.py megquad/layout/*.py templates/*.j2)
+SOURCES := $(wildcard megquad/*.py megquad/layout/*.py templates/*.j2 sizing/point_*.toml)
 CONFIGS := signoff/megquad_sky130.toml signoff/megquad_sg13g2.toml
 
 # SKY130 is signed off as the whole core. SG13G2 signs off its switch
@@ -15,15 +15,36 @@ SG13G2_NETLISTS := build/ihp-sg13g2/netlist/switch_quads.spice \
                    build/ihp-sg13g2/netlist/clock_gen_stand_in.spice
 SG13G2_LAYOUTS  := build/ihp-sg13g2/gds/switch_quads.gds
 
-.PHONY: all views netlist layout signoff unit test clean
+.PHONY: all deps size views netlist layout signoff unit test clean
 
-all: signoff
+all: size signoff
+
+# ----------------------------------------------------------------
+# Python packages, once per change of pyproject.toml
+# ----------------------------------------------------------------
+
+deps: build/.deps
+
+build/.deps: pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	@mkdir -p build && touch $@
+
+# ----------------------------------------------------------------
+# Least-area search, model part, against the committed points
+# ----------------------------------------------------------------
+
+SEARCHED := sky130
+
+size: deps
+	@for kit in $(SEARCHED); do \
+	    $(PYTHON) -m megquad size --kit $$kit --check --jobs $(JOBS) || exit 1; \
+	done
 
 # ----------------------------------------------------------------
 # Views
 # ----------------------------------------------------------------
 
-views: netlist layout
+views: deps netlist layout
 
 netlist: $(SKY130_NETLISTS) $(SG13G2_NETLISTS)
 
@@ -79,10 +100,10 @@ mc:
 # Tests
 # ----------------------------------------------------------------
 
-unit:
+unit: deps
 	$(PYTHON) -m pytest -q tests
 
-test: unit signoff
+test: unit size signoff
 
 clean:
 	rm -rf build

@@ -8,12 +8,11 @@ megquad design review: project table
 The design review of the plan lists twenty-four findings, ten from its
 first reading, four from its review after the first block, five from
 its review after the first core and five from its review after the
-first SG13G2 study. The table below gives findings 1 to 14, 16, 21 and
+first SG13G2 study. The table below gives findings 1 to 16, 18, 21 and
 24, each with the failing case, its severity, the fix in megquad or the
-reason for none, and the test or run that covers it. Findings 15 and 17
-to 19 belong to the least-area search and the stretch benches, and 20,
-22 and 23 to the second SG13G2 clock attempt, and they join the table
-with them. Where nothing covers
+reason for none, and the test or run that covers it. Findings 17 and 19
+belong to the stretch benches, and 20, 22 and 23 to the second SG13G2
+clock attempt, and they join the table with them. Where nothing covers
 a finding yet, the last column names the part that is still to come and
 the row of ``signoff/pending`` that holds it open. The figures of the
 failing cases are those of the design review's runs, section 1, and the
@@ -254,10 +253,24 @@ figures of the fixes name their runs in section 4.
      - An area model fitted on as many layouts as it has coefficients
        reports no error, and sizes that scale together confound its
        terms.
-     - Not built yet. The area model comes with the least-area search.
-       The area row itself is met on the drawn gyrator_core, 4664.6 um2
-       against 20000 um2.
-     - The least-area search, still to come.
+     - ``megquad/area.py`` fits the frame and the three terms on 12
+       drawn layouts whose sizes vary apart, holds one more out, prints
+       the residual (171.5 um2 rms) and the held-out error (0.54%), and
+       refuses fewer than six layouts, a rank-deficient set or a
+       variance inflation factor over 10. The searched point is drawn
+       at 4287.3 um2 against 4577.7 um2 modelled, 6.3% under.
+     - ``tests/test_area.py`` (sizes that scale together are refused),
+       and ``doc/size_sky130.rst``, sections 2 and 5
+   * - 15
+     - high
+     - A fault has no out-of-reach key, and half_fingers_il missed on
+       the hand-sized core at 2.934 dB, so a release could not be cut.
+     - Every fault was judged again on the core at the searched point.
+       The phase rows set the width there (82.7 um), and half_fingers_il
+       catches at 3.192 dB at ss_hot, so its row left
+       ``signoff/pending``. The switch was not shrunk to make it catch.
+     - the fault entries of ``signoff/megquad_sky130.toml`` in every
+       CI run; ``doc/size_sky130.rst``, section 6
    * - 16
      - high
      - Two kits at the first SKY130 cost overran CI, and the SG13G2
@@ -279,6 +292,19 @@ figures of the fixes name their runs in section 4.
      - ``sizing/settle_sky130.toml``, ``sizing/settle_sg13g2.toml`` and
        ``tests/test_settle.py``; the budget of section 2; the two-core CI
        time of each SG13G2 core, still to come.
+   * - 18
+     - medium
+     - The search's fallback could return a met row to pending, and a
+       schematic confirmation would pass a width whose extracted phase
+       gain fails.
+     - The phase rows are held through the model's series resistance
+       with its layout term, carried by the gap measured on extracted
+       cores. A searched point that missed after its redraw was not
+       taken: the first missed the phase rows (0.479 at ss_hot) and two
+       failed DRC, each recorded, and the search was corrected before
+       the next.
+     - ``doc/size_sky130.rst``, section 4, and
+       ``sizing/calibration_sky130.toml``
    * - 21
      - high
      - The budget of the plan reasoned from counts that no longer held,

@@ -55,12 +55,16 @@ probe them and set them after extraction.
    * - M, S
      - outputs of the master and the slave latch, set by ``.ic``
 
-Each switch is one kit nfet of 10 fingers of 10 um at L = 0.15 um. The
-kit generator contacts each finger's gate at one end only at this
-length, so the switch layout adds a second row of poly pads and gives
-every finger a contact at both ends. The finger's gate delay is then
-about that of a 5 um finger contacted at one end, with half the finger
-instances.
+The sizes are those of the design point that the least-area search
+chose (``sizing/point_sky130.toml``, ``doc/size_sky130.rst``). Each
+switch is one kit nfet of 10 fingers of 8.27 um at L = 0.15 um, 82.7 um
+in all. Each buffer has four stages of taper 3.28 from a unit inverter
+of 0.97/1.94 um, and its feedback resistors are 4.0 um long. The kit
+generator contacts each finger's gate at one end only at this length,
+so the switch layout adds a second row of poly pads and gives every
+finger a contact at both ends. The finger's gate delay is then about
+that of a finger of half the length contacted at one end, with half the
+finger instances.
 
 2. Layout
 =========
@@ -101,9 +105,9 @@ resistors into one sheet under each cell, which the solver factors far
 more cheaply (section 7). The phase routes cross the moat on metal3 and
 metal4, and their load is the same for all four phases.
 
-The block measures 4664.6 um2 in signoff's LVS (the CI run of commit
-77371e4, section 8). The clock generator is 66.7 um wide, with its
-buffers at twice the 6.925 um pair pitch.
+The block measures 71.14 by 60.265 um, 4287.3 um2 in signoff's LVS
+(section 8), against 4664.6 um2 for the hand-sized core before the
+search.
 
 3. Benches
 ==========
@@ -363,13 +367,11 @@ points and the power within 0.0004 mW of runs of 3 T_m of the same core.
 ==========
 
 Every figure below is from the extracted gyrator_core ("rc"
-parasitics), judged by ``signoff run signoff/megquad_sky130.toml`` in
-the CI run of commit bd9942a (section 8), with the benches of section
-3. The clock bench is the one of commit 77371e4 with its kit facts moved
-to the include, and its figures below equal those of that commit's CI
-run to the digits given. The clock rows at each corner
-are listed first, with the limits of the specification in the last row.
-The margin of each duty row is its distance to the nearer limit.
+parasitics) at the searched point, judged by ``signoff run
+signoff/megquad_sky130.toml`` with the benches of section 3 (section 8
+names the runs). The clock rows at each corner are listed first, with
+the limits of the specification in the last row. The margin of each
+duty row is its distance to the nearer limit.
 
 .. list-table::
    :header-rows: 1
@@ -384,44 +386,44 @@ The margin of each duty row is its distance to the nearer limit.
      - Worst edge (ps)
      - Phase order
    * - tt
-     - 24.95
-     - 24.87
-     - 24.89
-     - 24.85
-     - 6.92
-     - 163.8
+     - 23.76
+     - 23.70
+     - 23.72
+     - 23.69
+     - 6.41
+     - 167.0
      - 1
    * - ss_hot
-     - 24.69
-     - 24.60
-     - 24.70
-     - 24.54
-     - 5.44
-     - 194.4
+     - 23.43
+     - 23.38
+     - 23.49
+     - 23.33
+     - 4.98
+     - 197.8
      - 1
    * - ff_cold
-     - 24.98
-     - 24.92
-     - 24.91
-     - 24.89
-     - 8.67
-     - 140.9
+     - 23.76
+     - 23.71
+     - 23.71
+     - 23.70
+     - 8.11
+     - 144.8
      - 1
    * - sf
-     - 24.48
-     - 24.33
-     - 24.37
-     - 24.35
-     - 6.90
-     - 175.4
+     - 23.19
+     - 23.07
+     - 23.10
+     - 23.09
+     - 6.38
+     - 179.2
      - 1
    * - fs
-     - 25.39
-     - 25.37
-     - 25.38
-     - 25.30
-     - 6.94
-     - 154.6
+     - 24.27
+     - 24.27
+     - 24.29
+     - 24.23
+     - 6.43
+     - 158.3
      - 1
    * - limit
      - 22.5 to 27.5
@@ -432,13 +434,14 @@ The margin of each duty row is its distance to the nearer limit.
      - below 200 at ss_hot
      - at least 1
 
-The least duty margin is 1.83 points (qp at sf) and the power margin
-1.33 mW at ff_cold. The edge rule of the megquad architecture, section
-2.1, holds at ss_hot with 5.6 ps to spare. The overlap of adjacent
-phases runs from -15.2 ps (a gap, at sf) to +10.7 ps (at fs). The chain
-model of ``sizing/chain.toml`` reads 0.815 to 0.833 of the measured
-power at every corner, because it holds no wiring and no gate
-resistance.
+The least duty margin is 0.57 points (qp at sf) and the power margin
+1.89 mW at ff_cold. The weaker chain of the searched point narrows the
+phases at sf, where the hand-sized core read 24.33% at least. The edge
+rule of the megquad architecture, section 2.1, holds at ss_hot with
+2.2 ps to spare. The chain model of ``sizing/chain.toml`` holds no
+wiring and no gate resistance, so it reads 0.82 to 0.86 of the measured
+power, and the search carries it by that measured ratio
+(``doc/size_sky130.rst``, section 3).
 
 Over the 20 mismatch samples at tt the duties stay within the ranges
 below, and the phase order reads 1 in every sample.
@@ -451,57 +454,17 @@ below, and the phase order reads 1 in every sample.
      - Least (%)
      - Greatest (%)
    * - duty_ip_mismatch
-     - 24.59
-     - 25.33
+     - 23.28
+     - 24.02
    * - duty_qp_mismatch
-     - 24.45
-     - 25.25
+     - 23.47
+     - 24.00
    * - duty_in_mismatch
-     - 24.48
-     - 25.20
+     - 23.61
+     - 23.98
    * - duty_qn_mismatch
-     - 24.53
-     - 25.14
-
-``make mc KIT=sky130 SAMPLES=60 SEED=7 JOBS=6`` ran the same rows over
-60 other samples at tt on the tree of commit 4c50a19 (10.7 minutes on
-six cores). Its core is the one of this report, its S-parameter benches
-those of four-terminal lines and 10 kohm returns, and its clock bench
-read the same window, T_m 1 to 2, from a run that ended with it; at tt
-every edge in that window lay whole within the run. Every sample met
-every row. The worst sample of each row is listed
-below. With SEED=11 on the core with the
-well islands, sample 110045 stalled ngspice in its first period, which
-is why the islands were taken out (section 7).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 18 24 30
-
-   * - Row
-     - Worst
-     - Sample
-     - Margin
-   * - duty_ip_mismatch
-     - 24.48 %
-     - 70052
-     - 1.98 points
-   * - duty_qp_mismatch
-     - 24.50 %
-     - 70056
-     - 2.00 points
-   * - duty_in_mismatch
-     - 24.54 %
-     - 70048
-     - 2.04 points
-   * - duty_qn_mismatch
-     - 24.40 %
-     - 70046
-     - 1.90 points
-   * - isolation_mismatch
-     - 18.24 dB
-     - 70048
-     - 3.24 dB
+     - 23.39
+     - 23.96
 
 The carrier rows are listed below, with the largest common-mode DC
 level of an RF pin pair after start-up for each driven port.
@@ -518,40 +481,40 @@ level of an RF pin pair after start-up for each driven port.
      - CM DC, ANT (mV)
      - model_r
    * - tt
-     - 2.288
-     - 2.281
-     - 18.02
-     - 0.18
-     - 0.18
-     - 0.920
+     - 2.392
+     - 2.384
+     - 16.49
+     - 0.68
+     - 0.68
+     - 0.860
    * - ss_hot
-     - 2.645
-     - 2.651
-     - 17.29
-     - 0.45
-     - 0.46
-     - 0.924
+     - 2.800
+     - 2.812
+     - 15.37
+     - 1.29
+     - 1.30
+     - 0.867
    * - ff_cold
-     - 1.897
-     - 1.884
-     - 18.77
-     - 0.04
-     - 0.04
-     - 0.893
+     - 1.922
+     - 1.904
+     - 17.92
+     - 0.36
+     - 0.36
+     - 0.822
    * - sf
-     - 2.197
-     - 2.191
-     - 17.94
-     - 0.24
-     - 0.24
-     - 0.918
+     - 2.336
+     - 2.327
+     - 16.19
+     - 0.96
+     - 0.97
+     - 0.849
    * - fs
-     - 2.387
-     - 2.380
-     - 18.06
-     - 0.14
-     - 0.14
-     - 0.924
+     - 2.459
+     - 2.452
+     - 16.74
+     - 0.48
+     - 0.48
+     - 0.859
    * - limit
      - at most 3.0
      - at most 3.0
@@ -560,17 +523,10 @@ level of an RF pin pair after start-up for each driven port.
      - at most 10
      - 0.7 to 1.3
 
-The worst corner is ss_hot for both losses (0.349 dB of margin), for
-the isolation (2.29 dB of margin) and for the common-mode DC level
-(9.54 mV of margin). The differential DC of the line pairs, the carrier
-mixed down by the clock's third harmonic, is 6.4 to 8.4 mV and gates
-nothing. Over the 20 mismatch samples at tt the isolation lies between
-17.98 and 18.08 dB. The chain's duty mismatch reaches the switches, so
-the isolation moves under mismatch, where the quads with ideal phases
-had moved by 0.01 dB. Against the benches of four-terminal lines and
-10 kohm returns (the CI run of commit 77371e4) the losses at ss_hot are
-0.032 and 0.030 dB lower and the isolation 0.26 dB lower, as section 3.2
-explains.
+The worst corner is ss_hot for both losses (0.200 and 0.188 dB of
+margin), for the isolation (0.37 dB of margin) and for the common-mode
+DC level (8.7 mV of margin). Over the 20 mismatch samples at tt the
+isolation lies between 16.42 and 16.57 dB.
 
 The pulse gains of the phase bench are listed below. Every forward gain
 and every inverted reverse gain is positive and above the 0.5 limit, so
@@ -587,39 +543,52 @@ section 2.1, hold in every slot.
      - Least reverse
      - Greatest reverse
    * - tt
-     - 0.643
-     - 0.652
-     - 0.647
-     - 0.648
-   * - ss_hot
-     - 0.582
+     - 0.580
      - 0.588
-     - 0.585
-     - 0.585
+     - 0.584
+     - 0.586
+   * - ss_hot
+     - 0.514
+     - 0.519
+     - 0.517
+     - 0.519
    * - ff_cold
-     - 0.722
-     - 0.734
-     - 0.726
-     - 0.730
+     - 0.663
+     - 0.677
+     - 0.671
+     - 0.674
    * - sf
-     - 0.649
-     - 0.658
-     - 0.653
-     - 0.654
+     - 0.584
+     - 0.592
+     - 0.589
+     - 0.591
    * - fs
-     - 0.638
-     - 0.646
-     - 0.641
-     - 0.642
+     - 0.572
+     - 0.580
+     - 0.577
+     - 0.577
 
-The least gain is 0.582 at ss_hot (slot 3 forward), 0.082 above the
-limit. Without the 10 kohm returns on its pins the phase bench reads
-the series resistance 0.40 ohm lower at tt (24.25 against 24.65 ohm),
-so the model's ratio rises from 0.905 to 0.920. The area is 4664.6 um2
-against 20000 um2.
+The least gain is 0.514 at ss_hot (slot 3 forward), 0.014 above the
+limit, and it is the row that sets the switch width (``doc/size_sky130.rst``,
+section 5). The model's series resistance reads 0.82 to 0.87 of the
+phase bench's, inside the 30% of the row ``model_r``, where the
+hand-sized core read 0.89 to 0.92. The area is 4287.3 um2 against
+20000 um2.
+
+The hand-sized core of 10 fingers of 10 um, a taper of 3.4, a unit
+inverter of 1.0/2.0 um and resistors of 8.7 um, signed off before the
+search, read 4664.6 um2, a least duty of 24.33% at sf, 2.645 and
+2.651 dB of loss, 17.29 dB of isolation and a least gain of 0.582, all
+at ss_hot, and 8.67 mW at ff_cold (``signoff run`` on a clean clone of
+commit 95b87fb).
 
 5. Switch path resistance
 =========================
+
+The split of this section was made on the hand-sized core, whose
+switches held 10 fingers of 10 um, and was not repeated at the searched
+point. At the searched point the extracted path grew faster than 1/W
+(``doc/size_sky130.rst``, section 4), which a new split would place.
 
 The series resistance of one switch path from P1P to L1P with ip on is
 split below into its parts at tt, by ``python3 -m megquad.pathsplit``
@@ -687,10 +656,12 @@ architecture, section 9.
 6. Faults
 =========
 
-Each fault patches ``megquad/kits.py``, which both the netlist and the
-layout read, so LVS stays clean and only the figure moves. The figures
-below are from the fault runs of ``signoff run`` on gyrator_core in the
-CI run of commit bd9942a.
+Each fault patches a source that both the netlist and the layout read
+(``megquad/kits.py``, or the design point for half_fingers), so LVS
+stays clean and only the figure moves. The fault builds never re-run
+the search, so the patched point stays patched. The figures below are
+from the fault runs of ``signoff run`` on gyrator_core at the searched
+point (section 8).
 
 .. list-table::
    :header-rows: 1
@@ -704,15 +675,15 @@ CI run of commit bd9942a.
      - swaps I and Q at the right quad, whose column order and routes
        follow
      - isolation
-     - caught, 2.92 dB at ff_cold
+     - caught, 3.55 dB at ff_cold
    * - half_fingers
-     - 5 fingers of 10 um in place of 10
+     - 5 fingers of 8.27 um in place of 10
      - isolation
-     - caught, 13.15 dB at ss_hot
+     - caught, 11.57 dB at ss_hot
    * - half_fingers_il
      - the same patch
      - il_tx_ant
-     - missed, 2.904 dB at ss_hot, listed in ``signoff/pending``
+     - caught, 3.192 dB at ss_hot
    * - phase_swap
      - swaps the gating of qp and qn
      - phase_order
@@ -720,13 +691,14 @@ CI run of commit bd9942a.
    * - double_ron
      - doubles r_on in the switch-loss model
      - the model test on the extracted tt figure
-     - caught, the model reads 1.55 of the bench
+     - caught, the model reads 1.46 of the bench
 
-half_fingers_il misses because isolation, not loss, sets the switch
-width (the megquad architecture, section 6.1). The design is not shrunk
-to make it catch. With the benches of four-terminal lines and 10 kohm
-returns the halved switch read 2.936 dB (the CI run of commit 77371e4),
-so the new benches take it 0.032 dB further from the limit.
+half_fingers_il catches at the searched point, where the phase rows set
+the switch width, and the halved switch of 41.35 um loses 3.192 dB at
+ss_hot. On the hand-sized core of 100 um it missed at 2.904 dB, because
+isolation set that width with margin to spare (the megquad
+architecture, section 6.1). The switch was not shrunk below the
+searched point to make it catch.
 
 7. Run time
 ===========
@@ -1079,12 +1051,18 @@ sky130A.
 
    * - Figures
      - Run
-   * - sections 4 and 6, every row, corner, sample and fault
-     - ``bash .ci/run`` on a clean clone of commit bd9942a with an empty
-       HOME and ``taskset -c 0,1``, whose ``signoff run
-       signoff/megquad_sky130.toml`` ended SIGNOFF OPEN with only
-       ``half_fingers_il`` open; the figures of the benches with
-       four-terminal lines from the same run of commit 77371e4
+   * - sections 2, 4 and 6, every row, corner, sample and fault at the
+       searched point
+     - ``signoff run signoff/megquad_sky130.toml`` on the tree of the
+       search, held to six cores, with every spec item met and every
+       fault caught, and the same figures in the CI run of section 7
+   * - section 4, the hand-sized core
+     - ``signoff run signoff/megquad_sky130.toml`` on a clean clone of
+       commit 95b87fb, held to four cores, which ended SIGNOFF OPEN with
+       only ``half_fingers_il`` open
+   * - sections 3, 5 and the levers of section 7
+     - runs on the hand-sized core of 10 fingers of 10 um, as each row
+       below names, not repeated at the searched point
    * - section 3.1, settling and counts
      - ``python3 -m megquad settle --kit sky130``
        (``sizing/settle_sky130.toml``), its ``signoff sim`` runs made in

@@ -2,9 +2,10 @@
 # cli.py: megquad command line
 # ----------------------------------------------------------------
 import argparse
+import contextlib
 import sys
 
-from megquad import mc, netlist
+from megquad import area, mc, netlist, size
 
 
 def main(argv=None):
@@ -15,11 +16,13 @@ def main(argv=None):
     net.add_argument("block")
     net.add_argument("--kit", default="sky130")
     net.add_argument("--out", default=None, help="default build/KIT/netlist")
+    net.add_argument("--point", default=None, help="a design point file in place of the kit's")
 
     lay = commands.add_parser("layout", help="draw a block in Magic")
     lay.add_argument("block")
     lay.add_argument("--kit", default="sky130")
     lay.add_argument("--out", default=None, help="default build/KIT")
+    lay.add_argument("--point", default=None, help="a design point file in place of the kit's")
 
     commands.add_parser("derive", help="print the ideal gyrator derivation")
 
@@ -36,6 +39,10 @@ def main(argv=None):
 
     mc.add_commands(commands.add_parser("mc", help="worst mismatch sample of each sampled row"))
 
+    area.add_commands(commands.add_parser("area", help="fitted area model of gyrator_core"))
+
+    size.add_arguments(commands.add_parser("size", help="least-area search of the core"))
+
     stu = commands.add_parser("study", help="SG13G2 schematic study of the whole core")
     stu.add_argument("--jobs", type=int, default=8)
     stu.add_argument("--summary-only", action="store_true",
@@ -49,11 +56,8 @@ def main(argv=None):
 
     args = parser.parse_args(argv)
 
-    if args.command == "netlist":
-        print(netlist.write_block(args.block, args.kit, args.out or f"build/{args.kit}/netlist"))
-    elif args.command == "layout":
-        from megquad import layout
-        print(layout.build(args.block, args.kit, args.out or f"build/{args.kit}"))
+    if args.command in ("netlist", "layout"):
+        return build_view(args)
     elif args.command == "derive":
         from megquad import gyrator
         print("\n".join(gyrator.summary_lines()))
@@ -63,6 +67,10 @@ def main(argv=None):
         return show_model(args)
     elif args.command == "mc":
         return mc.run(args)
+    elif args.command == "area":
+        return area.run(args)
+    elif args.command == "size":
+        return size.command(args)
     elif args.command == "study":
         from megquad import study
         return study.main(["--jobs", str(args.jobs)] + (["--summary-only"] if args.summary_only else []))
@@ -70,6 +78,24 @@ def main(argv=None):
         from megquad import settle
         return settle.main(["--kit", args.kit, "--jobs", str(args.jobs)]
                            + (["--summary-only"] if args.summary_only else []))
+    return 0
+
+
+def build_view(args):
+    from megquad import kits
+    try:
+        with contextlib.ExitStack() as stack:
+            if args.point:
+                stack.enter_context(kits.design_point(args.kit, kits.read_point(args.point)))
+            if args.command == "netlist":
+                print(netlist.write_block(args.block, args.kit,
+                                          args.out or f"build/{args.kit}/netlist"))
+            else:
+                from megquad import layout
+                print(layout.build(args.block, args.kit, args.out or f"build/{args.kit}"))
+    except kits.PointError as error:
+        print(f"{args.command}: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -1,8 +1,13 @@
 # ----------------------------------------------------------------
 # kits.py: kit table and the quad phase map
 # ----------------------------------------------------------------
+import contextlib
 import math
 import os
+import pathlib
+import tomllib
+
+REPO = pathlib.Path(__file__).resolve().parent.parent
 
 # ----------------------------------------------------------------
 # Kit table
@@ -65,7 +70,93 @@ KITS = {
 }
 
 # ----------------------------------------------------------------
-# Switch size before the least-area search
+# Design points
+# ----------------------------------------------------------------
+
+# A searched kit reads its switch and clock sizes from the point that
+# `megquad size` wrote. The other kits keep their tables below.
+POINTS = {
+    "sky130": REPO / "sizing" / "point_sky130.toml",
+}
+
+POINT_KEYS = {
+    "switch": {"fingers": int, "finger_um": float},
+    "clock":  {"stages": int, "taper": float, "unit_wn_um": float, "unit_wp_um": float,
+               "feedback_um": float},
+}
+
+
+class PointError(Exception):
+    """A design point file that is missing, garbled or out of range."""
+
+
+def read_point(path):
+    """Switch and clock sizes of a design point file, checked."""
+    path = pathlib.Path(path)
+    try:
+        with open(path, "rb") as stream:
+            data = tomllib.load(stream)
+    except FileNotFoundError:
+        raise PointError(f"no design point at {path}, run python3 -m megquad size") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise PointError(f"{path}: not a design point ({error})") from None
+    point = {}
+    for group, keys in POINT_KEYS.items():
+        table = data.get(group)
+        if not isinstance(table, dict):
+            raise PointError(f"{path}: no [{group}] table")
+        point[group] = {}
+        for key, kind in keys.items():
+            value = table.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or (kind is int and not isinstance(value, int)) \
+                    or not math.isfinite(value) or value <= 0:
+                raise PointError(f"{path}: {group}.{key} = {value!r} is not a positive "
+                                 f"{'whole number' if kind is int else 'number'}")
+            point[group][key] = kind(value)
+    if point["clock"]["stages"] % 2:
+        raise PointError(f"{path}: a buffer needs an even stage count, not "
+                         f"{point['clock']['stages']}")
+    return point
+
+
+def point_text(point, header):
+    """A design point file: header lines as comments, then the sizes."""
+    lines = [f"# {line}".rstrip() for line in header] + [""]
+    for group, keys in POINT_KEYS.items():
+        lines.append(f"[{group}]")
+        for key, kind in keys.items():
+            value = point[group][key]
+            lines.append(f"{key:<14} = {int(value) if kind is int else float(value)!r}")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def point_tables(kit_name, point):
+    """SWITCH and CLOCK entries of a kit at a design point."""
+    if kit_name not in CLOCK_BASE:
+        raise PointError(f"kit '{kit_name}' has no design point")
+    clock = dict(CLOCK_BASE[kit_name])
+    sizes = point["clock"]
+    clock.update(stages=sizes["stages"], taper=sizes["taper"],
+                 inverter={"wn_um": sizes["unit_wn_um"], "wp_um": sizes["unit_wp_um"]},
+                 feedback=dict(clock["feedback"], length_um=sizes["feedback_um"]))
+    return dict(point["switch"]), clock
+
+
+@contextlib.contextmanager
+def design_point(kit_name, point):
+    """The kit's tables set to another point while the block is built."""
+    saved = SWITCH[kit_name], CLOCK[kit_name]
+    SWITCH[kit_name], CLOCK[kit_name] = point_tables(kit_name, point)
+    try:
+        yield
+    finally:
+        SWITCH[kit_name], CLOCK[kit_name] = saved
+
+
+# ----------------------------------------------------------------
+# Switch size
 # ----------------------------------------------------------------
 
 # Width of one switch is fingers times finger width. The SG13G2 width is
@@ -73,28 +164,29 @@ KITS = {
 # schematic had 2.5 um, because the extracted quads lost less and ran
 # 3.3 times faster so.
 SWITCH = {
-    "sky130":     {"fingers": 10, "finger_um": 10.0},
     "ihp-sg13g2": {"fingers": 6, "finger_um": 7.5},
 }
 
 # ----------------------------------------------------------------
-# Clock generator before the least-area search
+# Clock generator
 # ----------------------------------------------------------------
 
 # Buffer stage k (from 1) is the unit inverter scaled by taper**(k-1),
 # split into equal fingers of at most finger_max_um on the nfet. The
 # pfet has as many fingers, each wider by the unit's ratio. Even stages
-# carry the feedback resistor from output to input.
-CLOCK = {
+# carry the feedback resistor from output to input. A searched kit
+# takes its stages, taper, unit inverter and resistor length from its
+# design point.
+CLOCK_BASE = {
     "sky130": {
-        "stages":         4,
-        "taper":          3.4,
         "finger_max_um":  5.0,
         "latch":          {"wn_um": 1.0, "wp_um": 2.0},
         "nor":            {"wn_um": 1.0, "wp_um": 4.0},
-        "feedback":       {"device": "sky130_fd_pr__res_xhigh_po_0p35",
-                           "width_um": 0.35, "length_um": 8.7},
+        "feedback":       {"device": "sky130_fd_pr__res_xhigh_po_0p35", "width_um": 0.35},
     },
+}
+
+CLOCK = {
     # The point that the SG13G2 schematic study chose, before the
     # least-area search. Its unit inverter and latch are wider than the
     # kit's unit, because a phase is only 125 ps wide.
@@ -108,6 +200,9 @@ CLOCK = {
         "feedback":       {"device": "rhigh", "width_um": 0.5, "length_um": 10.0},
     },
 }
+
+for _kit, _path in POINTS.items():
+    SWITCH[_kit], CLOCK[_kit] = point_tables(_kit, read_point(_path))
 
 # ----------------------------------------------------------------
 # Divider connections

@@ -14,6 +14,7 @@ in each differential path. The edges and the capacitance on the line
 side add the image term, because the sideband k = -2 f_c/f_m lands on
 -f_c, the conjugate of the carrier.
 """
+import functools
 import math
 
 import numpy
@@ -542,6 +543,7 @@ GATE_POLY = {
 }
 
 
+@functools.lru_cache(maxsize=None)
 def resistor_corner(kit_name, corner_name):
     """Resistor corner (nominal, high or low) of a sign-off corner."""
     import tomllib

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------
 import math
 import pathlib
+import re
 import sys
 
 import pytest
@@ -16,6 +17,7 @@ from conftest import early  # noqa: E402
 TT = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27}
 
 # Raw results printed by the sky130 tt run of `python3 -m megquad sim chain`
+# at the hand-sized point
 RAW = {
     "q_in":  -6.72824800e-15,
     "q_vdd": -6.22094200e-12,
@@ -47,7 +49,7 @@ def table_text(tmp_path, edit=None):
 # Calibration figures
 # ----------------------------------------------------------------
 
-def test_figures_by_hand():
+def test_figures_by_hand(hand_sized):
     figures = chain.derive(RAW, "sky130", TT, device)
     vdd, t_m = 1.8, 2e-9
     assert figures["c_in_ff"] == pytest.approx(6.728248e-15 / vdd * 1e15)
@@ -102,8 +104,13 @@ def test_missing_corner_fails(tmp_path):
 
 
 def test_garbled_value_fails(tmp_path):
-    path = table_text(tmp_path, lambda text: text.replace("r_fb_ohm       = 63881.8",
-                                                          "r_fb_ohm       = \"63881.8\"", 1))
+    # first r_fb_ohm quoted, whatever its value
+    def quoted(text):
+        text, count = re.subn(r"^(r_fb_ohm\s+= )(\S+)$", r'\1"\2"', text, count=1, flags=re.MULTILINE)
+        assert count == 1
+        return text
+
+    path = table_text(tmp_path, quoted)
     with pytest.raises(chain.ChainError, match="r_fb_ohm"):
         chain.load_table(path)
 
@@ -131,11 +138,18 @@ def test_unknown_kit_fails(tmp_path):
 # ----------------------------------------------------------------
 
 def test_load_term_by_hand():
+    # The committed table is calibrated at the committed point, so the
+    # sizes come from the point file that it was made at. Each of the four
+    # phases drives four switch gates and has a feedback resistor on every
+    # even stage of its buffer.
+    point = kits.read_point(kits.POINTS["sky130"])
+    width_um = point["switch"]["fingers"] * point["switch"]["finger_um"]
+    resistors = 4 * (point["clock"]["stages"] // 2)
     cal = chain.calibration("sky130", "tt")
     terms = chain.power_terms("sky130", "tt", cal)
     c_g = sim.device("sky130", "tt")["c_g_ff_um"]
-    assert terms["load"] == pytest.approx(1e3 * 0.5e9 * 1.8 ** 2 * 4 * 4 * c_g * 100e-15)
-    assert terms["feedback"] == pytest.approx(1e3 * 8 * 1.8 ** 2 / cal["r_fb_ohm"])
+    assert terms["load"] == pytest.approx(1e3 * 0.5e9 * 1.8 ** 2 * 4 * 4 * c_g * width_um * 1e-15)
+    assert terms["feedback"] == pytest.approx(1e3 * resistors * 1.8 ** 2 / cal["r_fb_ohm"])
     assert chain.clock_power("sky130", "tt", cal) == pytest.approx(sum(terms.values()))
 
 

@@ -52,16 +52,41 @@ def test_every_fault_names_a_patch_or_a_command(config, entry):
         assert entry.get("command") and entry.get("says")
 
 
-@pytest.mark.parametrize("name, kit_name", [("half_fingers.patch", "sky130"),
-                                            ("half_fingers_sg13g2.patch", "ihp-sg13g2")])
-def test_half_fingers_halves_the_width_of_its_kit_alone(name, kit_name):
+def test_half_fingers_halves_the_width_of_the_sg13g2_switch_alone():
     changes = {}
-    for line in (FAULTS / name).read_text().splitlines():
+    for line in (FAULTS / "half_fingers_sg13g2.patch").read_text().splitlines():
         match = SWITCH_LINE.match(line)
         if match:
             sign, kit, fingers, finger = match.groups()
             changes[(sign, kit)] = (int(fingers), float(finger))
-    assert set(changes) == {("-", kit_name), ("+", kit_name)}
-    before, after = changes[("-", kit_name)], changes[("+", kit_name)]
-    assert before == (kits.SWITCH[kit_name]["fingers"], kits.SWITCH[kit_name]["finger_um"])
+    assert set(changes) == {("-", "ihp-sg13g2"), ("+", "ihp-sg13g2")}
+    before, after = changes[("-", "ihp-sg13g2")], changes[("+", "ihp-sg13g2")]
+    assert before == (kits.SWITCH["ihp-sg13g2"]["fingers"], kits.SWITCH["ihp-sg13g2"]["finger_um"])
     assert after == (before[0] // 2, before[1]) and before[0] % 2 == 0
+
+
+def test_half_fingers_halves_the_sky130_point_at_its_finger_width(tmp_path):
+    path = FAULTS / "half_fingers.patch"
+    touched = re.findall(r"^\+\+\+ b/(\S+)$", path.read_text(), re.MULTILINE)
+    assert touched == ["sizing/point_sky130.toml"]
+    target = tmp_path / touched[0]
+    target.parent.mkdir(parents=True)
+    shutil.copy(kits.POINTS["sky130"], target)
+    result = subprocess.run(["patch", "-p1", "-F0", "-d", str(tmp_path)], input=path.read_text(),
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    before = kits.read_point(kits.POINTS["sky130"])
+    after = kits.read_point(target)
+    assert before["switch"]["fingers"] % 2 == 0
+    assert after["switch"] == {"fingers": before["switch"]["fingers"] // 2,
+                               "finger_um": before["switch"]["finger_um"]}
+    assert after["clock"] == before["clock"]
+
+
+def test_half_fingers_patch_is_the_one_its_generator_writes():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("make_half_fingers",
+                                                  FAULTS / "make_half_fingers.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    assert (FAULTS / "half_fingers.patch").read_text() == generator.patch_text()

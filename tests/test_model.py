@@ -9,12 +9,19 @@ import numpy
 import pytest
 
 from megquad import kits, layout, model, sim
+from conftest import HAND_SIZED, POINTS, point_fixture
 
 FIXTURES = pathlib.Path(__file__).resolve().parent / "fixtures"
 PHASE_LOG = FIXTURES / "phase_extracted_tt.txt"
 
+# Point file of the extracted block that PHASE_LOG was run on. The
+# model checks on PHASE_LOG run at this point.
+PHASE_LOG_POINT = POINTS / "phase_fixture_sky130.toml"
+phase_log_point = point_fixture("phase_log_point", PHASE_LOG_POINT)
+
 # sparam_tx on the switch_quads schematic at SKY130 tt, from
 # 'signoff sim signoff/megquad_sky130.toml sparam_tx --corner tt --schematic'
+# at the hand-sized point, where the test beside it runs
 SCHEMATIC_TT = {"a21_mag": 0.84805, "b21_mag": 0.01964, "a31_mag": 0.086109,
                 "b31_mag": 0.020195, "il_tx_ant_db": 1.6351, "iso_tx_rx_db": 19.469}
 
@@ -97,7 +104,7 @@ def test_layout_term_by_hand():
     assert term["switch_ohm_um"] == pytest.approx(term["switch_ohm"] * 100)
 
 
-def test_layout_term_of_ten_long_fingers_by_hand():
+def test_layout_term_of_ten_long_fingers_by_hand(hand_sized):
     # 10 fingers: 2 end strips at 1/10 and 4 shared at 2/10 on the source,
     # 5 shared at 2/10 on the drain, 29 cuts a strip
     term = model.layout_term("sky130", fingers=10, finger_um=10.0)
@@ -178,18 +185,18 @@ def test_check_refuses_a_bad_bench_figure(bench):
         model.check_resistance(20.0, bench)
 
 
-def test_nominal_model_passes_on_the_extracted_block():
+def test_nominal_model_passes_on_the_extracted_block(phase_log_point):
     figures = model.phase_check("sky130", "tt", PHASE_LOG)
-    assert figures["r_bench_ohm"] == pytest.approx(24.2466, rel=1e-5)
+    assert figures["r_bench_ohm"] == pytest.approx(30.7749, rel=1e-5)
     assert 0.7 <= figures["r_model_ratio"] <= 1.3
 
 
-def test_doubled_r_on_fails_on_the_extracted_block():
+def test_doubled_r_on_fails_on_the_extracted_block(phase_log_point):
     figures = model.phase_check("sky130", "tt", PHASE_LOG, devices=scaled(2.0))
     assert figures["r_model_ratio"] > 1.3
 
 
-def test_model_without_layout_term_reads_low():
+def test_model_without_layout_term_reads_low(phase_log_point):
     figures = model.phase_check("sky130", "tt", PHASE_LOG)
     assert figures["r_model_bare_ohm"] < figures["r_model_ohm"]
     assert figures["r_model_bare_ohm"] / figures["r_bench_ohm"] < 0.7
@@ -248,7 +255,7 @@ def test_instant_edges_match_the_time_invariant_gyrator():
     entry = kits.operating_point("sky130")
     r_series = model.series_resistance(767.0, 100.0)
     terms = model.carrier_response("sky130", "tx", r_on_ohm_um=767.0, c_off_ff_um=0.0,
-                                   edge=0.0, sidebands=120)
+                                   width_um=100.0, edge=0.0, sidebands=120)
     expected = time_invariant_ring(entry["f_c"], entry["t_m"], r_series)
     assert abs(terms["ant"][0]) == pytest.approx(abs(expected["ant"]), rel=0.02)
     assert abs(terms["rx"][0]) == pytest.approx(abs(expected["rx"]), rel=0.1, abs=0.005)
@@ -300,7 +307,7 @@ def time_invariant_ring(f_c, t_m, r_series, z0=50.0):
     return {"ant": 2 * volts[position["ant"]], "rx": 2 * volts[position["rx"]]}
 
 
-def test_model_beside_the_schematic_bench():
+def test_model_beside_the_schematic_bench(hand_sized):
     """Second source: sparam_tx on the schematic at tt. A factor of 2 in
     any magnitude or a swapped sense of circulation falls outside."""
     figures = model.carrier_figures("sky130", "tt", with_layout=False, driven=("tx",))

@@ -76,7 +76,7 @@ def test_straight_and_crossed_pairs_use_opposite_phases():
 # Netlists
 # ----------------------------------------------------------------
 
-def test_switch_pair_devices():
+def test_switch_pair_devices(hand_sized):
     text = netlist.render_cell("switch_pair", "sky130")
     found = devices(text)
     assert len(found) == 2

@@ -564,7 +564,7 @@ def two_pad_line(near_ohm, far_ohm, poly_ohm, gate_ff):
     return latest * scale, place, mean * scale
 
 
-def test_finger_gate_by_hand():
+def test_finger_gate_by_hand(hand_sized):
     # 10 um finger at tt: 48.2 ohm/sq over 10/0.15 squares behind a pad of
     # 152 + 9.3 ohm and 0.19 um of neck, 1.27272 fF/um of gate
     pad = 152 + 9.3 + 48.2 * 0.19 / 0.15

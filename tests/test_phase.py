@@ -12,7 +12,7 @@ import pytest
 
 from megquad import kits, model, netlist, sim
 from bench_runs import assembled, post_here
-from conftest import early
+from conftest import HAND_SIZED, at_point, early
 
 REPO     = pathlib.Path(__file__).resolve().parent.parent
 DECK     = REPO / "benches" / "phase.sp"
@@ -61,9 +61,18 @@ def on_time(folder):
     return run_phase(folder)
 
 
-@early("phase_late")
-def phase_late(folder):
-    return run_phase(folder, delay_ps=175)
+# The limits on late phases were set on the hand-sized switch, so both
+# runs of that test are made there.
+@early("hand_sized_on_time")
+def hand_sized_on_time(folder):
+    with at_point(HAND_SIZED):
+        return run_phase(folder)
+
+
+@early("hand_sized_late")
+def hand_sized_late(folder):
+    with at_point(HAND_SIZED):
+        return run_phase(folder, delay_ps=175)
 
 
 # ----------------------------------------------------------------
@@ -91,12 +100,12 @@ def test_gains_and_resistance_on_the_schematic(on_time):
     assert printed(text, "r_series_ohm") == pytest.approx(expected, rel=0.03)
 
 
-def test_slots_follow_late_phases(phase_late, on_time):
+def test_slots_follow_late_phases(hand_sized_late, hand_sized_on_time):
     """An input clock 175 ps late moves the phases by as much on top of
     the chain's own delay, which on a fixed slot would put the pulse
     near a handover. The bench takes its slots from the crossings at
     the gates and holds the gain of phases on time."""
-    text = phase_late
+    text, on_time = hand_sized_late, hand_sized_on_time
     for slot in SLOTS:
         late, timely = measured(text, f"rise{slot}"), measured(on_time, f"rise{slot}")
         assert late - timely == pytest.approx(175e-12, abs=1e-12)
@@ -124,9 +133,9 @@ def test_post_prints_the_model_check(tmp_path):
     result = run_post(tmp_path, "--corner", "tt", process=True)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(figures["r_bench_ohm"]) == pytest.approx(24.2466, rel=1e-5)
+    assert float(figures["r_bench_ohm"]) == pytest.approx(30.7749, rel=1e-5)
     ratio = float(figures["r_model_ratio"])
-    assert ratio == pytest.approx(float(figures["r_model_ohm"]) / 24.2466, rel=1e-5)
+    assert ratio == pytest.approx(float(figures["r_model_ohm"]) / 30.7749, rel=1e-5)
     assert 0.7 <= ratio <= 1.3
     assert float(figures["r_model_bare_ohm"]) < float(figures["r_model_ohm"])
 

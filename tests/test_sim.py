@@ -14,7 +14,7 @@ REPO = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
 
 from megquad import kits, sim  # noqa: E402
-from conftest import early  # noqa: E402
+from conftest import HAND_SIZED, at_point, early  # noqa: E402
 
 LABEL = "sky130 tt"
 TT    = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27}
@@ -127,7 +127,7 @@ HAND = {
 }
 
 
-def test_figures_by_hand():
+def test_figures_by_hand(hand_sized):
     figures = sim.derive(HAND, "sky130", TT)
     assert figures == pytest.approx({
         "r_on_ohm_um": 1000.0,
@@ -408,11 +408,15 @@ Cgate g s {KNOWN['c_gate_ff']}f
 
 TT_CORNER = sim.corners("sky130")[0]
 
+# Point file of the switch that sizing/devices.toml was run on
+DEVICE_TABLE_POINT = HAND_SIZED
+
 
 @early("device_table")
 def device_table(folder):
-    """The table's own tt run."""
-    return {"figures": sim.measure_corner("sky130", TT_CORNER, folder), "build": folder}
+    """The table's own tt run, on the switch that the table was run on."""
+    with at_point(DEVICE_TABLE_POINT):
+        return {"figures": sim.measure_corner("sky130", TT_CORNER, folder), "build": folder}
 
 
 @early("device_known")

@@ -159,7 +159,7 @@ def test_ideal_divider_replaces_only_the_divider():
         text[:text.index(".subckt divider ")] + text[text.index(".ends divider\n") + len(".ends divider\n"):]
 
 
-def test_sky130_netlist_keeps_its_cards():
+def test_sky130_netlist_keeps_its_cards(hand_sized):
     text = netlist.render_block("gyrator_core", "sky130")
     assert "XM1 A1 G B1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=10" in text
     assert "XRF Y A VSS sky130_fd_pr__res_xhigh_po_0p35 L=8.7 mult=1" in text

@@ -43,15 +43,31 @@ def clock_cells(geo):
         ["buffer", "clock_gen"]
 
 
-# Cells of each block, leaves first
-BLOCKS = {
-    "switch_pair":  ["switch_fet", "switch_pair"],
-    "switch_quad":  ["switch_fet", "switch_pair", "switch_quad"],
-    "switch_quads": ["switch_fet", "switch_pair", "switch_quad", "switch_quad_right",
-                     "switch_quads"],
-    "clock_gen":    clock_cells(ClockGeometry("sky130")),
-}
-BLOCKS["gyrator_core"] = BLOCKS["switch_quads"] + BLOCKS["clock_gen"] + ["gyrator_core"]
+def block_cells(block, kit_name="sky130"):
+    """Cells of a block, leaves first. The stage cells are named by
+    size, so the clock generator's list follows the kit's point."""
+    switch = ["switch_fet", "switch_pair", "switch_quad", "switch_quad_right", "switch_quads"]
+    if block == "switch_pair":
+        return switch[:2]
+    if block == "switch_quad":
+        return switch[:3]
+    if block == "switch_quads":
+        return switch
+    if block == "clock_gen":
+        return clock_cells(ClockGeometry(kit_name))
+    if block == "gyrator_core":
+        return switch + clock_cells(ClockGeometry(kit_name)) + ["gyrator_core"]
+    raise KeyError(f"unknown block '{block}'")
+
+
+def __getattr__(name):
+    """BLOCKS, the cells of each block at the SKY130 point, worked out
+    when asked for, so that a point the layout cannot draw fails where
+    it is drawn and not on import."""
+    if name == "BLOCKS":
+        return {block: block_cells(block) for block in
+                ("switch_pair", "switch_quad", "switch_quads", "clock_gen", "gyrator_core")}
+    raise AttributeError(f"module {__name__!r} has no attribute {name!r}")
 
 
 def draw_clock_cell(geo, script, cell):
@@ -121,8 +137,7 @@ def build(block, kit_name, out):
     Every cell of the block is drawn in one Magic run, leaves first, from
     its own script. A run for each cell spent most of its time starting
     Magic and loading the kit."""
-    if block not in BLOCKS:
-        raise KeyError(f"unknown block '{block}'")
+    cells = block_cells(block, kit_name)
     out = pathlib.Path(out).resolve()
     tcl = out / "tcl"
     mag = out / "mag"
@@ -133,7 +148,6 @@ def build(block, kit_name, out):
     if gds_path.exists():
         gds_path.unlink()
 
-    cells = BLOCKS[block]
     sources = []
     for cell in cells:
         script_path = tcl / f"{cell}.tcl"

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------
 from megquad.layout.devices import Placed
 from megquad.layout.geometry import (
-    PIN_HEIGHT, PLATE_HALF, RISER, STRIPE_HALF, VIA, VIA_SPAN, snap)
+    HEAD_PATCH, PIN_HEIGHT, PLATE_HALF, RISER, STRIPE_HALF, VIA, VIA_SPAN, snap)
 from megquad.layout.straps import gate_bar, gate_column, stripe_via, stripes_m1, to_rail, via1, via2
 
 # ----------------------------------------------------------------
@@ -119,7 +119,7 @@ def draw_feedback(geo, script, number, n, p):
     script.comment("feedback resistor")
     script.place("feedback_resistor", x, geo.res_centre)
     for y in (low_head, high_head):
-        script.rect("m1", x - 0.15, y - 0.9, x + 0.15, y + 0.9)
+        script.rect("m1", x - 0.15, y - HEAD_PATCH, x + 0.15, y + HEAD_PATCH)
         via1(script, x, y)
 
     if not last:

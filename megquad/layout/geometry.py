@@ -157,6 +157,9 @@ GROUND_STRAP  = 1.40
 STRAP_VIA     = 1.00
 VIA_SPAN      = 0.90
 RES_BOTTOM    = 1.10
+M1_SPACE      = 0.14
+M2_SPACE      = 0.14
+HEAD_PATCH    = 0.90
 SLOT_MARGIN   = 0.64
 TAP_SPAN      = 24.0
 EDGE          = 0.60
@@ -401,6 +404,17 @@ class ClockGeometry:
         self.head_low = (RES_BOTTOM, snap(RES_BOTTOM + rules["res_head"]))
         self.head_high = (snap(self.res_top - rules["res_head"]), self.res_top)
         self.slot_top = snap(self.res_top + SLOT_MARGIN)
+
+        # The upper head's metal1 patch and its via1 patch on A sit in
+        # line over the gate and output bars of the stage, so a short
+        # resistor brings them together
+        high_head = snap(self.head_high[0] + rules["res_head"] / 2)
+        if high_head - HEAD_PATCH - self.bar_high < M1_SPACE:
+            raise ValueError(f"a feedback resistor of {self.res_length:g} um puts its upper head "
+                             f"within {M1_SPACE} um of the gate bar on metal1")
+        if high_head - VIA / 2 - 0.03 - self.out_high < M2_SPACE:
+            raise ValueError(f"a feedback resistor of {self.res_length:g} um puts its upper head "
+                             f"within {M2_SPACE} um of the output bar on metal2")
         self.slot = snap(max(rules["nwell_space"] + 2 * rules["nwell_over"],
                              2 * (rules["res_half"] + rules["res_ndiff"])))
 

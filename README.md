@@ -6,9 +6,11 @@ SG13G2 (1.2 V). The core holds a divide-by-2 clock generator with four
 25% phases, inverter buffers with resistor feedback, and two
 double-balanced nfet switch quads around a quarter-wave line.
 
-The SKY130 core `gyrator_core` is built: rendered from Jinja2 templates,
-drawn in Magic with the kit's own device generators, and signed off
-whole after extraction. Its two parts keep their own reports.
+The SKY130 core `gyrator_core` is built at the point that the
+least-area search chose (`sizing/point_sky130.toml`): rendered from
+Jinja2 templates, drawn in Magic with the kit's own device generators,
+and signed off whole after extraction. Its two parts keep their own
+reports, and the search keeps its own (`doc/size_sky130.rst`).
 
 | block | contents | report |
 |-------|----------|--------|
@@ -41,8 +43,8 @@ The commands below run from the repository root.
 
 | command     | what it does |
 |-------------|--------------|
-| `make`      | builds every netlist and layout from source and runs `signoff run` on every configuration |
-| `make test` | runs the unit tests, then the same build and sign-off |
+| `make`      | installs the Python packages, runs the model part of the least-area search against the committed SKY130 point, builds every netlist and layout from source and runs `signoff run` on every configuration |
+| `make test` | runs the unit tests, then the same search check, build and sign-off |
 | `make mc KIT=sky130 SAMPLES=60 SEED=N` | builds the views, runs the benches of the rows with samples at tt with that many samples and seed N into `build/mc/KIT`, and prints each row's worst sample with `python3 -m megquad mc` |
 
 The package's own commands are listed below.
@@ -55,6 +57,12 @@ The package's own commands are listed below.
 | `python3 -m megquad.pathsplit NETLIST --layout GDS` | splits the series resistance of one extracted switch path into channel, diffusion contacts, local interconnect and metal |
 | `python3 -m megquad model --kit KIT` | prints the switch-loss model and the layout term, the chain's stage count and the modelled clock power at every corner |
 | `python3 -m megquad study --jobs N` | runs the SG13G2 schematic study with `signoff sim` into `build/study` and writes `sizing/sg13g2_study.toml`; `--summary-only` rewrites the summary from the saved runs |
+| `python3 -m megquad size --kit sky130 --jobs N` | least-area search with its confirmation runs on the schematic at every corner; writes `sizing/point_sky130.toml` and `sizing/calibration_sky130.toml` |
+| `python3 -m megquad size --kit sky130 --check` | the model part of the search alone, without simulation; fails unless it gives the committed point again |
+| `python3 -m megquad size --kit sky130 --calibrate RUN` | calibrates the search at the committed point from the run folders of a `signoff run` of it and from its schematic runs |
+| `python3 -m megquad size --kit sky130 --miss RUN` | adds the extracted figures of a searched point that missed a row after its redraw to the calibration |
+| `python3 -m megquad area --kit sky130 --jobs N` | draws the layouts of the area fit in Magic and writes `sizing/area_sky130.toml` |
+| `python3 -m megquad.grid --kit sky130 --jobs N` | the brute-force grid beside the search on the schematic, a benchmark, into `build/grid` and `sizing/grid_sky130.toml` |
 | `python3 -m megquad settle --kit KIT --jobs N` | runs each bench far past its counts with `signoff sim` into `build/settle` at tt, ss_hot and ff_cold and writes the settling of every count to `sizing/settle_KIT.toml`; `--summary-only` rewrites it from the saved runs |
 
 The configurations are `signoff/megquad_sky130.toml` and
@@ -78,7 +86,7 @@ The project needs the tools below on the machine, and a kit tree under
 | ngspice 45 | benches and unit tests |
 | Magic | layout, through the kit's device generators |
 | netgen, KLayout | called by `signoff` |
-| Python 3.11 | numpy, scipy, sympy and Jinja2, with pytest and the klayout module for the tests, installed by `.ci/run` |
+| Python 3.11 | numpy, scipy, sympy and Jinja2, with pytest and the klayout module for the tests, installed by `make`, `make test` and `.ci/run` |
 
 The last line of `signoff run` is its verdict. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure
@@ -96,6 +104,10 @@ The folders and their contents are listed below.
 | `megquad/gyrator.py` | ideal gyrator in sympy |
 | `megquad/sim.py` | device parameters from batch ngspice |
 | `megquad/model.py` | switch-loss model, layout term and clock-chain delay |
+| `megquad/size.py` | least-area search, its calibration, confirmation and check |
+| `megquad/area.py` | area model of gyrator_core fitted on drawn layouts |
+| `megquad/confirm.py` | schematic runs of a design point with `signoff sim` |
+| `megquad/grid.py` | brute-force grid of design points, a benchmark of the search |
 | `megquad/chain.py` | clock-chain calibration run, power and edge model, stage count |
 | `megquad/netlist.py` | SPICE rendering of the cell templates |
 | `megquad/layout/__init__.py` | block cell lists, Magic batch run |
@@ -112,6 +124,10 @@ The folders and their contents are listed below.
 | `megquad/study.py` | SG13G2 schematic study: chain, divider and width sweeps, settling, run time and the choice |
 | `megquad/settle.py` | shortest settled run of each bench of a kit, from long runs |
 | `megquad/standin.py` | a core deck run on the switch quads with a stand-in clock generator, for `benches/quads.py` |
+| `sizing/point_sky130.toml` | the SKY130 design point that the netlist and layout generators read, generated by `megquad size` |
+| `sizing/calibration_sky130.toml` | the search's calibration: chain constants, and figures of the signed-off point and of each missed point on the extracted core, the schematic and the model, generated by `megquad size` |
+| `sizing/area_sky130.toml` | the area fit with its layouts, generated by `megquad area` |
+| `sizing/grid_sky130.toml` | the grid benchmark, generated by `megquad.grid` |
 | `sizing/devices.toml` | device parameters per kit and corner, generated by `megquad sim devices` |
 | `sizing/chain.toml` | clock-chain calibration per kit and corner, generated by `megquad sim chain` |
 | `sizing/sg13g2_study.toml` | figures of the SG13G2 study, generated by `megquad study` with the benches of commit 968994a |
