@@ -10,7 +10,9 @@ Since the whole core was built, ``clock_gen`` is signed off inside
 drive the drawn switches, and its buffers sit at twice the pair pitch of
 the quads. The figures below come from the earlier runs of the block
 alone with four kit nfets of 20 fingers of 5 um on each phase, at a
-buffer pitch of 13.85 um.
+buffer pitch of 13.85 um, and with the hand-sized chain (taper 3.4, unit
+inverter 1.0/2.0 um, resistors of 8.7 um). gyrator_core now draws the
+chain of the least-area search (Least-area search on SKY130: report).
 
 ``clock_gen`` makes the four 25% phases of the gyrator from a
 complementary input clock at f_in = 1 GHz. A static master-slave

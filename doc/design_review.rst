@@ -260,7 +260,7 @@ figures of the fixes name their runs in section 4.
        variance inflation factor over 10. The searched point is drawn
        at 4287.3 um2 against 4577.7 um2 modelled, 6.3% under.
      - ``tests/test_area.py`` (sizes that scale together are refused),
-       and ``doc/size_sky130.rst``, sections 2 and 5
+       and Least-area search on SKY130: report, sections 2 and 5
    * - 15
      - high
      - A fault has no out-of-reach key, and half_fingers_il missed on
@@ -270,7 +270,7 @@ figures of the fixes name their runs in section 4.
        catches at 3.192 dB at ss_hot, so its row left
        ``signoff/pending``. The switch was not shrunk to make it catch.
      - the fault entries of ``signoff/megquad_sky130.toml`` in every
-       CI run; ``doc/size_sky130.rst``, section 6
+       CI run; Least-area search on SKY130: report, section 6
    * - 16
      - high
      - Two kits at the first SKY130 cost overran CI, and the SG13G2
@@ -303,7 +303,7 @@ figures of the fixes name their runs in section 4.
        taken: the first missed the phase rows (0.479 at ss_hot) and two
        failed DRC, each recorded, and the search was corrected before
        the next.
-     - ``doc/size_sky130.rst``, section 4, and
+     - Least-area search on SKY130: report, section 4, and
        ``sizing/calibration_sky130.toml``
    * - 21
      - high
@@ -338,12 +338,14 @@ figures of the fixes name their runs in section 4.
 2. CI time and budget
 =====================
 
-``.ci/run`` ran on a clean clone of commit 6bd9f6a with an empty HOME,
-held to two cores with ``taskset -c 0,1`` while other runs used other
-cores, in 1614 s, with ``gyrator_core`` as the only SKY130 cell and
+``.ci/run`` ran on a clean clone of commit 3548c2e with an empty HOME,
+held to two cores with ``taskset -c 0,1``, in 1048 s, with
+``gyrator_core`` at the searched point as the only SKY130 cell and
 ``switch_quads`` as the only SG13G2 cell. The steps took the times
-below, as printed by pytest and ``signoff``. Each spec step is timed
-from the start of its run, with drc, lvs and pex inside it.
+below, as printed by pytest and ``signoff`` (the search's check by a
+separate run of the same command on two other idle cores). Each spec
+step is timed from the start of its run, with drc, lvs and pex inside
+it.
 
 .. list-table::
    :header-rows: 1
@@ -351,36 +353,43 @@ from the start of its run, with drc, lvs and pex inside it.
 
    * - Step
      - Time
-   * - unit tests (669)
-     - 124.1 s
+   * - unit tests (794)
+     - 102.8 s
+   * - ``python3 -m megquad size --kit sky130 --check``, the model part
+       of the least-area search
+     - 162 s
    * - drc, lvs and pex of gyrator_core
-     - 39 s, within spec
+     - 31 s, within spec
    * - SKY130 spec, 30 S-parameter runs, 5 phase runs and 25 clock
        runs, all on the extracted core
-     - 826 s
+     - 454 s
    * - SKY130 faults, 15 S-parameter runs and 5 clock runs on the
        extracted core, four fault builds, and one own test
-     - 329 s
+     - 137 s
    * - SKY130 sign-off, spec and faults
-     - 1155 s, 19.3 minutes
+     - 591 s, 9.9 minutes, SIGNOFF PASS
    * - drc, lvs and pex of the SG13G2 switch_quads
-     - 35 s, within spec
+     - 19 s, within spec
    * - SG13G2 spec, 30 S-parameter runs on the extracted quads with the
        stand-in clock generator
-     - 213 s
+     - 117 s
    * - SG13G2 faults, 15 S-parameter runs and three fault builds
-     - 103 s
+     - 78 s
    * - SG13G2 sign-off, spec and faults
-     - 316 s, 5.3 minutes
+     - 195 s, 3.3 minutes
 
-The SKY130 sign-off took 19.3 minutes, within the 25 minutes per kit
+The SKY130 sign-off took 9.9 minutes, within the 25 minutes per kit
 that the megquad architecture, section 9, sets, and the SG13G2 switch
-quads 5.3 minutes, within the 15 that they may take before the SG13G2
-clock generator joins them. The CI run of commit bd9942a took 1249 s
-for the SKY130 sign-off (924 s of spec and 325 s of faults) and 1398 s
-in all, on the same benches and counts. The CI run of commit 77371e4
-took 1337 s for the sign-off and 1534 s in all, with 585 T_m of
-simulation against 495 T_m now.
+quads 3.3 minutes, within the 15 that they may take before the SG13G2
+clock generator joins them. The CI run of commit 6bd9f6a took 1155 s for
+the SKY130 sign-off of the hand-sized core and 1614 s in all, and that
+of commit 95b87fb 1201 s and 1784 s, both with other runs on the other
+cores. The searched core costs about what the hand-sized one cost: one
+extracted sparam_tx run at tt of each, run pair by pair on one core,
+took 17.2 s against 20.2 s (median of three pairs, ratio 0.97, 0.79 to
+1.00), with 4031 against 4014 resistors and 296 against 304 devices.
+Most of the shorter CI therefore comes from a quieter machine, and the
+earlier runs' figures stand as their own measurements.
 
 2.1 Cost of each bench
 ----------------------
@@ -685,8 +694,15 @@ Figures quoted in this document come from the runs below.
        SG13G2 quads
      - the timing runs of switch_quads on SG13G2: block report,
        section 7
-   * - CI times, finding 11 and section 2, and the SG13G2 figures of
-       finding 12
+   * - section 2, the CI times of commit 3548c2e and the check's time
+     - ``bash .ci/run`` on a clean clone of commit 3548c2e with an empty
+       HOME and ``taskset -c 0,1``; ``python3 -m megquad size --kit
+       sky130 --check --jobs 2`` with ``taskset -c 2,3`` beside it
+   * - section 2, the searched core against the hand-sized one
+     - ``ngspice -b run.sp`` in copies of the tt run folders of sparam_tx
+       of the sign-off of each core, with their ``.spiceinit``, three
+       pairs after one warm-up, pinned to one core
+   * - CI times, finding 11 and the SG13G2 figures of finding 12
      - ``bash .ci/run`` on a clean clone of commit 6bd9f6a with an empty
        HOME and ``taskset -c 0,1``; on clean clones of commits a2a2a41 and 1123adc,
        one after the other, and of 77371e4, da77845,

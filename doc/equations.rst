@@ -51,10 +51,12 @@ forward and +1 reverse, and a swap at the left quad changes nothing.
 
 ``megquad.sim`` measures the devices of both kits at the five corners of
 the locked specification, each corner in one ngspice run with a single
-model load. The switch is the kit's nfet at the switch size of the kit
-table, 10 fingers of 10 um at L = 0.15 um on SKY130 and 18 fingers of
-2.5 um at L = 0.13 um on SG13G2 (the point that the SG13G2 study
-chose), with its body and source at 0 V. The figures are
+model load. The switch is the kit's nfet at the hand-sized switch, 10
+fingers of 10 um at L = 0.15 um on SKY130, and 18 fingers of 2.5 um at
+L = 0.13 um on SG13G2 (the point that the SG13G2 study chose), with its
+body and source at 0 V. The table was not measured again at the
+searched SKY130 switch of 10 fingers of 8.27 um, whose figures per
+micrometre the model takes from it. The figures are
 defined below.
 
 .. list-table::
@@ -214,7 +216,7 @@ the model's series resistance. The phase bench reads the same quantity as
 r = 100/sqrt(g) - 100 ohm, because a pulse passes the two quads in series
 with the 50 ohm line, g = (100/(100 + r))^2.
 
-The layout term of the drawn SKY130 switch, 10 fingers of 10 um, is
+The layout term of the hand-sized SKY130 switch, 10 fingers of 10 um, is
 built from the parts below. Each source or drain strip holds 29
 diffusion contacts of 185 ohm (the kit's extraction value), and a strip
 shared by two fingers carries both their currents.
@@ -323,8 +325,8 @@ The post script of the phase bench computes the model's series resistance
 at the run's corner and prints it beside the bench's, with and without
 the layout term. The row ``model_r`` holds the ratio of model to bench
 within 0.7 to 1.3 at every corner on the extracted block. The results
-on the extracted gyrator_core, with switches of 10 fingers of 10 um
-contacted at both ends, are listed below (``signoff run
+on the extracted hand-sized gyrator_core, with switches of 10 fingers
+of 10 um contacted at both ends, are listed below (``signoff run
 signoff/megquad_sky130.toml`` in the CI run of commit bd9942a, whose
 phase bench draws its line as two T elements to ground and holds no
 10 kohm returns; with the returns the bench read 0.25 to 0.45 ohm more).

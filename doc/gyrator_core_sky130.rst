@@ -56,7 +56,7 @@ probe them and set them after extraction.
      - outputs of the master and the slave latch, set by ``.ic``
 
 The sizes are those of the design point that the least-area search
-chose (``sizing/point_sky130.toml``, ``doc/size_sky130.rst``). Each
+chose (``sizing/point_sky130.toml``, Least-area search on SKY130: report). Each
 switch is one kit nfet of 10 fingers of 8.27 um at L = 0.15 um, 82.7 um
 in all. Each buffer has four stages of taper 3.28 from a unit inverter
 of 0.97/1.94 um, and its feedback resistors are 4.0 um long. The kit
@@ -441,7 +441,7 @@ rule of the megquad architecture, section 2.1, holds at ss_hot with
 2.2 ps to spare. The chain model of ``sizing/chain.toml`` holds no
 wiring and no gate resistance, so it reads 0.82 to 0.86 of the measured
 power, and the search carries it by that measured ratio
-(``doc/size_sky130.rst``, section 3).
+(Least-area search on SKY130: report, section 3).
 
 Over the 20 mismatch samples at tt the duties stay within the ranges
 below, and the phase order reads 1 in every sample.
@@ -569,7 +569,7 @@ section 2.1, hold in every slot.
      - 0.577
 
 The least gain is 0.514 at ss_hot (slot 3 forward), 0.014 above the
-limit, and it is the row that sets the switch width (``doc/size_sky130.rst``,
+limit, and it is the row that sets the switch width (Least-area search on SKY130: report,
 section 5). The model's series resistance reads 0.82 to 0.87 of the
 phase bench's, inside the 30% of the row ``model_r``, where the
 hand-sized core read 0.89 to 0.92. The area is 4287.3 um2 against
@@ -588,7 +588,7 @@ commit 95b87fb).
 The split of this section was made on the hand-sized core, whose
 switches held 10 fingers of 10 um, and was not repeated at the searched
 point. At the searched point the extracted path grew faster than 1/W
-(``doc/size_sky130.rst``, section 4), which a new split would place.
+(Least-area search on SKY130: report, section 4), which a new split would place.
 
 The series resistance of one switch path from P1P to L1P with ip on is
 split below into its parts at tt, by ``python3 -m megquad.pathsplit``
@@ -849,6 +849,18 @@ two columns.
      - 924
      - 325
      - 1249
+   * - 3548c2e
+     - the searched point; the machine quiet
+     - 454
+     - 137
+     - 591
+
+The SKY130 sign-off of the searched core (commit 3548c2e) took 591 s,
+9.9 minutes, and ended SIGNOFF PASS, and the whole CI run took 1048 s.
+One extracted sparam_tx run at tt of the searched core took 0.97 of the
+hand-sized core's, pair by pair on one core (17.2 s against 20.2 s),
+so the shorter sign-off comes mostly from a quieter machine (the
+megquad design review: project table, section 2).
 
 The SKY130 sign-off of commit bd9942a took 1249 s, 20.8 minutes,
 within the 25 minutes that the megquad architecture, section 9, allows
@@ -1109,7 +1121,7 @@ sky130A.
        on commit 77371e4 three times each in turn on one core
    * - section 7, sign-off times
      - ``bash .ci/run`` on clean clones of commits a4ea281, df89706,
-       5baf7d4, da77845, 4c50a19, 77371e4 and bd9942a with an empty HOME and
+       5baf7d4, da77845, 4c50a19, 77371e4, bd9942a and 3548c2e with an empty HOME and
        ``taskset -c 0,1``, and ``signoff run
        signoff/megquad_sky130.toml`` on a clean clone of d9e5b72 with
        ``taskset -c 0,1``, the times printed by ``signoff``

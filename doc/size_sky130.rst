@@ -10,7 +10,7 @@ the sizes of gyrator_core for the least modelled area that meets every
 binding row of the specification at every corner of the model. The
 chosen point is written to ``sizing/point_sky130.toml``, which the
 netlist and layout generators read, and the core is drawn and signed
-off at it (``doc/gyrator_core_sky130.rst``).
+off at it (gyrator_core on SKY130: block report).
 
 The variables and their ranges are listed below. Integer variables are
 enumerated, and the continuous ones are solved by SLSQP from the middle
@@ -92,7 +92,7 @@ resistance, the power and the edge. The gaps are the margins of the
 search. They are set from measurements only and are never raised to
 escape a failure. The search also keeps in hand the resolution of each
 bench (0.001 dB of loss, 0.005 dB of isolation, 0.005 mW and 0.005 of a
-phase gain, from ``doc/gyrator_core_sky130.rst``, section 3.1).
+phase gain, from gyrator_core on SKY130: block report, section 3.1).
 
 2. Area model
 =============
@@ -397,7 +397,7 @@ side of the limit.
 =========
 
 Every fault was judged again on the core at the searched point, and
-every one is caught (``doc/gyrator_core_sky130.rst``, section 6).
+every one is caught (gyrator_core on SKY130: block report, section 6).
 half_fingers_il, which missed at 2.904 dB on the hand-sized core, now
 catches at 3.192 dB at ss_hot, because the phase rows set the width
 and a halved switch of 41.35 um loses more than the limit. The switch
@@ -454,8 +454,10 @@ resistor fixed, so its least point is no lower bound on the search's.
 ``make`` and ``make test`` run ``python3 -m megquad size --kit sky130
 --check`` before they build, which repeats the model part of the search
 on the committed calibration without simulation and fails unless it
-gives the committed point again. It took 151 s on two cores beside
-other runs.
+gives the committed point again. It took 162 s on two idle cores. The
+CI run of commit 3548c2e passed it, and its SKY130 sign-off ended
+SIGNOFF PASS in 591 s on two cores (the megquad design review: project
+table, section 2).
 
 9. Runs
 =======
@@ -485,7 +487,13 @@ sky130A.
        bench on the schematic of the hand-sized core, the first missed
        point and its switch with the hand-sized chain at tt and ss_hot
    * - sections 5 and 6
-     - ``signoff run signoff/megquad_sky130.toml`` at the chosen point
+     - ``signoff run signoff/megquad_sky130.toml`` at the chosen point,
+       and the same figures to the last digit in the CI run of commit
+       3548c2e
+   * - section 8
+     - ``python3 -m megquad size --kit sky130 --check --jobs 2`` with
+       ``taskset -c 2,3``, and ``bash .ci/run`` on a clean clone of
+       commit 3548c2e with an empty HOME and ``taskset -c 0,1``
    * - section 7
      - ``python3 -m megquad.grid --kit sky130 --jobs 6``
        (``sizing/grid_sky130.toml``)

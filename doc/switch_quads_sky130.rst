@@ -23,8 +23,10 @@ layout generator. Every phase drives exactly four switch gates.
 
 Each switch is a ``sky130_fd_pr__nfet_01v8`` of L = 0.15 um and
 W = 100 um, drawn as 10 fingers of 10 um, with its body on VSS. The gate
-of every finger is contacted at both ends. This is the starting point of
-the plan. The least-area search of a later release replaces it.
+of every finger is contacted at both ends. This is the hand-sized
+starting point of the plan, and every figure of this report is of it.
+The least-area search has since chosen 10 fingers of 8.27 um, at which
+gyrator_core is drawn and signed off (Least-area search on SKY130: report).
 
 The pins of the block are listed below. Every pin is labelled on metal in
 the top cell.

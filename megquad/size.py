@@ -16,7 +16,9 @@ The chosen point is run on the schematic at every corner, and each
 figure is carried to the extracted core by the shift measured between
 schematic and extraction at the signed-off point. Where a row misses,
 the gaps are measured again at the chosen point and the search is
-repeated, at most ROUNDS times.
+repeated, at most ROUNDS times. A searched point that misses a row
+after its redraw is added to the calibration as a miss, and every gap
+is then the less favourable of the signed-off point's and each miss's.
 """
 import argparse
 import concurrent.futures
@@ -46,11 +48,11 @@ BUILD = REPO / "build" / "size"
 
 # Finger counts are even, so that half_fingers can halve a switch at
 # its finger width. Fingers of 8 um and more keep the extracted core's
-# instances few (architecture section 9), and the gate RC rule bounds
-# them from above. The area model is fitted over the same ranges. The
-# layout stacks the feedback resistor's upper head over its stage's
-# gate and output bars, which needs about 3.7 um of resistor with
-# stages of 5 um fingers (ClockGeometry fails a shorter one).
+# instances few (the megquad architecture, section 9), and the gate RC
+# rule bounds them from above. The area model is fitted over the same
+# ranges. The layout stacks the feedback resistor's upper head over its
+# stage's gate and output bars, which needs about 3.7 um of resistor
+# with stages of 5 um fingers (ClockGeometry fails a shorter one).
 SEARCH = {
     "sky130": {
         "fingers":      (4, 6, 8, 10, 12),
@@ -703,14 +705,6 @@ def closest(candidates):
     return best
 
 
-def snap_up(value, step):
-    return round(math.ceil(value / step - 1e-9) * step, 6)
-
-
-def snap(value, step):
-    return round(round(value / step) * step, 6)
-
-
 class Problem:
     """The continuous search of one finger and stage count."""
 
@@ -734,10 +728,6 @@ class Problem:
         finger_um, taper, unit, feedback = (float(value) for value in values)
         return Point(self.fingers, finger_um, self.stages, taper, unit, self.ratio * unit,
                      feedback)
-
-    def scaled(self, values):
-        return numpy.array([(value - low) / (high - low)
-                            for value, (low, high) in zip(values, self.bounds)])
 
     def unscaled(self, scaled):
         return [low + value * (high - low) for value, (low, high) in zip(scaled, self.bounds)]

@@ -238,6 +238,13 @@ def test_hand_sized_point_is_drawn_at_its_signoff_area(tmp_path):
     assert area.collect("sky130", {"hand_sized": design}, tmp_path) == rows
 
 
+def test_committed_point_is_drawn_within_its_limit_of_the_model(tmp_path):
+    design = kits.read_point(REPO / "sizing" / "point_sky130.toml")
+    drawn = area.measure("sky130", {"committed": design}, tmp_path, jobs=1)[0]["area_um2"]
+    modelled = area.modelled_area("sky130", design)
+    assert abs(drawn - modelled) / modelled * 100 <= area.ERROR_LIMIT_PCT
+
+
 def test_a_point_that_does_not_draw_fails(tmp_path):
     # a switch of one finger is refused by the layout
     design = area.point(1, 10.0, 4, 3.4, 1.0, 8.7)

@@ -88,6 +88,27 @@ def test_figures_well_inside_meet_every_row(cal, rows, point):
     assert size.unmet(found) == []
 
 
+def test_margins_take_the_worse_of_two_corners_in_both_orders(cal, rows, point):
+    for worse, better in (("tt", "fs"), ("fs", "tt")):
+        predicted = predicted_at(cal)
+        predicted[worse]["il_tx_ant_db"] = 2.9
+        predicted[better]["il_tx_ant_db"] = 2.5
+        found = size.margins(KIT, point, predicted, rows, cal, 5000.0, gate=False)
+        assert found["il_tx_ant"] == (pytest.approx(3.0 - 2.9 - size.RESOLUTION["il_tx_ant"]),
+                                      worse)
+
+
+def test_worse_gaps_take_the_less_favourable_in_both_orders():
+    first = {"il_tx_ant_db": 0.3, "il_ant_rx_db": 0.4, "iso_tx_rx_db": 1.0, "power": 1.2,
+             "edge": 1.8, "r_series": 0.9}
+    second = {"il_tx_ant_db": 0.4, "il_ant_rx_db": 0.3, "iso_tx_rx_db": 0.5, "power": 1.1,
+              "edge": 1.9, "r_series": 0.8}
+    expected = {"il_tx_ant_db": 0.4, "il_ant_rx_db": 0.4, "iso_tx_rx_db": 0.5, "power": 1.2,
+                "edge": 1.9, "r_series": 0.8}
+    assert size.worse_gaps(first, second) == expected
+    assert size.worse_gaps(second, first) == expected
+
+
 EDGE_LIMIT = chain.edge_limit_ps(KIT)
 
 # Row, predicted figure, limit and the side that passes
@@ -336,3 +357,23 @@ def test_unknown_kit_on_the_command_line(capsys, options):
     captured = capsys.readouterr()
     assert "nokit" in captured.err
     assert captured.out == ""
+
+
+def test_garbled_miss_fails(tmp_path):
+    text = size.CALIBRATION[KIT].read_text()
+    head, _, tail = text.partition("[[miss]]")
+    assert tail, "the committed calibration holds no miss"
+    start = tail.index("gain_least")
+    end = tail.index("\n", start)
+    path = tmp_path / "calibration.toml"
+    path.write_text(head + "[[miss]]" + tail[:start] + "gain_least = nan" + tail[end:])
+    with pytest.raises(size.SizeError, match="miss 1"):
+        size.load_calibration(KIT, path)
+
+
+def test_each_miss_makes_the_gaps_no_more_favourable(cal):
+    base = size.load_calibration(KIT, rounds=False)
+    assert cal["misses"], "the committed calibration holds no miss"
+    for corner, gaps in base["gaps"].items():
+        first = size.derive_gaps(base["extracted"][corner], base["model"][corner])
+        assert size.worse_gaps(first, gaps) == gaps
