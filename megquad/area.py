@@ -10,7 +10,6 @@ The bounding box is the wider of the clock generator and the quads
 times a height, so the linear model leaves a residual, which the table
 states beside every layout's own error.
 """
-import argparse
 import concurrent.futures
 import math
 import pathlib
@@ -505,12 +504,3 @@ def run(args):
     print(path)
     return 0
 
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="megquad area")
-    add_commands(parser)
-    return run(parser.parse_args(argv))
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -345,28 +345,36 @@ def calibration(kit_name, corner_name, path=None):
 # Model
 # ----------------------------------------------------------------
 
-def power_terms(kit_name, corner_name, calibrated=None, devices=None):
-    """Each term of the clock-generator power, in mW."""
-    cal = calibrated or calibration(kit_name, corner_name)
+def terms_mw(kit_name, vdd, load_ff, stages_ff, wn_um, wp_um, constants, resistors, r_fb_ohm):
+    """Each term of the clock-generator power in mW, from one phase's
+    switch load and stage inputs after the first (fF), the buffer's
+    nfet and pfet width, the calibration's drain, divider and
+    short-circuit constants, and the feedback resistors of the chain."""
     entry = kits.operating_point(kit_name)
+    phases = len(kits.PHASES)
+    f_m, f_in = entry["f_m"], entry["f_in"]
+    drains = constants["c_dn_ff_um"] * wn_um + constants["c_dp_ff_um"] * wp_um
+    terms = {
+        "load":     f_m * vdd ** 2 * phases * load_ff * 1e-15,
+        "stages":   f_m * vdd ** 2 * phases * stages_ff * 1e-15,
+        "drains":   f_m * vdd ** 2 * phases * drains * 1e-15,
+        "divider":  f_in * vdd ** 2 * constants["c_div_ff"] * 1e-15,
+        "short":    f_m * phases * constants["e_short_fj_um"] * (wn_um + wp_um) * 1e-15,
+        "feedback": resistors * vdd ** 2 / r_fb_ohm,
+    }
+    return {name: 1e3 * value for name, value in terms.items()}
+
+
+def power_terms(kit_name, corner_name, calibrated=None, devices=None):
+    """Each term of the clock-generator power at the kit's sizes, in mW."""
+    cal = calibrated or calibration(kit_name, corner_name)
     clock = kits.clock_size(kit_name)
     vdd = float((devices or sim.device)(kit_name, corner_name)["vdd"])
     wn, wp = inverter_width(kit_name)
-    phases = len(kits.PHASES)
-    f_m, f_in = entry["f_m"], entry["f_in"]
-    load = switch_load_ff(kit_name, corner_name, devices) * 1e-15
-    stages = cal["c_in_ff"] * sum(stage_scales(kit_name)[1:]) * 1e-15
-    drains = (cal["c_dn_ff_um"] * wn + cal["c_dp_ff_um"] * wp) * 1e-15
-    resistors = phases * sum(stage["feedback"] for stage in clock["buffer"])
-    terms = {
-        "load":     f_m * vdd ** 2 * phases * load,
-        "stages":   f_m * vdd ** 2 * phases * stages,
-        "drains":   f_m * vdd ** 2 * phases * drains,
-        "divider":  f_in * vdd ** 2 * cal["c_div_ff"] * 1e-15,
-        "short":    f_m * phases * cal["e_short_fj_um"] * (wn + wp) * 1e-15,
-        "feedback": resistors * vdd ** 2 / cal["r_fb_ohm"],
-    }
-    return {name: 1e3 * value for name, value in terms.items()}
+    resistors = len(kits.PHASES) * sum(stage["feedback"] for stage in clock["buffer"])
+    return terms_mw(kit_name, vdd, switch_load_ff(kit_name, corner_name, devices),
+                    cal["c_in_ff"] * sum(stage_scales(kit_name)[1:]), wn, wp, cal, resistors,
+                    cal["r_fb_ohm"])
 
 
 def clock_power(kit_name, corner_name, calibrated=None, devices=None):

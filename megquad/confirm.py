@@ -4,8 +4,6 @@
 import json
 import math
 import pathlib
-import shutil
-import subprocess
 
 from megquad import clock, kits, netlist, sim, sparam, study
 
@@ -16,9 +14,6 @@ CONFIGS = {"sky130": REPO / "signoff" / "megquad_sky130.toml"}
 
 BENCHES = ("clock", "sparam_tx", "sparam_ant")
 RUNS    = "runs"
-
-# Guard against a hung run only
-TIMEOUT_S = study.TIMEOUT_S
 
 # Control commands that open a block closed by "end"
 BLOCKS = ("foreach", "repeat", "while", "dowhile", "if")
@@ -53,13 +48,6 @@ def decks(kit_name):
     return {entry["name"]: entry["deck"] for entry in configuration(kit_name)["bench"]}
 
 
-def shown(path):
-    """A path as a configuration names it, relative to the project
-    where it lies inside it."""
-    path = pathlib.Path(path).resolve()
-    return str(path.relative_to(REPO)) if path.is_relative_to(REPO) else str(path)
-
-
 def config_text(kit_name, schematic):
     config = configuration(kit_name)
     spice = config["spice"]
@@ -70,7 +58,7 @@ def config_text(kit_name, schematic):
         "[[cell]]",
         f"name       = {json.dumps(BLOCK)}",
         'layout     = ""',
-        f"schematic  = {json.dumps(shown(schematic))}",
+        f"schematic  = {json.dumps(study.shown(schematic))}",
     ]
     # The benches carry no post command, because the figures are read
     # here from each run folder.
@@ -120,16 +108,10 @@ def signoff_sim(config, benches, corners, out, jobs):
     """signoff sim of the schematic, without samples, and what it
     printed. Its exit status also counts rows that no post command
     measured, so each run folder is judged on its own files instead."""
-    if shutil.which("signoff") is None:
-        raise ConfirmError("signoff is not installed")
-    command = ["signoff", "sim", shown(config), *benches, "--corner", ",".join(corners),
-               "--samples", "0", "--schematic", "-j", str(jobs), "--out", shown(out)]
     try:
-        done = subprocess.run(command, cwd=REPO, capture_output=True, text=True,
-                              timeout=TIMEOUT_S, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise ConfirmError(f"{out}: signoff sim timed out after {TIMEOUT_S} s") from None
-    return done.stdout + done.stderr
+        return study.signoff_sim(config, benches, corners, out, jobs)
+    except study.StudyError as error:
+        raise ConfirmError(str(error)) from None
 
 
 def simulate(kit_name, point, folder, corners, benches=BENCHES, jobs=2):

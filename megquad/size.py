@@ -220,44 +220,31 @@ def chain_model(kit_name, corner, point, cal, devices=None):
     """Last-stage edge, the greatest stage effort and the power of the
     clock generator at a point, from the chain calibration per width."""
     device = (devices or cached_device)(kit_name, corner)
-    entry = kits.operating_point(kit_name)
     constants = cal["chain"][corner]
-    vdd = float(device["vdd"])
-    phases = len(kits.PHASES)
     ratio = point.unit_wp_um / point.unit_wn_um
 
     widths = stage_widths(point)
-    wn, wp = sum(widths), ratio * sum(widths)
     c_in = [constants["c_in_ff_um"] * width for width in widths]
     load = 4 * device["c_g_ff_um"] * point.width_um
     last_effort = load / c_in[-1]
     inner = point.taper if point.stages > 1 else 0.0
 
-    # Logical effort of the NOR gate on the unit inverter, g h
+    # The NOR gate's logical effort g over the unit inverter times its
+    # fan-out h leaves the unit inverter's gate width over the kit unit's
     base = kits.KITS[kit_name]["inverter"]
-    nor = kits.CLOCK_BASE[kit_name]["nor"]
-    nor_effort = ((nor["wn_um"] + nor["wp_um"]) / (base["wn_um"] + base["wp_um"])) * \
-        (point.unit_wn_um + point.unit_wp_um) / (nor["wn_um"] + nor["wp_um"])
+    nor_effort = (point.unit_wn_um + point.unit_wp_um) / (base["wn_um"] + base["wp_um"])
 
     delay = device["tau_ps"] * (last_effort + device["p"])
     resistor = constants["r_fb_ohm_um"] * point.feedback_um
-    resistors = phases * (point.stages // 2)
-    f_m, f_in = entry["f_m"], entry["f_in"]
-    terms = {
-        "load":     f_m * vdd ** 2 * phases * load * 1e-15,
-        "stages":   f_m * vdd ** 2 * phases * sum(c_in[1:]) * 1e-15,
-        "drains":   f_m * vdd ** 2 * phases * (constants["c_dn_ff_um"] * wn
-                                               + constants["c_dp_ff_um"] * wp) * 1e-15,
-        "divider":  f_in * vdd ** 2 * constants["c_div_ff"] * 1e-15,
-        "short":    f_m * phases * constants["e_short_fj_um"] * (wn + wp) * 1e-15,
-        "feedback": resistors * vdd ** 2 / resistor,
-    }
+    terms = chain.terms_mw(kit_name, float(device["vdd"]), load, sum(c_in[1:]), sum(widths),
+                           ratio * sum(widths), constants, len(kits.PHASES) * (point.stages // 2),
+                           resistor)
     return {
         "edge_ps":      constants["edge_ratio"] * delay,
         "last_effort":  last_effort,
         "inner_effort": inner,
         "nor_effort":   nor_effort,
-        "power_mw":     1e3 * sum(terms.values()),
+        "power_mw":     sum(terms.values()),
         "r_fb_ohm":     resistor,
         # the first stage drives the first resistor and is the weakest
         "drive_ohm":    device["r_on_ohm_um"] / point.unit_wn_um,
@@ -650,17 +637,15 @@ def area_model(kit_name, table=None):
     """The fitted area model as a function of a point."""
     from megquad import area
     try:
-        fit = table or area.load_table(kit_name)
-        coefficients = fit["coefficients"]
-        frame = coefficients["frame_um2"]
-        terms = {name: coefficients[f"{name}_um2"] for name in ("switch_um", "inverter_um",
-                                                                 "squares")}
+        coefficients = (table or area.load_table(kit_name))["coefficients"]
+        missing = [term for term in area.TERMS if term not in coefficients]
     except (area.AreaError, KeyError, TypeError) as error:
         raise SizeError(f"area model: {error}") from None
+    if missing:
+        raise SizeError(f"area model: no {', '.join(missing)}")
 
     def modelled(point):
-        sizes = area_terms(kit_name, point)
-        return frame + sum(terms[name] * sizes[name] for name in terms)
+        return area.model_area(coefficients, area_terms(kit_name, point))
     return modelled
 
 
@@ -956,6 +941,18 @@ def extracted_figures(kit_name, run, corners):
     return found
 
 
+def model_at_edges(kit_name, point, constants, extracted):
+    """Model figures of an extracted point at every corner, with the
+    extracted last-stage edge as the model's gate ramp."""
+    cal = {"chain": constants, "gaps": {}}
+    modelled = {}
+    for corner, figures in extracted.items():
+        clock = chain_model(kit_name, corner, point, cal)
+        cal["gaps"][corner] = {"edge": figures["edge_max_ps"] / clock["edge_ps"]}
+        modelled[corner], _ = model_figures(kit_name, corner, point, cal)
+    return modelled
+
+
 def head_commit():
     import subprocess
     result = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"],
@@ -972,7 +969,7 @@ def calibrate(kit_name, run, jobs=2, out=BUILD, log=print):
     from megquad import confirm
     point = kit_point(kit_name)
     corners = [corner["name"] for corner in sim.corners(kit_name)]
-    cal = {"point": point, "chain": {}, "gaps": {}}
+    cal = {"point": point, "chain": {}}
     for corner in corners:
         try:
             cal["chain"][corner] = chain_constants(kit_name, corner, point)
@@ -983,14 +980,9 @@ def calibrate(kit_name, run, jobs=2, out=BUILD, log=print):
     schematic = run_figures(confirm.simulate(kit_name, point.table(),
                                              pathlib.Path(out) / kit_name / "calibration",
                                              corners, CONFIRM_BENCHES, jobs))
-    modelled = {}
-    for corner in corners:
-        # the model's ramp is the extracted edge at the signed-off point
-        clock = chain_model(kit_name, corner, point, cal)
-        cal["gaps"][corner] = {"edge": extracted[corner]["edge_max_ps"] / clock["edge_ps"]}
-        modelled[corner], _ = model_figures(kit_name, corner, point, cal)
     return {"point": point, "chain": cal["chain"], "extracted": extracted,
-            "schematic": schematic, "model": modelled, "rounds": [],
+            "schematic": schematic,
+            "model": model_at_edges(kit_name, point, cal["chain"], extracted), "rounds": [],
             "source": {"run": str(run), "tree": head_commit()}}
 
 
@@ -1005,13 +997,8 @@ def record_miss(kit_name, run, path=None):
     point = kit_point(kit_name)
     corners = list(cal["chain"])
     extracted = extracted_figures(kit_name, run, corners)
-    modelled = {}
-    probe = {"chain": cal["chain"], "gaps": {}}
-    for corner in corners:
-        clock = chain_model(kit_name, corner, point, probe)
-        probe["gaps"][corner] = {"edge": extracted[corner]["edge_max_ps"] / clock["edge_ps"]}
-        modelled[corner], _ = model_figures(kit_name, corner, point, probe)
-    miss = {"point": point, "extracted": extracted, "model": modelled,
+    miss = {"point": point, "extracted": extracted,
+            "model": model_at_edges(kit_name, point, cal["chain"], extracted),
             "source": {"run": str(run), "tree": head_commit()}}
     data["misses"] = [dict(entry) for entry in cal["misses"]] + [miss]
     data["rounds"] = []

@@ -203,20 +203,30 @@ def prepare(point, build=BUILD, ideal=None):
     return folder, config
 
 
+def shown(path):
+    """A path as signoff is given it, relative to the project where it
+    lies inside it."""
+    path = pathlib.Path(path).resolve()
+    return str(path.relative_to(REPO)) if path.is_relative_to(REPO) else str(path)
+
+
 def signoff_sim(config, benches, corners, out, jobs, schematic=True, at=()):
     """signoff sim of benches at corners into out, without samples, and
     with each parameter setting of at. Returns what it printed."""
-    command = ["signoff", "sim", str(pathlib.Path(config).relative_to(REPO)), *benches,
+    if shutil.which("signoff") is None:
+        raise StudyError("signoff is not installed")
+    command = ["signoff", "sim", shown(config), *benches,
                "--corner", ",".join(corners), "--samples", "0", "-j", str(jobs),
-               "--out", str(pathlib.Path(out).relative_to(REPO))]
+               "--out", shown(out)]
     command += ["--schematic"] * schematic
     for setting in at:
         command += ["--at", setting]
     try:
         result = subprocess.run(command, cwd=REPO, capture_output=True, text=True,
-                                timeout=TIMEOUT_S)
+                                timeout=TIMEOUT_S, stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired:
-        raise StudyError(f"signoff sim of {', '.join(benches)} timed out after {TIMEOUT_S} s") from None
+        raise StudyError(f"signoff sim of {', '.join(benches)} into {out} timed out "
+                         f"after {TIMEOUT_S} s") from None
     return result.stdout + result.stderr
 
 

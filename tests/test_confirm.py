@@ -9,7 +9,7 @@ import tomllib
 
 import pytest
 
-from megquad import clock, confirm, kits
+from megquad import clock, confirm, kits, study
 from bench_runs import write_log
 from conftest import early
 
@@ -51,7 +51,7 @@ def test_configuration_names_the_point_netlist(tmp_path):
 
 def test_configuration_inside_the_project_names_it_relative():
     path = REPO / "build" / "x" / "gyrator_core.spice"
-    assert confirm.shown(path) == "build/x/gyrator_core.spice"
+    assert study.shown(path) == "build/x/gyrator_core.spice"
 
 
 def test_unknown_kit_fails_clearly(tmp_path):

@@ -142,6 +142,7 @@ COLUMNS = (("S1", "straight", 0), ("X1", "crossed", 0),
 # ----------------------------------------------------------------
 
 VIA           = 0.26
+VIA_PATCH     = 0.16
 VIA2          = 0.28
 RISER         = 0.30
 GAP           = 0.90
@@ -157,7 +158,6 @@ GROUND_STRAP  = 1.40
 STRAP_VIA     = 1.00
 VIA_SPAN      = 0.90
 RES_BOTTOM    = 1.10
-M1_SPACE      = 0.14
 M2_SPACE      = 0.14
 HEAD_PATCH    = 0.90
 SLOT_MARGIN   = 0.64
@@ -409,10 +409,10 @@ class ClockGeometry:
         # line over the gate and output bars of the stage, so a short
         # resistor brings them together
         high_head = snap(self.head_high[0] + rules["res_head"] / 2)
-        if high_head - HEAD_PATCH - self.bar_high < M1_SPACE:
+        if high_head - HEAD_PATCH - self.bar_high < rules["m1_space"]:
             raise ValueError(f"a feedback resistor of {self.res_length:g} um puts its upper head "
-                             f"within {M1_SPACE} um of the gate bar on metal1")
-        if high_head - VIA / 2 - 0.03 - self.out_high < M2_SPACE:
+                             f"within {rules['m1_space']} um of the gate bar on metal1")
+        if high_head - VIA_PATCH - self.out_high < M2_SPACE:
             raise ValueError(f"a feedback resistor of {self.res_length:g} um puts its upper head "
                              f"within {M2_SPACE} um of the output bar on metal2")
         self.slot = snap(max(rules["nwell_space"] + 2 * rules["nwell_over"],

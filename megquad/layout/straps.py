@@ -5,7 +5,7 @@ import math
 
 from megquad.layout.geometry import (
     DROP_GAP, DROP_WIDTH, RAIL, RING, RISER, STRIPE_HALF, TAP_CUT, TAP_INSET,
-    TAP_LI_GROW, TAP_PITCH, TAP_SPAN, VIA, VIA2, VIA4_INSET, snap)
+    TAP_LI_GROW, TAP_PITCH, TAP_SPAN, VIA, VIA2, VIA4_INSET, VIA_PATCH, snap)
 
 # ----------------------------------------------------------------
 # Switch straps
@@ -96,9 +96,10 @@ def draw_ring(script, x0, y0, x1, y1, anchor=None, li=True):
 
 
 def via1(script, x, y, vertical=True):
-    """Via1 with the metal1 and metal2 patches around it."""
+    """Via1 with the metal1 and metal2 patches around it, VIA_PATCH
+    long on each side along the stripe."""
     half = VIA / 2
-    long = half + 0.03
+    long = VIA_PATCH
     xs, ys = (half, long) if vertical else (long, half)
     script.rect("m1", x - xs, y - ys, x + xs, y + ys)
     script.rect("m2", x - xs, y - ys, x + xs, y + ys)
