@@ -255,10 +255,10 @@ figures of the fixes name their runs in section 4.
        terms.
      - ``megquad/area.py`` fits the frame and the three terms on 12
        drawn layouts whose sizes vary apart, holds one more out, prints
-       the residual (171.5 um2 rms) and the held-out error (0.54%), and
+       the residual (166.3 um2 rms) and the held-out error (0.40%), and
        refuses fewer than six layouts, a rank-deficient set or a
        variance inflation factor over 10. The searched point is drawn
-       at 4287.3 um2 against 4577.7 um2 modelled, 6.3% under.
+       at 4287.3 um2 against 4528.3 um2 modelled, 5.3% under.
      - ``tests/test_area.py`` (sizes that scale together are refused),
        and Least-area search on SKY130: report, sections 2 and 5
    * - 15

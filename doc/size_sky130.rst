@@ -115,26 +115,31 @@ that scale together give.
    * - Figure
      - Value
    * - frame
-     - 2463.3 um2
+     - 2449.0 um2
    * - per um of switch
-     - 0.603 um2
+     - 0.581 um2
    * - per um of inverter
-     - 2.096 um2
+     - 2.013 um2
    * - per resistor square
-     - 0.968 um2
+     - 1.434 um2
    * - variance inflation factors
-     - 1.72, 1.65 and 1.20
+     - 1.74, 1.81 and 1.28
    * - residual over the 12 fitted layouts
-     - 171.5 um2 rms, 307.5 um2 greatest (9.0%, a two-stage layout)
+     - 166.3 um2 rms, 281.3 um2 greatest (8.2%, a two-stage layout)
    * - held-out error
-     - 23.5 um2, 0.54%
+     - 17.2 um2, 0.40%
 
 The bounding box is the clock generator's width or the quads' width,
 whichever is larger, times a height, and the quads' share follows the
 finger count and the finger width apart, which one switch term cannot.
 A first fit over the whole range of sizes (fingers of 5.5 to 10 um,
 tapers to 12) missed the hand-sized point by 11.0%, so the fit and the
-search were both held to fingers of 8 um and more.
+search were both held to fingers of 8 um and more. The next fit still
+held five layouts with resistors of 2 to 3 um, which the layout
+generator refuses since the third attempt of section 4. They were drawn
+again with resistors of 4 to 7 um, and the fit of the table above
+gives the search the same point, at 4528.3 um2 modelled in place of
+4577.7 um2.
 
 3. Calibration
 ==============
@@ -284,13 +289,13 @@ The chosen point is listed below beside the hand-sized core.
      - 4.0 um
      - 8.7 um
    * - modelled area
-     - 4577.7 um2
-     - 5010.0 um2
+     - 4528.3 um2
+     - 4998.2 um2
    * - drawn area
      - 4287.3 um2
      - 4664.6 um2
 
-The drawn area lies 6.3% under the modelled area, within the 10% of the
+The drawn area lies 5.3% under the modelled area, within the 10% of the
 megquad architecture, section 3.5. The core is 8.1% smaller than the
 hand-sized one, because the least gain of the phase rows at ss_hot
 binds the switch at 82.7 um and the edge rule binds the chain. The
@@ -440,8 +445,8 @@ transients on the schematic, once for every search after it.
      - 10 fingers of 8.5 um (85 um), 4 stages of taper 3.4
      - 10 fingers of 8.27 um (82.7 um), 4 stages of taper 3.28
    * - its modelled area
-     - 4721.5 um2
-     - 4577.8 um2
+     - 4666.5 um2
+     - 4528.4 um2
 
 The search's point is smaller than the grid's least passing point, and
 its width lies between two grid steps (80 and 85 um), where every grid

@@ -63,7 +63,8 @@ def point(fingers, finger_um, stages, taper, unit_wn_um, feedback_um):
 
 # Fingers, finger width, stages, taper, unit nfet and resistor length
 # are spread over the part of the search's range where its chosen
-# points fall (fingers of 8 um and more, as the search draws them), each
+# points fall (fingers of 8 um and more, resistors of 4 um and more, as
+# the search and the layout draw them), each
 # set apart from the others, so that the three features do not move
 # together. The bounding box follows the finger count and the finger
 # width apart, which one switch term cannot, so a fit over the whole
@@ -72,15 +73,15 @@ FIT_POINTS = {
     "sky130": {
         "fit1":  point( 6, 10.0,  4,  3.0, 1.2,   6.0),
         "fit2":  point( 8,  8.0,  4,  3.6, 0.8,  10.0),
-        "fit3":  point(10,  9.0,  4,  2.4, 1.6,   3.0),
+        "fit3":  point(10,  9.0,  4,  2.4, 1.6,   4.5),
         "fit4":  point(12,  8.5,  4,  2.8, 1.0,   8.0),
         "fit5":  point( 8, 10.5,  4,  2.6, 2.0,   4.0),
-        "fit6":  point( 6,  8.5,  4,  3.4, 1.4,   2.0),
+        "fit6":  point( 6,  8.5,  4,  3.4, 1.4,   5.5),
         "fit7":  point(10, 10.0,  4,  3.2, 0.6,   5.0),
         "fit8":  point(12, 10.0,  4,  2.5, 1.3,  12.0),
         "fit9":  point( 8,  9.0,  2,  8.0, 2.2,   6.0),
-        "fit10": point(10,  8.0,  2,  6.5, 1.5,   3.0),
-        "fit11": point( 6, 11.0,  4,  2.9, 1.0,   2.5),
+        "fit10": point(10,  8.0,  2,  6.5, 1.5,   7.0),
+        "fit11": point( 6, 11.0,  4,  2.9, 1.0,   4.2),
         "fit12": point( 4, 10.0,  4,  3.0, 1.5,   9.0),
     },
 }
@@ -88,7 +89,7 @@ FIT_POINTS = {
 # Near the point that the search is expected to choose
 HELD_OUT = {
     "sky130": {
-        "held": point(8, 9.3, 4, 2.9, 1.2, 2.4),
+        "held": point(8, 9.3, 4, 2.9, 1.2, 4.0),
     },
 }
 

@@ -275,3 +275,11 @@ def test_command_fails_on_a_summary_without_layouts(tmp_path, capsys):
     args = argparse.Namespace(kit="sky130", jobs=1, out=str(tmp_path), summary_only=True)
     assert area.run(args) == 1
     assert "area: layout fit1 is not drawn" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name", sorted(area.FIT_POINTS["sky130"]) + sorted(area.HELD_OUT["sky130"]))
+def test_every_layout_of_the_fit_is_one_the_generator_draws(name):
+    from megquad.layout.geometry import ClockGeometry
+    design = {**area.FIT_POINTS["sky130"], **area.HELD_OUT["sky130"]}[name]
+    with kits.design_point("sky130", design):
+        ClockGeometry("sky130")
