@@ -439,9 +439,10 @@ The least duty margin is 0.57 points (qp at sf) and the power margin
 phases at sf, where the hand-sized core read 24.33% at least. The edge
 rule of the megquad architecture, section 2.1, holds at ss_hot with
 2.2 ps to spare. The chain model of ``sizing/chain.toml`` holds no
-wiring and no gate resistance, so it reads 0.82 to 0.86 of the measured
-power, and the search carries it by that measured ratio
-(Least-area search on SKY130: report, section 3).
+wiring and no gate resistance, so it reads 0.81 to 0.84 of the measured
+power (``python3 -m megquad model --kit sky130``), and the search
+carries it by the measured ratio (Least-area search on SKY130: report,
+section 3).
 
 Over the 20 mismatch samples at tt the duties stay within the ranges
 below, and the phase order reads 1 in every sample.
@@ -1068,6 +1069,9 @@ sky130A.
      - ``signoff run signoff/megquad_sky130.toml`` on the tree of the
        search, held to six cores, with every spec item met and every
        fault caught, and the same figures in the CI run of section 7
+   * - section 4, the chain model's share of the power
+     - ``python3 -m megquad model --kit sky130`` at the searched point,
+       against the powers of the first row
    * - section 4, the hand-sized core
      - ``signoff run signoff/megquad_sky130.toml`` on a clean clone of
        commit 95b87fb, held to four cores, which ended SIGNOFF OPEN with

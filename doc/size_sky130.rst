@@ -477,13 +477,17 @@ sky130A.
    * - Figures
      - Run
    * - section 2
-     - ``python3 -m megquad area --kit sky130 --jobs 4``
+     - ``python3 -m megquad area --kit sky130 --jobs 6`` on the tree of
+       commit cdaa698, and the modelled area of the hand-sized point by
+       ``megquad.area.modelled_area``
    * - section 3, the signed-off core
      - ``signoff run signoff/megquad_sky130.toml`` on a clean clone of
        commit 95b87fb, and ``python3 -m megquad size --kit sky130
        --calibrate`` on its run folder
    * - sections 3 and 5, the search
-     - ``python3 -m megquad size --kit sky130 --jobs 2``, and its log
+     - ``python3 -m megquad size --kit sky130 --jobs 6`` after the fit of
+       section 2, and its log; the model's figures at tt and ss_hot by
+       ``megquad.size.model_figures`` and ``predict`` at the chosen point
    * - section 4
      - ``signoff run signoff/megquad_sky130.toml`` on each missed point,
        and ``signoff sim signoff/megquad_sky130.toml phase clock
@@ -500,5 +504,6 @@ sky130A.
        ``taskset -c 2,3``, and ``bash .ci/run`` on a clean clone of
        commit 3548c2e with an empty HOME and ``taskset -c 0,1``
    * - section 7
-     - ``python3 -m megquad.grid --kit sky130 --jobs 6``
+     - ``python3 -m megquad.grid --kit sky130 --jobs 6``, its areas
+       written again after the fit of section 2 with ``--summary-only``
        (``sizing/grid_sky130.toml``)
