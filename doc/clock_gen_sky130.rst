@@ -6,13 +6,14 @@ clock_gen on SKY130: block report
 =========
 
 Since the whole core was built, ``clock_gen`` is signed off inside
-``gyrator_core`` (``doc/gyrator_core_sky130.rst``), where its phases
-drive the drawn switches, and its buffers sit at twice the pair pitch of
-the quads. The figures below come from the earlier runs of the block
-alone with four kit nfets of 20 fingers of 5 um on each phase, at a
-buffer pitch of 13.85 um, and with the hand-sized chain (taper 3.4, unit
-inverter 1.0/2.0 um, resistors of 8.7 um). gyrator_core now draws the
-chain of the least-area search (Least-area search on SKY130: report).
+``gyrator_core`` (gyrator_core on SKY130: block report), where its
+phases drive the drawn switches, and its buffers sit at twice the pair
+pitch of the quads. The figures below come from the earlier runs of the
+block alone with four kit nfets of 20 fingers of 5 um on each phase, at
+a buffer pitch of 13.85 um, and with the hand-sized chain (taper 3.4,
+unit inverter 1.0/2.0 um, resistors of 8.7 um). gyrator_core now draws
+the chain of the least-area search (Least-area search on SKY130:
+report).
 
 ``clock_gen`` makes the four 25% phases of the gyrator from a
 complementary input clock at f_in = 1 GHz. A static master-slave
@@ -51,9 +52,10 @@ from a unit inverter of Wn = 1 um and Wp = 2 um. The second and fourth
 stages carry a ``sky130_fd_pr__res_xhigh_po_0p35`` of L = 8.7 um from
 output to input (63.9 kohm in the chain run at tt), as in the Ku-band
 passive circulator paper, section 3.1. Every device has L = 0.15 um. The
-stage count and the taper come from the chain model of
-``doc/equations.rst``, section 7, which keeps the last edge below 40% of
-T_m/4 at ss_hot. The cells and their devices are listed below.
+stage count and the taper come from the chain model of megquad
+equations: gyrator, devices and switch loss, section 7, which keeps the
+last edge below 40% of T_m/4 at ss_hot. The cells and their devices are
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +95,8 @@ extraction.
      - Function
    * - CKP, CKN
      - metal3
-     - complementary input clock, left edge
+     - complementary input clock, left edge, of the form given in the
+       pin table of gyrator_core on SKY130: block report, section 1
    * - ip, qp, in, qn
      - metal3
      - phase outputs, one row on the bottom edge in this order

@@ -7,11 +7,11 @@ gyrator_core on SKY130: block report
 
 ``gyrator_core`` is the active core of the gyrator. It holds the clock
 generator ``clock_gen`` (a static divide-by-2 and four buffers of four
-stages, ``doc/clock_gen_sky130.rst``) and the two switch quads
-``switch_quads`` (``doc/switch_quads_sky130.rst``). The four phases ip,
-qp, in and qn leave the buffers and drive the gates of four switches
-each. The quarter-wave line and the ring of the circulator are ideal
-lines in the testbenches and no part of the block.
+stages, clock_gen on SKY130: block report) and the two switch quads
+``switch_quads`` (switch_quads on SKY130: block report). The four
+phases ip, qp, in and qn leave the buffers and drive the gates of four
+switches each. The quarter-wave line and the ring of the circulator are
+ideal lines in the testbenches and no part of the block.
 
 The pins are listed below. All are labelled on metal in the top cell.
 
@@ -24,7 +24,9 @@ The pins are listed below. All are labelled on metal in the top cell.
      - Function
    * - CKP, CKN
      - input
-     - complementary clock at f_in = 1 GHz
+     - complementary rail-to-rail square clock at f_in = 1 GHz with 50%
+       duty and edges of 100 ps (10% of the input period), each pin
+       driven from 50 ohm, as in every bench
    * - P1P, P1N
      - RF
      - gyrator port 1
@@ -40,6 +42,9 @@ The pins are listed below. All are labelled on metal in the top cell.
    * - VDD, VSS
      - supply
      - clock generator supply, and ground of every body
+
+The duty rows are met with this clock, and a sine clock, edges of
+300 ps or a 48% duty fail them at sf.
 
 The inner nets below are labelled in the top cell, so that a bench can
 probe them and set them after extraction.
@@ -757,9 +762,8 @@ elements took 1.12 times as long as with the four-terminal lines (36.6 s
 against 33.0 s, five pairs on one core).
 
 The budget of one sign-off run of SKY130 is counted below, at a step of
-T_m/150. Section 2.2 of the design review table
-(``doc/design_review.rst``) multiplies it by the cost of each bench,
-beside the estimate for SG13G2.
+T_m/150. Section 2.2 of megquad design review: project table
+multiplies it by the cost of each bench, beside the estimate for SG13G2.
 
 .. list-table::
    :header-rows: 1
@@ -1097,7 +1101,8 @@ sky130A.
        commit 4c50a19, held to six cores
    * - section 5, the split
      - ``python3 -m megquad.pathsplit`` on ``signoff extract`` of
-       switch_quads, run ``gate`` of ``doc/equations.rst``, section 8
+       switch_quads, run ``gate`` of megquad equations: gyrator, devices
+       and switch loss, section 8
    * - section 5, gate delay and edges
      - ``megquad.model.finger_gate`` at each corner (7.06, 8.48 and
        5.80 ps at tt, ss_hot and ff_cold), against the worst edges of
