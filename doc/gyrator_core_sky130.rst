@@ -117,17 +117,16 @@ search.
 3. Benches
 ==========
 
-Every bench instantiates ``gyrator_core`` and feeds it a complementary
-clock pair at f_in from 50 ohm, with edges of 10% of the input period
-and CKP starting low. Each sets M high and S low with ``.ic``, so that
-ip rises first. No ideal phase source is left in a bench. One deck of
-each bench serves both kits. The kit's facts (f_in, f_c, the carrier
-source amplitude, the step count and the run counts) are ``.param``
-lines of ``benches/kit_sky130.inc``, which ``[spice] include`` of the
-configuration places ahead of the deck. Each deck prints the frequencies
-and counts that ngspice used, and its post script reads its window from
-them and fails when the frequencies are not the kit's. The time step is
-T_m/150 in every bench.
+Every bench instantiates ``gyrator_core`` and feeds it the input clock
+of the pin table of section 1, with CKP starting low. Each sets M high
+and S low with ``.ic``, so that ip rises first. No ideal phase source is
+left in a bench. One deck of each bench serves both kits. The kit's
+facts (f_in, f_c, the carrier source amplitude, the step count and the
+run counts) are ``.param`` lines of ``benches/kit_sky130.inc``, which
+``[spice] include`` of the configuration places ahead of the deck. Each
+deck prints the frequencies and counts that ngspice used, and its post
+script reads its window from them and fails when the frequencies are not
+the kit's. The time step is T_m/150 in every bench.
 
 Each differential line (the gyrator line and the four lines of the
 ring) is drawn as two uncoupled T elements of 25 ohm from each conductor
